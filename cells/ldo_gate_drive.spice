@@ -11,15 +11,16 @@ XIP2 en_on enb VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436
 XD PG PG VIN VIN sky130_fd_pr__pfet_01v8 W=22.5 L=0.35 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * sink, long L for output resistance
-XS PG EA_OUT limit VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS PG EA_OUT limit VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* current limit, 38 NBIAS units (76 uA); in triode below the limit
-XL limit NBIAS enable VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=38 m=38
+* current limit, 50 bias units (100 uA, about 15 mA out); in triode below the limit
+* The pass runs at a lower Vsd than its diode, so its mirror ratio is nearer 150 than 200 at the limit.
+XL limit NBIAS enable VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=50 m=50
 
 * enable switch and PG pull-up
 XE enable en_on VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU PG en_on VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tracking replica, 1/500 of the pass
-XR NTRACK PG VIN VIN sky130_fd_pr__pfet_01v8 W=9 L=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* tracking replica, 1/250 of the pass
+XR NTRACK PG VIN VIN sky130_fd_pr__pfet_01v8 W=18 L=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58
 .ends

@@ -1,10 +1,10 @@
-// Self-checking Icarus testbench for ldo_trim_ctrl: iverilog -g2012 -o build/rtl/tb tests/ldo_trim_ctrl_tb.sv rtl/ldo_trim_ctrl.sv
+// Self-checking Icarus testbench for ldo_trim_ctrl, run by make logic-smoke
 `timescale 1ns/1ps
 
 module ldo_trim_ctrl_tb;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n;
     logic        start = 1'b0;
     logic        force_code = 1'b0;
     logic [4:0]  code_in = 5'd0;
@@ -19,6 +19,8 @@ module ldo_trim_ctrl_tb;
     int failures = 0;
     int offset_uv = 0;
     int strobe_clocks = 0;
+    int half_clocks = 0;
+    int clock_edges = 0;
 
     ldo_trim_ctrl dut (.*);
 
@@ -31,9 +33,13 @@ module ldo_trim_ctrl_tb;
 
     always #500 clk = ~clk;
 
-    always @(posedge clk)
+    always @(posedge clk) begin
+        clock_edges++;
         if (cmp_clk)
             strobe_clocks++;
+        if (half)
+            half_clocks++;
+    end
 
     task automatic check(input bit ok, input string what);
         if (!ok) begin
@@ -53,6 +59,7 @@ module ldo_trim_ctrl_tb;
     task automatic run_trim(input int offset);
         offset_uv = offset;
         strobe_clocks = 0;
+        half_clocks = 0;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
         repeat (5 * 16 + 2) begin
@@ -63,36 +70,53 @@ module ldo_trim_ctrl_tb;
         check(done, "done not set after five windows");
         check(!half && !cmp_en && !cmp_clk, "half, cmp_en or cmp_clk left high");
         check(strobe_clocks == 10, $sformatf("cmp_clk high for %0d clocks", strobe_clocks));
+        check(half_clocks == 5 * 16, $sformatf("half high for %0d clocks", half_clocks));
         check(code == nearest_code(offset),
               $sformatf("offset %0d uV: code %0d, nearest %0d", offset, code, nearest_code(offset)));
         check(sel == 32'd1 << code, "sel does not match code");
     endtask
 
     initial begin
-        // reset state
+        int edges;
+
+        // reset state with the clock still low
+        // The reset is driven non-blocking so that the flops, already waiting, see a falling edge at time zero.
+        rst_n <= 1'b0;
         #100;
         check(code == 16 && sel == 32'd1 << 16, "reset code is not 16");
         check(!half && !cmp_en && !cmp_clk && !done, "outputs high in reset");
         #1900 rst_n = 1'b1;
 
-        // offsets across the trim range and beyond, kept off the rounding points
-        for (int offset = -52_000; offset <= 52_000; offset += 700)
+        // offsets across the trim range and beyond, kept off the rounding points (odd multiples of 1.5 mV)
+        for (int offset = -52_050; offset <= 52_000; offset += 700)
             run_trim(offset);
         run_trim(1600);
         run_trim(-10_200);
 
-        // forced code with the clock stopped
+        // end codes
+        run_trim(-60_000);
+        check(code == 31, $sformatf("top end: code %0d", code));
+        run_trim(60_000);
+        check(code == 0, $sformatf("bottom end: code %0d", code));
+
+        // reset and forced code with the clock stopped
+        @(negedge clk) force clk = 1'b0;
+        edges = clock_edges;
         rst_n = 1'b0;
-        #10 rst_n = 1'b1;
-        force clk = 1'b0;
+        #10;
+        check(code == 16 && sel == 32'd1 << 16, "reset without a clock does not give code 16");
+        check(!half && !cmp_en && !cmp_clk && !done, "outputs high in reset without a clock");
+        rst_n = 1'b1;
+        #10;
         code_in = 5'd22;
         force_code = 1'b1;
         #10;
         check(code == 22 && sel == 32'd1 << 22, "force does not select code_in");
-        check(!half && !cmp_en && !cmp_clk && !done, "force leaves half or cmp_en high");
+        check(!half && !cmp_en && !cmp_clk && !done, "force leaves half, cmp_en or cmp_clk high");
         code_in = 5'd3;
         #10;
         check(sel == 32'd1 << 3, "force does not follow code_in");
+        check(clock_edges == edges, "clock edge during the forced check");
         release clk;
 
         // force during a search holds half and cmp_en low
@@ -108,6 +132,8 @@ module ldo_trim_ctrl_tb;
         force_code = 1'b0;
 
         $display("failures = %0d", failures);
+        if (failures != 0)
+            $fatal(1, "ldo_trim_ctrl testbench failed");
         $finish;
     end
 

@@ -12,8 +12,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file of `columns` vectors into a (points, 2*columns) array."""
+def read_table(path, vectors, width):
+    """Rows of an ngspice wrdata file with `width` columns for each of `vectors` vectors."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -27,12 +27,32 @@ def read_wrdata(path, columns):
             raise MeasureError(f"{path}:{number}: not a number row") from None
     if not rows:
         raise MeasureError(f"{path}: empty")
+    expected = width * vectors
+    for number, row in enumerate(rows, 1):
+        if len(row) != expected:
+            raise MeasureError(f"{path}: row {number} has {len(row)} columns, expected {expected}")
     data = np.array(rows)
-    if data.shape[1] != 2 * columns:
-        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
+
+    # ngspice repeats the scale before every vector, so a mismatch means a shifted file
+    scale = data[:, 0]
+    for k in range(1, vectors):
+        if not np.array_equal(data[:, width * k], scale):
+            raise MeasureError(f"{path}: scale column of vector {k + 1} differs from the first")
     return data
+
+
+def read_wrdata(path, vectors):
+    """Time and one column per real vector (ngspice writes time, value for each)."""
+    data = read_table(path, vectors, 2)
+    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(vectors)]
+
+
+def read_complex(path, vectors):
+    """Frequency and one column per complex vector (ngspice writes frequency, real, imaginary for each)."""
+    data = read_table(path, vectors, 3)
+    return [data[:, 0]] + [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
 
 
 def loop_margin(freq, gain):
@@ -50,7 +70,8 @@ def loop_margin(freq, gain):
     if len(below) == 0:
         raise MeasureError("loop gain: no crossover in the sweep")
     k = below[0]
-    # interpolate log|T| against log f between the two points around unity
+
+    # log |T| against log f between the points either side of unity
     lf = np.log10(freq[k - 1:k + 1])
     lm = np.log10(magnitude[k - 1:k + 1])
     crossover = 10 ** (lf[0] + (0 - lm[0]) * (lf[1] - lf[0]) / (lm[1] - lm[0]))
@@ -75,27 +96,44 @@ def pole_3db(freq, response):
     return 10 ** (lf[0] + (limit - lm[0]) * (lf[1] - lf[0]) / (lm[1] - lm[0]))
 
 
-def settle_time(time, value, start, band):
+def check_record(time, start):
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("transient: times must rise")
+    if start >= time[-1]:
+        raise MeasureError("transient: the start lies after the record")
+
+
+def settle_time(time, value, start, band, hold=0.1):
     """Time after `start` from which `value` stays within `band` (relative) of its final value."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    if len(time) < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError("settle: times must rise")
-    if start >= time[-1]:
-        raise MeasureError("settle: the start lies after the record")
+    check_record(time, start)
     final = value[-1]
     outside = np.nonzero((np.abs(value - final) > band * abs(final)) & (time >= start))[0]
     if len(outside) == 0:
         return 0.0
-    last = outside[-1]
-    if last == len(time) - 1:
-        raise MeasureError("settle: never settles")
-    return time[last + 1] - start
+    settled = time[outside[-1] + 1]
+
+    # The last sample is always inside its own band, so we also ask for a settled tail
+    # (`hold` of the record after start) before trusting the final value.
+    if time[-1] - settled < hold * (time[-1] - start):
+        raise MeasureError("settle: never settles within the record")
+    return settled - start
 
 
-def complex_columns(data, index):
-    """Column pair `index` of a complex wrdata table (real and imaginary parts)."""
-    return data[:, 2 * index] + 0, data[:, 2 * index + 1]
+def rise_time(time, value, level, start):
+    """Time after `start` at which `value` first reaches `level` from below."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    check_record(time, start)
+    reached = np.nonzero((value >= level) & (time >= start))[0]
+    if len(reached) == 0:
+        raise MeasureError(f"rise: never reaches {level:.4g}")
+    k = reached[0]
+    if k == 0 or value[k - 1] >= level:
+        return 0.0
+    crossing = time[k - 1] + (level - value[k - 1]) * (time[k] - time[k - 1]) / (value[k] - value[k - 1])
+    return max(crossing, start) - start
 
 
 def main(argv):
@@ -105,51 +143,29 @@ def main(argv):
         return 2
     try:
         if argv[1] == "loop":
-            # columns: v(fb) v(inn) v(pg) v(ea_out), each as frequency, real, imag
-            data = read_complex(folder / "loop.dat", 4)
-            freq = data[0]
-            fb, inn, pg, ea = data[1:]
+            freq, fb, inn, pg, ea = read_complex(folder / "loop.dat", 4)
             crossover, margin = loop_margin(freq, -fb / inn)
             print(f"crossover_khz = {crossover / 1e3:.4g}")
             print(f"phase_margin_deg = {margin:.4g}")
             print(f"pg_pole_mhz = {pole_3db(freq, pg / ea) / 1e6:.4g}")
         else:
-            data = read_wrdata(folder / "startup.dat", 2)
-            time, vout, en = data[:, 0], data[:, 1], data[:, 3]
+            time, vout, en = read_wrdata(folder / "startup.dat", 2)
             rising = np.nonzero(en > 0.5 * en.max())[0]
             if len(rising) == 0 or en.max() < 1.0:
                 raise MeasureError("startup: enable never rose")
             start = time[rising[0]]
+            final = vout[-1]
+            if final <= 0:
+                raise MeasureError("startup: output ends at or below zero")
+            low = rise_time(time, vout, 0.1 * final, start)
+            high = rise_time(time, vout, 0.9 * final, start)
             print(f"startup_us = {settle_time(time, vout, start, 0.01) * 1e6:.4g}")
+            print(f"dead_us = {low * 1e6:.4g}")
+            print(f"slew_us = {(high - low) * 1e6:.4g}")
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
     return 0
-
-
-def read_complex(path, columns):
-    """A wrdata file of complex vectors: ngspice writes frequency, real, imaginary for each."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number row") from None
-    if not rows:
-        raise MeasureError(f"{path}: empty")
-    data = np.array(rows)
-    if data.shape[1] != 3 * columns:
-        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {3 * columns}")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
-    freq = data[:, 0]
-    vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
-    return [freq] + vectors
 
 
 if __name__ == "__main__":

@@ -1,0 +1,55 @@
+supply rejection at 2 and 10 mA
+.include design/ldo_analog.spice
+.include benches/bench_code.spice
+.include benches/fixture.spice
+.include benches/forced.spice
+Ven en_src 0 dc {vdd}
+Ren en_src en 1k
+
+.control
+* 2 mA
+alter rload = 700
+op
+let vout_2ma = v(vout)
+let vfilt_2ma = v(xanalog.vfilt)
+print vout_2ma vfilt_2ma
+alter vsup ac = 1
+alter vinj ac = 0
+ac dec 20 100 100meg
+let rejection = -db(v(vout)/v(vin))
+let filter = db(v(xanalog.vfilt)/v(vin))
+meas ac psrr_10k_2ma_db find rejection at=10e3
+meas ac vfilt_10k_2ma_db find filter at=10e3
+alter vsup ac = 0
+alter vinj ac = 1
+ac dec 20 100 100meg
+let loop = mag(v(fb)/v(inn))
+let loop_db = db(loop)
+meas ac crossover_2ma_hz when loop=1 fall=1
+meas ac loop_10k_2ma_db find loop_db at=10e3
+
+* 10 mA
+alter rload = 140
+op
+let vout_10ma = v(vout)
+let vfilt_10ma = v(xanalog.vfilt)
+print vout_10ma vfilt_10ma
+let pass_gds_10ma_ms = @m.xanalog.xpass.xp.msky130_fd_pr__pfet_01v8[gds]*1e3
+print pass_gds_10ma_ms
+alter vsup ac = 1
+alter vinj ac = 0
+ac dec 20 100 100meg
+let rejection = -db(v(vout)/v(vin))
+let filter = db(v(xanalog.vfilt)/v(vin))
+meas ac psrr_10k_10ma_db find rejection at=10e3
+meas ac vfilt_10k_10ma_db find filter at=10e3
+meas ac psrr_1m_10ma_db find rejection at=1e6
+alter vsup ac = 0
+alter vinj ac = 1
+ac dec 20 100 100meg
+let loop = mag(v(fb)/v(inn))
+let loop_db = db(loop)
+meas ac crossover_10ma_hz when loop=1 fall=1
+meas ac loop_10k_10ma_db find loop_db at=10e3
+.endc
+.end

@@ -1,0 +1,43 @@
+* error amplifier on the filtered supply
+.subckt ldo_error_amp VFILT VSS INP INN OUT NBIAS NTRACK EN
+
+* enable buffer on VFILT
+XENI enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XENP enb EN VFILT VFILT sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XEBI en_on enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEBP en_on enb VFILT VFILT sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* input pair, near weak inversion so that gm follows the tail
+XM1 mir INP tail VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM2 OUT INN tail VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* mirror load, lvt for headroom on VFILT, long L for gds and VFILT rejection
+XM3 mir mir VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=80 L=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM4 OUT mir VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=80 L=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* tail switch
+XSW tail en_on tail_on VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* fixed tail, two bias units (4 uA)
+XT1 tail_on NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2 tail_on NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load-following tail
+* Six bias units take the first 12 uA of the replica current, so the tail only grows above about 2 mA.
+XS1 NTRACK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 NTRACK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3 NTRACK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4 NTRACK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS5 NTRACK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS6 NTRACK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTD NTRACK NTRACK VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTM tail_on NTRACK VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output parked on NBIAS while disabled, near the sink threshold
+XPK OUT enb NBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* C_EA, dominant pole, 48 stacked MIM pairs (about 170 pF)
+* The kit's nfet shows only its overlap capacitance in ngspice AC, so C_EA is MIM.
+XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=48 m=48
+XC2 VSS OUT sky130_fd_pr__cap_mim_m3_2 W=30 L=30 mult=48 m=48
+.ends

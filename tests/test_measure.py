@@ -1,0 +1,326 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "tools" / "measure.py"
+
+spec = importlib.util.spec_from_file_location("measure", SCRIPT)
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+
+
+# Reference responses
+
+def sweep(start, stop, per_decade=10):
+    decades = math.log10(stop / start)
+    return np.logspace(math.log10(start), math.log10(stop), int(round(decades * per_decade)) + 1)
+
+
+def two_pole(freq, a0, p1, p2):
+    return a0 / ((1 + 1j * freq / p1) * (1 + 1j * freq / p2))
+
+
+def two_pole_crossover(a0, p1, p2):
+    # |T| = 1 is a quadratic in f squared
+    a = 1 / (p1 * p1 * p2 * p2)
+    b = 1 / p1 ** 2 + 1 / p2 ** 2
+    c = 1 - a0 ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / p1) + math.atan(crossover / p2))
+    return crossover, margin
+
+
+def delayed_exponential(time, t0, tau, final):
+    return np.where(time > t0, final * (1 - np.exp(-(time - t0) / tau)), 0.0)
+
+
+# wrdata writers, in the layout ngspice 45 uses
+
+def ngspice_row(values):
+    return "".join(f"{value: .8e} " for value in values)
+
+
+def write_complex(path, freq, vectors):
+    with open(path, "w") as file:
+        for k, f in enumerate(freq):
+            row = []
+            for vector in vectors:
+                row += [f, vector[k].real, vector[k].imag]
+            file.write(ngspice_row(row) + "\n")
+
+
+def write_real(path, time, vectors):
+    with open(path, "w") as file:
+        for k, t in enumerate(time):
+            row = []
+            for vector in vectors:
+                row += [t, vector[k]]
+            file.write(ngspice_row(row) + "\n")
+
+
+def loop_vectors(freq, a0=1000, p1=1e3, p2=1e6, pg_pole=3e6):
+    # source of 1 V between fb and inn, so fb - inn = 1 and T = -fb/inn
+    gain = two_pole(freq, a0, p1, p2)
+    inn = -1 / (1 + gain)
+    fb = gain / (1 + gain)
+    ea_out = 0.5 * np.exp(-1j * freq / 1e7)
+    pg = ea_out / (1 + 1j * freq / pg_pole)
+    return [fb, inn, pg, ea_out]
+
+
+def startup_vectors(time, enable_at=10e-6, delay=20e-6, tau=10e-6, final=1.2):
+    en = np.where(time >= enable_at, 1.8, 0.0)
+    vout = delayed_exponential(time, enable_at + delay, tau, final)
+    return [vout, en]
+
+
+def run(folder, bench):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(SCRIPT), bench], env=env,
+                            capture_output=True, text=True, cwd=ROOT)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split("=")
+        figures[name.strip()] = float(value)
+    return result, figures
+
+
+# Loop gain
+
+@pytest.mark.parametrize("per_decade", [10, 50])
+def test_loop_margin_two_pole(per_decade):
+    freq = sweep(1, 100e6, per_decade)
+    crossover, margin = measure.loop_margin(freq, two_pole(freq, 1000, 1e3, 1e6))
+    expected_crossover, expected_margin = two_pole_crossover(1000, 1e3, 1e6)
+    assert crossover == pytest.approx(expected_crossover, rel=0.02)
+    assert margin == pytest.approx(expected_margin, abs=1.0)
+
+
+def test_loop_margin_low_margin():
+    freq = sweep(1, 100e6)
+    crossover, margin = measure.loop_margin(freq, two_pole(freq, 1e4, 100, 50e3))
+    expected_crossover, expected_margin = two_pole_crossover(1e4, 100, 50e3)
+    assert expected_margin < 20
+    assert crossover == pytest.approx(expected_crossover, rel=0.02)
+    assert margin == pytest.approx(expected_margin, abs=1.0)
+
+
+def test_loop_margin_positive_feedback():
+    freq = sweep(1, 100e6)
+    with pytest.raises(measure.MeasureError, match="positive feedback"):
+        measure.loop_margin(freq, -two_pole(freq, 1000, 1e3, 1e6))
+
+
+def test_loop_margin_no_crossover():
+    freq = sweep(1, 100e3)
+    with pytest.raises(measure.MeasureError, match="no crossover"):
+        measure.loop_margin(freq, two_pole(freq, 1000, 1e3, 1e6))
+
+
+def test_loop_margin_no_gain():
+    freq = sweep(1, 100e6)
+    with pytest.raises(measure.MeasureError, match="no gain"):
+        measure.loop_margin(freq, two_pole(freq, 0.5, 1e3, 1e6))
+
+
+def test_loop_margin_falling_frequencies():
+    freq = sweep(1, 100e6)[::-1]
+    with pytest.raises(measure.MeasureError, match="must rise"):
+        measure.loop_margin(freq, two_pole(freq, 1000, 1e3, 1e6))
+
+
+# Pole
+
+@pytest.mark.parametrize("corner", [1e3, 2.5e6])
+def test_pole_3db_one_pole(corner):
+    freq = sweep(1, 1e9)
+    response = 3.0 / (1 + 1j * freq / corner)
+    assert measure.pole_3db(freq, response) == pytest.approx(corner, rel=0.02)
+
+
+def test_pole_3db_out_of_sweep():
+    freq = sweep(1, 1e6)
+    with pytest.raises(measure.MeasureError, match="-3 dB"):
+        measure.pole_3db(freq, 1 / (1 + 1j * freq / 1e8))
+
+
+# Settling and rise
+
+def test_settle_time_exponential():
+    tau = 10e-6
+    time = np.linspace(0, 300e-6, 30001)
+    value = delayed_exponential(time, 0, tau, 1.2)
+    settled = measure.settle_time(time, value, 0, 0.01)
+    assert settled == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settle_time_counts_from_start():
+    tau = 10e-6
+    time = np.linspace(0, 300e-6, 30001)
+    value = delayed_exponential(time, 50e-6, tau, 1.2)
+    settled = measure.settle_time(time, value, 20e-6, 0.01)
+    assert settled == pytest.approx(30e-6 + tau * math.log(100), rel=0.01)
+
+
+def test_settle_time_overshoot():
+    # ramp to 10% above final, then decay back, so the band is first entered on the way up
+    peak_at, tau = 10e-6, 5e-6
+    time = np.linspace(0, 200e-6, 20001)
+    value = np.where(time < peak_at, 1.1 * time / peak_at,
+                     1 + 0.1 * np.exp(-(time - peak_at) / tau))
+    settled = measure.settle_time(time, value, 0, 0.01)
+    assert settled == pytest.approx(peak_at + tau * math.log(10), rel=0.01)
+
+
+def test_settle_time_ringing():
+    # envelope 0.5 exp(-t/tau) crosses 1% at tau ln 50, the last excursion lies just before it
+    tau, period = 20e-6, 4e-6
+    time = np.linspace(0, 1e-3, 100001)
+    value = 1 - 0.5 * np.exp(-time / tau) * np.cos(2 * math.pi * time / period)
+    settled = measure.settle_time(time, value, 0, 0.01)
+    envelope = tau * math.log(50)
+    assert envelope - period / 2 <= settled <= envelope
+
+
+def test_settle_time_never_settles():
+    time = np.linspace(0, 100e-6, 10001)
+    value = 1 + 0.1 * np.sin(2 * math.pi * time / 7e-6)
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        measure.settle_time(time, value, 0, 0.01)
+
+
+def test_settle_time_record_too_short():
+    tau = 10e-6
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        measure.settle_time(time, delayed_exponential(time, 0, tau, 1.2), 0, 0.01)
+
+
+def test_settle_time_start_after_record():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError, match="after the record"):
+        measure.settle_time(time, np.ones_like(time), 20e-6, 0.01)
+
+
+def test_rise_time_exponential():
+    tau = 10e-6
+    time = np.linspace(0, 300e-6, 3001)
+    value = delayed_exponential(time, 30e-6, tau, 1.0)
+    low = measure.rise_time(time, value, 0.1, 10e-6)
+    high = measure.rise_time(time, value, 0.9, 10e-6)
+    assert low == pytest.approx(20e-6 + tau * math.log(10 / 9), rel=0.001)
+    assert high - low == pytest.approx(tau * math.log(9), rel=0.001)
+
+
+def test_rise_time_already_high():
+    time = np.linspace(0, 10e-6, 101)
+    assert measure.rise_time(time, np.ones_like(time), 0.5, 2e-6) == 0.0
+
+
+def test_rise_time_never_reached():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        measure.rise_time(time, 0.2 * np.ones_like(time), 0.5, 0)
+
+
+# Command line
+
+def test_cli_loop(tmp_path):
+    freq = sweep(1, 100e6)
+    write_complex(tmp_path / "loop.dat", freq, loop_vectors(freq))
+    result, figures = run(tmp_path, "loop")
+    assert result.returncode == 0, result.stderr
+    expected_crossover, expected_margin = two_pole_crossover(1000, 1e3, 1e6)
+    assert figures["crossover_khz"] == pytest.approx(expected_crossover / 1e3, rel=0.02)
+    assert figures["phase_margin_deg"] == pytest.approx(expected_margin, abs=1.0)
+    assert figures["pg_pole_mhz"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_cli_startup(tmp_path):
+    time = np.linspace(0, 400e-6, 4001)
+    write_real(tmp_path / "startup.dat", time, startup_vectors(time))
+    result, figures = run(tmp_path, "startup")
+    assert result.returncode == 0, result.stderr
+    tau = 10e-6
+    assert figures["startup_us"] == pytest.approx(20 + 1e6 * tau * math.log(100), rel=0.01)
+    assert figures["dead_us"] == pytest.approx(20 + 1e6 * tau * math.log(10 / 9), rel=0.01)
+    assert figures["slew_us"] == pytest.approx(1e6 * tau * math.log(9), rel=0.01)
+
+
+def test_cli_startup_without_enable(tmp_path):
+    time = np.linspace(0, 400e-6, 4001)
+    vout, en = startup_vectors(time)
+    write_real(tmp_path / "startup.dat", time, [vout, 0 * en])
+    result, _ = run(tmp_path, "startup")
+    assert result.returncode == 1
+    assert "enable never rose" in result.stderr
+
+
+@pytest.mark.parametrize("bench", ["loop", "startup"])
+def test_cli_missing_file(tmp_path, bench):
+    result, _ = run(tmp_path, bench)
+    assert result.returncode == 1
+    assert "no such file" in result.stderr
+
+
+def test_cli_garbled_line(tmp_path):
+    freq = sweep(1, 100e6)
+    write_complex(tmp_path / "loop.dat", freq, loop_vectors(freq))
+    lines = (tmp_path / "loop.dat").read_text().splitlines()
+    lines[20] = lines[20].replace("e+", "x+", 1)
+    (tmp_path / "loop.dat").write_text("\n".join(lines) + "\n")
+    result, _ = run(tmp_path, "loop")
+    assert result.returncode == 1
+    assert "loop.dat:21: not a number row" in result.stderr
+
+
+@pytest.mark.parametrize("vectors", [3, 5])
+def test_cli_wrong_column_count(tmp_path, vectors):
+    freq = sweep(1, 100e6)
+    write_complex(tmp_path / "loop.dat", freq, (loop_vectors(freq) * 2)[:vectors])
+    result, _ = run(tmp_path, "loop")
+    assert result.returncode == 1
+    assert "columns, expected 12" in result.stderr
+
+
+def test_cli_short_row(tmp_path):
+    time = np.linspace(0, 400e-6, 4001)
+    write_real(tmp_path / "startup.dat", time, startup_vectors(time))
+    lines = (tmp_path / "startup.dat").read_text().splitlines()
+    lines[100] = " ".join(lines[100].split()[:3])
+    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    result, _ = run(tmp_path, "startup")
+    assert result.returncode == 1
+    assert "row 101 has 3 columns" in result.stderr
+
+
+def test_cli_real_file_for_complex_bench(tmp_path):
+    # a transient table of 6 vectors has the 12 columns of the loop file
+    time = np.linspace(0, 400e-6, 401)
+    write_real(tmp_path / "loop.dat", time, startup_vectors(time) * 3)
+    result, _ = run(tmp_path, "loop")
+    assert result.returncode == 1
+    assert "scale column" in result.stderr
+
+
+def test_cli_empty_file(tmp_path):
+    (tmp_path / "loop.dat").write_text("\n")
+    result, _ = run(tmp_path, "loop")
+    assert result.returncode == 1
+    assert "empty" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [[], ["noise"], ["loop", "startup"]])
+def test_cli_usage(tmp_path, arguments):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT)] + arguments, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "usage" in result.stderr
