@@ -1,9 +1,9 @@
 * regulator with its sources and its load
 * Every deck adds the code lines, from the trim logic or forced, and sets EN itself.
-.param iload=10m code=16
+.param iload=10m code=16 ripple_amp=0
 
 * 1.8 V supply through the package and grid
-Vsup vsup 0 dc {vdd}
+Vsup vsup 0 dc {vdd} sin({vdd} {ripple_amp} 125meg)
 Rsup vsup vin 0.5
 
 * bench reference, bias current and trim target

@@ -317,10 +317,55 @@ def test_cli_empty_file(tmp_path):
     assert "empty" in result.stderr
 
 
-@pytest.mark.parametrize("arguments", [[], ["noise"], ["loop", "startup"]])
+@pytest.mark.parametrize("arguments", [[], ["ripple"], ["loop", "startup"]])
 def test_cli_usage(tmp_path, arguments):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(SCRIPT)] + arguments, env=env,
                             capture_output=True, text=True)
     assert result.returncode == 2
     assert "usage" in result.stderr
+
+
+# noise groups
+
+NOISE_TEXT = """onoise_total = 1e-5
+onoise_total.m.xanalog.xdrive.xd.msky130_fd_pr__pfet_01v8 = 3e-6
+onoise_total.m.xanalog.xdrive.xd.msky130_fd_pr__pfet_01v8.id = 2.9e-6
+onoise_total.m.xanalog.xdrive.xs.msky130_fd_pr__nfet_01v8 = 1e-6
+onoise_total.m.xanalog.xamp.xm1.msky130_fd_pr__nfet_01v8 = 4e-6
+onoise_total.m.xanalog.xamp.xm2.msky130_fd_pr__nfet_01v8 = 3e-6
+onoise_total_r.xanalog.xladder.xrb1.x0.rbody = 2e-6
+onoise_total_r.xanalog.xladder.xrb1.x0.rbody_thermal = 2e-6
+"""
+
+
+def test_noise_groups_add_power_and_skip_generators():
+    groups = measure.noise_groups(NOISE_TEXT)
+    assert groups["amplifier"] == pytest.approx(5e-6, rel=1e-9)
+    assert groups["diode"] == pytest.approx(3e-6, rel=1e-9)
+    assert groups["sink"] == pytest.approx(1e-6, rel=1e-9)
+    assert groups["ladder"] == pytest.approx(2e-6, rel=1e-9)
+    assert "drive_other" not in groups
+
+
+def test_noise_groups_without_devices_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_groups("onoise_total = 1e-5\n")
+
+
+def test_noise_groups_garbled_value_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_groups("onoise_total.m.xanalog.xamp.xm1.msky130_fd_pr__nfet_01v8 = 4e-6x\n")
+
+
+def test_noise_cli(tmp_path):
+    (tmp_path / "noise.txt").write_text(NOISE_TEXT)
+    result, figures = run(tmp_path, "noise")
+    assert result.returncode == 0
+    assert figures["noise_amplifier_uv"] == pytest.approx(5.0)
+    assert figures["noise_diode_uv"] == pytest.approx(3.0)
+
+
+def test_noise_cli_missing_file(tmp_path):
+    result, _ = run(tmp_path, "noise")
+    assert result.returncode == 1

@@ -7,6 +7,9 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 N_SMALL = "W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 P_SMALL = "W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
+# Tap gates are wide: their channel noise lands on FB, at the amplifier input.
+N_GATE = "W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+P_GATE = "W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 
 # Code 16 taps 100 kOhm of 140 kOhm (1.400 V from 1.00 V). A code step is 214 Ohm (3 mV at 1.40 V)
 # and the half-step node sits 107 Ohm above its code's tap.
@@ -33,8 +36,8 @@ def inverter(name, out, inp):
 
 def gate(name, a, b, on, off):
     return [
-        f"X{name}N {a} {on} {b} VSS {NFET} {N_SMALL}",
-        f"X{name}P {a} {off} {b} VIN {PFET} {P_SMALL}",
+        f"X{name}N {a} {on} {b} VSS {NFET} {N_GATE}",
+        f"X{name}P {a} {off} {b} VIN {PFET} {P_GATE}",
     ]
 
 

@@ -2,6 +2,7 @@
 """Figures that ngspice's own measures don't give, read from wrdata files in the run folder."""
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -136,10 +137,48 @@ def rise_time(time, value, level, start):
     return max(crossing, start) - start
 
 
+NOISE_GROUPS = {
+    "xdrive.xd": "diode",
+    "xdrive.xs": "sink",
+    "xdrive": "drive_other",
+    "xamp": "amplifier",
+    "xladder": "ladder",
+    "xbias": "bias",
+    "xfilt": "filter",
+    "xpass": "pass",
+    "xcmp": "comparator",
+}
+MOS_TOTAL = re.compile(r"onoise_total\.m\.xanalog\.(\S+?)\.msky130_fd_pr__\w+\s*=\s*(\S+)$")
+RES_TOTAL = re.compile(r"onoise_total_r\.xanalog\.(\S+?)\.rbody\s*=\s*(\S+)$")
+
+
+def noise_groups(text):
+    """Integrated output noise of each block (V rms), from ngspice's per-device totals of a .noise run."""
+    groups = {}
+    for line in text.splitlines():
+        match = MOS_TOTAL.match(line.strip()) or RES_TOTAL.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"noise: not a number: {line.strip()}") from None
+        path = match[1]
+        for prefix, name in NOISE_GROUPS.items():
+            if path == prefix or path.startswith(prefix + "."):
+                groups[name] = groups.get(name, 0.0) + value ** 2
+                break
+        else:
+            groups["other"] = groups.get("other", 0.0) + value ** 2
+    if not groups:
+        raise MeasureError("noise: no device totals found")
+    return {name: math.sqrt(power) for name, power in groups.items()}
+
+
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if len(argv) != 2 or argv[1] not in ("loop", "startup"):
-        print("usage: measure.py loop|startup", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("loop", "startup", "noise"):
+        print("usage: measure.py loop|startup|noise", file=sys.stderr)
         return 2
     try:
         if argv[1] == "loop":
@@ -148,6 +187,12 @@ def main(argv):
             print(f"crossover_khz = {crossover / 1e3:.4g}")
             print(f"phase_margin_deg = {margin:.4g}")
             print(f"pg_pole_mhz = {pole_3db(freq, pg / ea) / 1e6:.4g}")
+        elif argv[1] == "noise":
+            path = folder / "noise.txt"
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file")
+            for name, value in sorted(noise_groups(path.read_text()).items()):
+                print(f"noise_{name}_uv = {value * 1e6:.4g}")
         else:
             time, vout, en = read_wrdata(folder / "startup.dat", 2)
             rising = np.nonzero(en > 0.5 * en.max())[0]

@@ -1,0 +1,16 @@
+output ripple at 10 mA for 100 mV p-p at 125 MHz on the supply
+.include design/ldo_analog.spice
+.include benches/bench_code.spice
+.include benches/fixture.spice
+.include benches/forced.spice
+Ven en_src 0 dc {vdd}
+Ren en_src en 1k
+.param iload=10m ripple_amp=0.05
+
+.control
+tran 0.1n 2u 0 0.1n
+meas tran ripple_pp pp v(vout) from=1u to=2u
+let ripple_mvpp = ripple_pp*1e3
+print ripple_mvpp
+.endc
+.end
