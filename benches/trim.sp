@@ -19,6 +19,7 @@ Cpins2 clk 0 5f
 
 .control
 tran 20n 125u
+meas tran vout_mid avg v(vout) from=15u to=19u
 meas tran done_at when v(done)=0.9 rise=1
 meas tran vout_trimmed avg v(vout) from=115u to=125u
 meas tran vtarget_v avg v(vtarget) from=115u to=125u

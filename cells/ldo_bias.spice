@@ -26,7 +26,7 @@ XRS3 ss2 ss3 VSS sky130_fd_pr__res_high_po_0p35 l=26
 XRS4 ss3 ss4 VSS sky130_fd_pr__res_high_po_0p35 l=26
 XRS5 ss4 ss5 VSS sky130_fd_pr__res_high_po_0p35 l=26
 XRS6 ss5 VREF_SS VSS sky130_fd_pr__res_high_po_0p35 l=26
-XCS VREF_SS VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 mult=4 m=4
+XCS VREF_SS VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 mult=20 m=20
 
 * discharge while disabled
 XDIS VREF_SS enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

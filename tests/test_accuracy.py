@@ -1,0 +1,73 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "tools" / "accuracy.py"
+spec = importlib.util.spec_from_file_location("accuracy", SCRIPT)
+accuracy = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(accuracy)
+
+
+def sweep_text(outputs, check=1.4):
+    lines = [f"check 27.0 1.8 5 {check}"]
+    for index, vout in enumerate(outputs):
+        lines.append(f"point {index} 1.8 2 {vout}")
+    return "\n".join(["Doing analysis", *lines, "Note: done"])
+
+
+def test_trim_header_sets_trim_conditions():
+    text = "* corner\n.option seed=3\n.temp -40\n.param vdd=1.71\n.param other=1\n"
+    out = accuracy.trim_header(text)
+    assert ".temp 27\n" in out
+    assert ".param vdd=1.8\n" in out
+    assert ".temp -40" not in out and "vdd=1.71" not in out
+    assert ".param other=1" in out
+
+
+def test_trim_header_without_temperature_fails():
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.trim_header(".param vdd=1.71\n")
+
+
+def test_figures_read_print_and_meas_lines():
+    values = accuracy.figures("code = 1.300000e+01\nvout_mid            =  1.401e+00 from= 1.5e-05 to= 1.9e-05\nnoise line\n")
+    assert values == {"code": 13.0, "vout_mid": 1.401}
+
+
+def test_worst_error_known_answer():
+    outputs = [1.400] * 16 + [1.421, 1.386]
+    # 21 mV high is 1.5 %, 14 mV low is 1.0 %
+    assert accuracy.worst_error_pct(accuracy.sweep_points(sweep_text(outputs))) == pytest.approx(1.5)
+
+
+def test_worst_error_either_order():
+    high_first = [1.386, 1.421] + [1.400] * 16
+    low_first = [1.421, 1.386] + [1.400] * 16
+    for outputs in (high_first, low_first):
+        assert accuracy.worst_error_pct(accuracy.sweep_points(sweep_text(outputs))) == pytest.approx(1.5)
+    assert accuracy.worst_error_pct(accuracy.sweep_points(sweep_text([1.379] + [1.4] * 17))) == pytest.approx(1.5)
+
+
+def test_missing_points_fail():
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.worst_error_pct(accuracy.sweep_points(sweep_text([1.4] * 17)))
+
+
+def test_garbled_point_fails():
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.sweep_points("point 27 1.8 2 1.4x\n")
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.sweep_points("point 27 1.8 1.4\n")
+
+
+def test_check_point():
+    assert accuracy.check_output(accuracy.sweep_points(sweep_text([1.4] * 18, check=1.4012))) == pytest.approx(1.4012)
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.check_output(accuracy.sweep_points("point 27 1.8 2 1.4\n"))
+
+
+def test_command_without_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert accuracy.main() == 2

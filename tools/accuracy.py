@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Accuracy bench: the production trim at 27 C, 1.8 V and 5 mA, then the output over line, load and temperature.
+
+The trim logic runs in Icarus, which can't be started twice in one ngspice process, so the trim and the sweep
+are separate runs of the same netlist and seed. Both runs check the output at code 16 under trim conditions,
+which shows that they drew the same mismatch.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TARGET = 1.400
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+CHECK_LIMIT = 0.5e-3
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class AccuracyError(Exception):
+    pass
+
+
+def trim_header(text):
+    """The corner's header with the temperature and supply of the production trim."""
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+$", f".temp {TRIM_TEMP:g}", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=\S+$", f".param vdd={TRIM_VDD:g}", text)
+    if temps != 1 or supplies != 1:
+        raise AccuracyError("header: expected one .temp line and one .param vdd line")
+    return text
+
+
+def figures(text):
+    """The 'name = number' lines that ngspice printed."""
+    values = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            pass
+    return values
+
+
+def sweep_points(text):
+    """Check and sweep lines of the sweep deck: (kind, temp, supply, load_ma, vout)."""
+    points = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("check", "point"):
+            if len(words) != 5:
+                raise AccuracyError(f"sweep: garbled line: {line}")
+            try:
+                points.append((words[0], *map(float, words[1:])))
+            except ValueError:
+                raise AccuracyError(f"sweep: garbled line: {line}") from None
+    return points
+
+
+def worst_error_pct(points, count=18):
+    """Worst |VOUT/1.400 V - 1| in percent over the sweep points; every point must be there."""
+    outputs = [point[4] for point in points if point[0] == "point"]
+    if len(outputs) != count:
+        raise AccuracyError(f"sweep: {len(outputs)} points, expected {count}")
+    return max(abs(vout / TARGET - 1) * 100 for vout in outputs)
+
+
+def check_output(points):
+    checks = [point[4] for point in points if point[0] == "check"]
+    if len(checks) != 1:
+        raise AccuracyError("sweep: no check point")
+    return checks[0]
+
+
+def run_deck(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    bad = re.search(r"(?m)^(Error|.*mismatched|.*simulation\(s\) aborted).*$", done.stdout + done.stderr)
+    if done.returncode != 0 or bad:
+        raise AccuracyError(f"{name}: ngspice failed ({bad[0] if bad else done.returncode}); see {log}")
+    return done.stdout
+
+
+def deck(title, header, netlist, body):
+    return f"{title}\n.include {header}\n.include {netlist}\n" + body
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"accuracy.py: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        trim_copy = folder / "header_trim.spice"
+        trim_copy.write_text(trim_header(header.read_text()))
+
+        # trim, with the logic's model path made absolute
+        logic = (ROOT / "design/ldo_trim_logic.spice").read_text().replace("$ROOT", str(ROOT))
+        (folder / "ldo_trim_logic.spice").write_text(logic)
+        trim_body = (ROOT / "benches/trim.sp").read_text().split("\n", 1)[1]
+        trim_body = trim_body.replace(".include design/ldo_trim_logic.spice", f".include {folder / 'ldo_trim_logic.spice'}")
+        trim = figures(run_deck(folder, "trim", deck("production trim", trim_copy, netlist, trim_body)))
+        for name in ("code", "error_mv", "vout_mid"):
+            if name not in trim:
+                raise AccuracyError(f"trim: no {name} printed")
+        code = int(round(trim["code"]))
+
+        # sweeps at the trimmed code and at code 16
+        sweep_body = (ROOT / "benches/accuracy_sweep.sp").read_text().split("\n", 1)[1]
+        results = {}
+        for label, value in (("trimmed", code), ("untrimmed", 16)):
+            body = sweep_body.replace(".include benches/forced.spice", f".include benches/forced.spice\n.param code={value}")
+            results[label] = sweep_points(run_deck(folder, f"sweep_{label}", deck(f"sweep at code {value}", header, netlist, body)))
+
+        drift = abs(check_output(results["untrimmed"]) - trim["vout_mid"])
+        if drift > CHECK_LIMIT:
+            raise AccuracyError(f"the sweep's code-16 output differs from the trim run's by {drift * 1e3:.3f} mV")
+
+        print(f"trim_code = {code}")
+        print(f"trim_error_mv = {trim['error_mv']:.4g}")
+        print(f"trimmed_error_pct = {worst_error_pct(results['trimmed']):.4g}")
+        print(f"untrimmed_error_pct = {worst_error_pct(results['untrimmed']):.4g}")
+        print(f"run_match_mv = {drift * 1e3:.3g}")
+    except (AccuracyError, OSError) as error:
+        print(f"accuracy.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
