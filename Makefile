@@ -2,8 +2,20 @@
 
 RTL_BUILD := build/rtl
 IVERILOG  := iverilog -g2012
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+CONFIG    := signoff/ldo.toml
 
-.PHONY: rtl logic-smoke
+# VTARGET in 0.25 mV steps over one code step around code 13 at tt, then at codes 0 and 31
+TRIM_STEPS := 1.3980,1.39825,1.3985,1.39875,1.3990,1.39925,1.3995,1.39975,1.4000,1.40025,1.4005,1.40075,1.4010,1.3400,1.4620
+
+.PHONY: all trim rtl logic-smoke unit test trim-steps clean
+
+all: trim
+
+# main job: the trim search on transistors at tt, printing the code and the trimmed output
+trim: rtl
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
 rtl: $(RTL_BUILD)/ldo_trim_cosim.vvp
 
@@ -17,3 +29,27 @@ logic-smoke: $(RTL_BUILD)/ldo_trim_ctrl_tb
 $(RTL_BUILD)/ldo_trim_ctrl_tb: tests/ldo_trim_ctrl_tb.sv rtl/ldo_trim_ctrl.sv
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -s ldo_trim_ctrl_tb -o $@ $^
+
+cells/ldo_ladder.spice: tools/gen_ladder.py
+	$(PYTHON) tools/gen_ladder.py
+
+benches/bench_code.spice: tools/gen_bench_code.py
+	$(PYTHON) tools/gen_bench_code.py
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# what CI runs: own tests, logic smoke test, then the whole sign-off
+test: rtl unit logic-smoke
+	mkdir -p build
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_run.log
+	$(PYTHON) tools/bench_times.py build/signoff/ldo
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+trim-steps: rtl
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at vtarget=$(TRIM_STEPS) 2>&1 | tee build/trim_steps.log
+
+clean:
+	rm -rf build

@@ -1,6 +1,6 @@
 * regulator with its sources and its load
 * Every deck adds the code lines, from the trim logic or forced, and sets EN itself.
-.param iload=10m code=16 ripple_amp=0
+.param iload=10m code=16 ripple_amp=0 vtarget=1.4
 
 * 1.8 V supply through the package and grid
 Vsup vsup 0 dc {vdd} sin({vdd} {ripple_amp} 125meg)
@@ -11,7 +11,7 @@ Vref vref_src 0 dc 1.0
 Rref vref_src vref 1k
 Ibias vin ibias dc 2u
 Rbias vin ibias 20meg
-Vtarget vtarget_src 0 dc 1.4
+Vtarget vtarget_src 0 dc {vtarget}
 Rtarget vtarget_src vtarget 1k
 
 * regulator; FB and INN meet through Vinj, which the loop bench drives

@@ -11,7 +11,7 @@ XIP2 en_on enb VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436
 XD PG PG VIN VIN sky130_fd_pr__pfet_01v8 W=22.5 L=0.35 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * sink, long L for output resistance, large area for its 1/f noise
-XS PG EA_OUT limit VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS PG EA_OUT limit VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * current limit, 50 bias units (100 uA, about 15 mA out); in triode below the limit
 * The pass runs at a lower Vsd than its diode, so its mirror ratio is nearer 150 than 200 at the limit.

@@ -1,0 +1,65 @@
+Design notes
+============
+
+Failures met while building the first circuit, each with its cause and the fix taken. Figures are from
+``signoff sim`` runs of the schematic at tt unless a corner is named.
+
+Amplifier saturated at 10 mA
+  The first operating point left EA_OUT at its upper limit and FB 20 mV low. The pass device runs at a Vsd of
+  0.4 V while its diode sits at about 1 V, so with the pfet's short Early voltage the mirror gives nearer 150:1
+  than 200:1 and the sink needs more current than planned. The 76 uA limiter then cut in. The sink was widened
+  (W/L 2, now 8/4 um) and the limiter raised to 50 bias units.
+
+MOS capacitor with no capacitance in AC
+  With C_EA as 88 units of nfet_01v8 (20 x 20 um) the 2 mA crossover came out at 4.8 MHz. The operating point
+  reports a Cgg of 74 pF, yet an AC current into the gate sees only the overlap capacitance (about 8 fF for a
+  20 um wide device, whatever its length). C_EA is now 48 stacked MIM pairs, about 170 pF, which costs area that
+  the layout will have to find under the output capacitor.
+
+Icarus runs once per ngspice process
+  d_cosim with Icarus cannot restart: a second analysis in the same run prints "This VVP simulation has already
+  run and can not be reused" and the logic's outputs go unknown. The AC, noise and fixed-code transient benches
+  therefore drive the code lines from ``benches/bench_code.spice`` (resistors standing for the logic's output
+  drive at a forced code). The accuracy bench runs the trim and the sweep as separate ngspice runs of one netlist
+  and seed, and fails unless both give the same code-16 output within 0.5 mV.
+
+Logic outputs unknown at the operating point
+  The DAC bridges give their undefined level (half of VIN) until the transient starts, so every select line is
+  at 0.9 V in the operating point and the regulator starts 340 mV high. The trim bench waits 20 us on code 16
+  before start. Benches that only need a fixed code use the static code lines.
+
+Bridge glitches counted as clock edges
+  An adc_bridge gives X between its thresholds, and 0 to X and X to 1 are both rising edges in Verilog, so the
+  search saw two clock edges per period and finished in 75 us instead of 91 us. The d_cosim wrapper now holds
+  the last valid level of each input.
+
+Native follower under HSPICE compatibility
+  The sign-off runs set ``ngbehavior=hsa``, which moves the nfet_03v3_nvt operating point: VFILT fell from 1.66
+  to 1.57 V at 10 mA. The standard-Vt mirror (Vsg near 1.1 V at L 2 um) then pushed the input pair into triode
+  and PSRR at 10 mA fell to 25 dB. The mirror is now pfet_01v8_lvt and the follower twice as wide.
+
+Amplifier supply rejection
+  With the loop gain raised, PSRR at 10 mA stopped improving near 40 dB. Injecting on VFILT alone showed that
+  its path dominated: a current-mirror OTA refers a supply step to its input as gds4/gm. The mirror went from
+  L 2 um to L 4 um (lvt, W/L kept), which gave 41.5 dB at tt.
+
+Bias noise through the current limiter
+  The first noise run gave 144 uV, 113 uV of it from the bias diode. The limiter sits in triode under the sink,
+  so noise on its gate moves the sink current above the loop's bandwidth. A 290 kOhm, 10 pF filter on the
+  limiter gate took the total to 92 uV. A larger sink (8/4 um) for its 1/f noise and wider tap gates on FB gave
+  80 uV. The rest is mostly the diode, mirrored 200 times, and the stretch and binding noise rows stay open.
+
+Comparator decisions biased by the latch state
+  The SR latch's NAND inputs loaded the StrongARM outputs with a capacitance that depends on the stored state,
+  and every decision repeated the previous one, so the first trim ended at code 16 with 8.8 mV of error. The
+  latch outputs now drive inverters into a NOR SR latch.
+
+Comparator held balanced by the simulator
+  After that change the StrongARM stayed at its balanced point for the whole strobe. Its regeneration time
+  constant was about 10 ps, and a 20 ns time step damps that growth numerically. One pF of MIM on each latch
+  output slows regeneration to a few ns, which the strobe easily allows, and the trim bench resolves at its
+  normal step.
+
+Soft-start capacitor
+  The first startup run settled in 16 us, much faster than the 15 us time constant allows. The capacitor had
+  been drawn as 4 units of 50 x 50 um (20 pF) instead of 20 units (100 pF).

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner
+(headroom, stability, supply rejection, noise, trim sequence and CPU time). A second reading of the plan and the
+specification followed, with three more cases (T1 to T3). Each finding below was checked against the plan's own
+numbers, and no limit was eased. The "Covered by" column names the bench, make target or run that shows the case;
+the figures are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - At tt and 2 mA a C_EA of tens of pF against a 4 uA tail puts the crossover near 1 MHz, above the output
+       pole, and leaves almost no phase margin.
+     - serious
+     - C_EA is sized from the real forward gain, tau = beta A / (2 pi f_u). It is 170 pF of stacked MIM, because
+       the kit's nfet shows only overlap capacitance in ngspice AC (see design_notes.rst). The 2 mA crossover is
+       270 kHz at tt.
+     - ``loop`` bench at 2 and 10 mA at every corner, printing crossover, phase margin and PG pole.
+   * - DR2
+     - At 10 mA and 10 kHz a fixed tail lets the loop gain fall with load, and with the pfet's real gds the
+       rejection ends near 29 to 38 dB against 40.
+     - serious
+     - Load-following tail from a PMOS replica on PG. The amplifier mirror is lvt at L 4 um to hold its own
+       VFILT rejection.
+     - ``psrr`` bench at 2 and 10 mA at every corner, printing crossover, loop gain at 10 kHz, VFILT/VIN and the
+       pass gds.
+   * - DR3
+     - At 10 mA the diode and sink noise mirrored 200 times gives 63 to 82 uV with a fixed tail.
+     - serious
+     - Load-following tail, large-area sink, filtered limiter bias, wide tap gates. The 200:1 ratio stays.
+     - ``noise`` bench at every corner, printing the diode, sink, pass, amplifier, ladder and bias groups.
+   * - DR4
+     - At ss_cold and 2 mA gm rises as 1/T, the crossover grows 1.3 to 1.5 times and a pass device at L 0.5 um
+       puts the PG pole near 1 MHz.
+     - serious
+     - Pass L 0.35 um; 2 mA crossover set near 270 kHz at tt; feed-forward zero on the ladder.
+     - ``loop`` bench at ss_cold (PG pole printed). The ff, -40 C crossing and the passive crossings are not run
+       yet and stand in signoff/pending.
+   * - DR5
+     - Keeping the bit while VOUT is below VTARGET truncates, so the trim error reaches a whole 3 mV step; with
+       the usual tap order the search also runs the wrong way.
+     - serious
+     - Half-step trial taps (HALF) so the search rounds; a raised code raises VOUT.
+     - ``trim`` bench; ``make trim-steps`` steps VTARGET in 0.25 mV over one code step and at codes 0 and 31.
+   * - DR6
+     - Trim transients with a soft-start ramp and 36 accuracy runs push CI far past its time.
+     - serious (aim)
+     - Trim benches start settled with EN high; static code lines in startup, iq and ripple; 2 us ripple window.
+     - Bench times in the CI log and in the README.
+   * - DR7
+     - The amplifier's own supply path is -47 dB at tt and -42.5 dB at ff_hot, not below -50 dB.
+     - moderate
+     - Path budgeted with its 1/beta gain; long-L lvt mirror. The model bench is not built yet.
+     - ``psrr`` bench prints VFILT/VIN at 10 kHz. Model agreement is pending.
+   * - DR8
+     - EN high while VIN ramps winds the amplifier up; enable at ss_cold waits for EA_OUT to slew a large C_EA.
+     - moderate
+     - EN must follow a valid VIN (datasheet rule, datasheet pending); EA_OUT is parked on NBIAS while disabled.
+     - ``startup`` bench prints dead time and slew separately. The VIN-ramp make target is not built yet.
+   * - DR9
+     - At 1 MHz and 10 mA the feedthrough is gds-limited and the loop has no gain, so rejection is about 6 to 9 dB
+       against the 20 dB stretch row.
+     - moderate
+     - None within the specified topology; the stretch row is printed as unmet.
+     - ``psrr`` bench, psrr_1m_10ma_db.
+   * - T1
+     - In use the part is reset and forced with no trim clock. If reset or force were clocked, or half and
+       cmp_en fell only with done, the ladder would sit at code 16 or half a step low.
+     - serious
+     - Asynchronous reset to code 16 with half, cmp_en and cmp_clk low; force selects code_in combinationally and
+       holds half and cmp_en low.
+     - ``startup`` bench: reset with a static clock, code 22 forced, prints SEL22, HALF and CMP_EN levels and the
+       final output. Logic smoke test in Icarus.
+   * - T2
+     - A trim started soon after EN compares a soft-starting output and ends with done high on a wrong code.
+     - serious
+     - Rule: EN high for at least 300 us before start. After done the tester forces the code, measures VOUT and
+       rejects a part outside the rounding and comparator-offset allowance.
+     - Production trim procedure, not written yet (pending).
+   * - T3
+     - A tail current proportional to load cannot give both the 2 mA phase margin and the 10 mA rejection.
+     - serious
+     - A fixed 12 uA is taken from the replica current, so the load-following part is near zero at 2 mA and
+       grows to about 30 uA at 10 mA.
+     - ``psrr`` and ``loop`` benches at 2 and 10 mA.
