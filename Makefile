@@ -5,8 +5,10 @@ IVERILOG  := iverilog -g2012
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 CONFIG    := signoff/ldo.toml
+SHELL     := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
-# VTARGET in 0.25 mV steps over one code step around code 13 at tt, then at codes 0 and 31
+# VTARGET in 0.25 mV steps over one code step near the tt trim code, then beyond codes 0 and 31
 TRIM_STEPS := 1.3980,1.39825,1.3985,1.39875,1.3990,1.39925,1.3995,1.39975,1.4000,1.40025,1.4005,1.40075,1.4010,1.3400,1.4620
 
 .PHONY: all trim rtl logic-smoke unit test trim-steps clean

@@ -9,12 +9,12 @@ XKAP2 clkn EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 
 XKIN clk_on clkn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKIP clk_on clkn VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preamplifier, gain about 7, outputs near VIN - 0.25 V
-* W L 8 x 1 keeps the pair's offset sigma under 2 mV.
-XPA da INP ptail VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB db INN ptail VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA VIN da VSS sky130_fd_pr__res_high_po_0p35 l=50
-XRB VIN db VSS sky130_fd_pr__res_high_po_0p35 l=50
+* preamplifier, gain about 12, outputs near VIN - 0.75 V
+* The gain divides the latch's own offset, which is large for its small devices.
+XPA da INP ptail VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPB db INN ptail VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRA VIN da VSS sky130_fd_pr__res_high_po_0p35 l=150
+XRB VIN db VSS sky130_fd_pr__res_high_po_0p35 l=150
 
 * preamplifier tail, five bias units (10 uA)
 XT1 ptail NBIAS_CMP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,8 +25,8 @@ XT5 ptail NBIAS_CMP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4
 
 * StrongARM latch
 XL0 ltail clk_on VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL1 x1 da ltail VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL2 x2 db ltail VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1 x1 da ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2 x2 db ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3 o1 o2 x1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL4 o2 o1 x2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL5 o1 o2 VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

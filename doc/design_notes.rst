@@ -63,3 +63,10 @@ Comparator held balanced by the simulator
 Soft-start capacitor
   The first startup run settled in 16 us, much faster than the 15 us time constant allows. The capacitor had
   been drawn as 4 units of 50 x 50 um (20 pF) instead of 20 units (100 pF).
+
+Comparator offset under mismatch
+  The first sign-off run with 12 mismatch samples gave trim errors up to 14.8 mV (about 7 mV sigma) and a
+  trimmed error of 1.6 % at ff_hot. The preamplifier's gain was only 4, so the StrongARM's minimum-size input
+  pair (2/0.15 um) set the offset. The preamplifier now has 150 kOhm loads and a 16/2 um pair (gain about 12),
+  and the latch inputs are 4/0.5 um. At tt the trim error is at most 3.1 mV over the 12 samples and the trimmed
+  error at most 0.83 %.
