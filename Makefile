@@ -9,7 +9,8 @@ SHELL     := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 # VTARGET in 0.25 mV steps over one code step near the tt trim code, then beyond codes 0 and 31
-TRIM_STEPS := 1.3980,1.39825,1.3985,1.39875,1.3990,1.39925,1.3995,1.39975,1.4000,1.40025,1.4005,1.40075,1.4010,1.3400,1.4620
+TRIM_STEPS := 1.3980,1.39825,1.3985,1.39875,1.3990,1.39925,1.3995,1.39975,1.4000,1.40025,1.4005,1.40075,1.4010
+TRIM_ENDS  := 1.3400,1.4620
 
 .PHONY: all trim rtl logic-smoke unit test trim-steps clean
 
@@ -52,6 +53,11 @@ test: rtl unit logic-smoke
 trim-steps: rtl
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at vtarget=$(TRIM_STEPS) 2>&1 | tee build/trim_steps.log
+	# targets outside the code range miss their rows by design; the search must end at code 0 and code 31
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at vtarget=$(TRIM_ENDS) > build/trim_ends.log 2>&1 || true
+	cat build/trim_ends.log
+	grep -q 'vtarget=1.34: .*, code=0,' build/trim_ends.log
+	grep -q 'vtarget=1.462: .*, code=31,' build/trim_ends.log
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ the figures are in the README's results table.
      - serious
      - C_EA is sized from the real forward gain, tau = beta A / (2 pi f_u). It is 170 pF of stacked MIM, because
        the kit's nfet shows only overlap capacitance in ngspice AC (see design_notes.rst). The 2 mA crossover is
-       270 kHz at tt.
+       349 kHz at tt, 283 kHz at ff_hot and 373 kHz at ss_cold, with at least 56.9 degrees of phase margin.
      - ``loop`` bench at 2 and 10 mA at every corner, printing crossover, phase margin and PG pole.
    * - DR2
      - At 10 mA and 10 kHz a fixed tail lets the loop gain fall with load, and with the pfet's real gds the
@@ -41,7 +41,8 @@ the figures are in the README's results table.
      - At ss_cold and 2 mA gm rises as 1/T, the crossover grows 1.3 to 1.5 times and a pass device at L 0.5 um
        puts the PG pole near 1 MHz.
      - serious
-     - Pass L 0.35 um; 2 mA crossover set near 270 kHz at tt; feed-forward zero on the ladder.
+     - Pass L 0.35 um; feed-forward zero on the ladder. At ss_cold and 2 mA the crossover is 373 kHz and the PG
+       pole 3.7 MHz.
      - ``loop`` bench at ss_cold (PG pole printed). The ff, -40 C crossing and the passive crossings are not run
        yet and stand in signoff/pending.
    * - DR5
@@ -91,3 +92,15 @@ the figures are in the README's results table.
      - A fixed 12 uA is taken from the replica current, so the load-following part is near zero at 2 mA and
        grows to about 30 uA at 10 mA.
      - ``psrr`` and ``loop`` benches at 2 and 10 mA.
+
+Trim steps at tt
+----------------
+
+``make trim-steps`` was run at tt on 2026-12-24 (schematic, trim logic in Icarus). Codes 11 and 12 give 1.3972 V
+and 1.3998 V, a step of 2.6 mV whose midpoint is 1.3985 V. The search chose code 11 up to a VTARGET of 1.39825 V
+and code 12 from 1.3985 V, so it rounds to the nearer code within the 0.25 mV step of the run, and the trim error
+over the stepped range was at most 1.25 mV, half a code step. A VTARGET of 1.340 V ended at code 0 (1.3698 V)
+and 1.462 V at code 31 (1.4500 V), each with done high at 100.5 us; those two miss the trim rows by design, as
+they lie outside the code range. At tt the range is 1.370 to 1.450 V. In the CI run of the same day the 36
+accuracy samples trimmed to codes 9 to 15, well inside the range; the code range is asymmetric because the mid
+code gives 1.410 V at tt.
