@@ -29,8 +29,13 @@ meas tran code2_v avg v(code2) from=115u to=125u
 meas tran code1_v avg v(code1) from=115u to=125u
 meas tran code0_v avg v(code0) from=115u to=125u
 let code = 16*(code4_v gt 0.9) + 8*(code3_v gt 0.9) + 4*(code2_v gt 0.9) + 2*(code1_v gt 0.9) + (code0_v gt 0.9)
-let error_mv = abs(vout_trimmed - vtarget_v)*1e3
 let done_us = done_at*1e6
+* the code and output are read from 115 us; a search that ends later, or never, gives no error
+if done_us < 110
+  let error_mv = abs(vout_trimmed - vtarget_v)*1e3
+else
+  echo "trim: done did not rise by 110 us"
+end
 print code error_mv done_us
 .endc
 .end

@@ -11,6 +11,8 @@ XCBP cmp_on cmpb VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.24
 
 * bench current into the unit diode
 * NBIAS stays biased while disabled: the amplifier parks its output on it.
+* XD is the 2 uA unit that every tail and limiter copies; L 2 um for matching and output resistance.
+* XRI, about 1.8 kOhm, keeps the pin and NBIAS separate nodes and damps pin-side ringing on the bias line.
 XD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRI IBIAS NBIAS VSS sky130_fd_pr__res_high_po_0p35 l=1
 
@@ -28,6 +30,6 @@ XRS5 ss4 ss5 VSS sky130_fd_pr__res_high_po_0p35 l=26
 XRS6 ss5 VREF_SS VSS sky130_fd_pr__res_high_po_0p35 l=26
 XCS VREF_SS VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 mult=20 m=20
 
-* discharge while disabled
+* discharge while disabled, about 1 us for the 100 pF; L 0.5 um for little leakage when off
 XDIS VREF_SS enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -15,7 +15,7 @@ XM2 OUT INN tail VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 p
 XM3 mir mir VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=80 L=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XM4 OUT mir VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=80 L=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* tail switch
+* tail switch, wide so that it drops only millivolts at the 34 uA tail of 10 mA (tt)
 XSW tail en_on tail_on VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fixed tail, two bias units (4 uA)

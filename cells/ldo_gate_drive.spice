@@ -26,6 +26,8 @@ XRL3 rl2 limit_gate VSS sky130_fd_pr__res_high_po_0p35 l=100
 XCL limit_gate VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 mult=2 m=2
 
 * enable switch and PG pull-up
+* The switch carries up to the 100 uA limit with millivolts of drop; the pull-up only holds PG at VIN
+* against leakage while disabled, so it is small and loads PG little.
 XE enable en_on VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU PG en_on VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

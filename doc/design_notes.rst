@@ -70,3 +70,18 @@ Comparator offset under mismatch
   pair (2/0.15 um) set the offset. The preamplifier now has 150 kOhm loads and a 16/2 um pair (gain about 12),
   and the latch inputs are 4/0.5 um. At tt the trim error is at most 3.1 mV over the 12 samples and the trimmed
   error at most 0.83 %.
+
+Trim-step target
+  ``make trim-steps`` always ended in an error: its two targets beyond codes 0 and 31 miss the trim rows by
+  design, so the whole run was reported as missed. The two end targets now run apart from the in-range steps,
+  and the target checks that the search ends at code 0 and code 31.
+
+Trim read window
+  The trim deck read the code and output from 115 us whether or not done had risen, so a search that ended
+  late could still print a trim error. The deck now prints the error only when done rose by 110 us, and the
+  accuracy command checks the same before it sweeps the trimmed code.
+
+Logic outputs without drive
+  The digital-to-analog bridges of the trim logic drove the ladder's selects and the comparator's strobe as
+  ideal sources. Each output now passes through the 2 kOhm drive of a small logic cell, as the static code
+  lines of benches/bench_code.spice already did. The trim at tt is unchanged (code 12, 0.246 mV).

@@ -67,6 +67,26 @@ def test_check_point():
         accuracy.check_output(accuracy.sweep_points("point 27 1.8 2 1.4\n"))
 
 
+def test_trimmed_code_known_answer():
+    trim = {"code": 12.0, "error_mv": 0.25, "vout_mid": 1.41, "done_us": 100.5}
+    assert accuracy.trimmed_code(trim) == 12
+
+
+def test_trimmed_code_needs_done_before_the_window():
+    base = {"code": 12.0, "error_mv": 0.25, "vout_mid": 1.41}
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.trimmed_code(base)
+    for late in (110.5, 220.0, -100.5):
+        with pytest.raises(accuracy.AccuracyError):
+            accuracy.trimmed_code({**base, "done_us": late})
+
+
+def test_trimmed_code_rejects_a_garbled_code():
+    for code in (12.5, 32.0, -1.0):
+        with pytest.raises(accuracy.AccuracyError):
+            accuracy.trimmed_code({"code": code, "error_mv": 0.25, "vout_mid": 1.41, "done_us": 100.5})
+
+
 def test_command_without_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)

@@ -15,6 +15,7 @@ TARGET = 1.400
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 CHECK_LIMIT = 0.5e-3
+DONE_BY_US = 110.0  # the trim deck reads the code and output from 115 us
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -72,6 +73,19 @@ def check_output(points):
     return checks[0]
 
 
+def trimmed_code(trim):
+    """The code the search ended on; the search must have printed its figures and ended before the read window."""
+    for name in ("code", "error_mv", "vout_mid", "done_us"):
+        if name not in trim:
+            raise AccuracyError(f"trim: no {name} printed")
+    if not 0 < trim["done_us"] < DONE_BY_US:
+        raise AccuracyError(f"trim: done rose at {trim['done_us']:.4g} us, not before {DONE_BY_US:g} us")
+    code = trim["code"]
+    if code != round(code) or not 0 <= code <= 31:
+        raise AccuracyError(f"trim: code {code:g} is not a 5-bit code")
+    return int(code)
+
+
 def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -106,10 +120,7 @@ def main():
         trim_body = (ROOT / "benches/trim.sp").read_text().split("\n", 1)[1]
         trim_body = trim_body.replace(".include design/ldo_trim_logic.spice", f".include {folder / 'ldo_trim_logic.spice'}")
         trim = figures(run_deck(folder, "trim", deck("production trim", trim_copy, netlist, trim_body)))
-        for name in ("code", "error_mv", "vout_mid"):
-            if name not in trim:
-                raise AccuracyError(f"trim: no {name} printed")
-        code = int(round(trim["code"]))
+        code = trimmed_code(trim)
 
         # sweeps at the trimmed code and at code 16
         sweep_body = (ROOT / "benches/accuracy_sweep.sp").read_text().split("\n", 1)[1]

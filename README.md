@@ -84,7 +84,8 @@ with NumPy and pytest. `.ci/run` checks and installs these and then calls `make 
 
 Each bench is a plain ngspice deck of the whole regulator in benches/. Sources reach the macro through real
 impedances: the supply through 0.5 Ohm, the reference, target and logic pins through 1 kOhm, the clock through
-100 Ohm with 2 ns edges, and the bias current as 2 uA with 20 MOhm. The load is a resistor drawing the load current
+100 Ohm with 2 ns edges, and the bias current as 2 uA with 20 MOhm. The trim logic's outputs reach the
+macro through the 2 kOhm drive of a small logic cell. The load is a resistor drawing the load current
 at 1.40 V with 50 pF. The trim logic runs inside ngspice in trim, accuracy and startup. Icarus can run only once
 in an ngspice process, so benches that need several analyses hold the code lines with benches/bench_code.spice,
 which stands for the forced logic's outputs.
