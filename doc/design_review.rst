@@ -96,7 +96,8 @@ the figures are in the README's results table.
 Trim steps at tt
 ----------------
 
-``make trim-steps`` was run at tt on 2026-12-24 (schematic, trim logic in Icarus). Codes 11 and 12 give 1.3972 V
+``make trim-steps`` was run at tt on 2026-12-24 (schematic, trim logic in Icarus), before the logic's
+outputs were given their 2 kOhm cell drive; the tt trim at 1.400 V was unchanged after that change. Codes 11 and 12 give 1.3972 V
 and 1.3998 V, a step of 2.6 mV whose midpoint is 1.3985 V. The search chose code 11 up to a VTARGET of 1.39825 V
 and code 12 from 1.3985 V, so it rounds to the nearer code within the 0.25 mV step of the run, and the trim error
 over the stepped range was at most 1.25 mV, half a code step. A VTARGET of 1.340 V ended at code 0 (1.3698 V)

@@ -36,7 +36,7 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 ## Results
 
 The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-24,
-`.ci/run` on a clean clone with an empty HOME, circuits as of commit 202a12f. Every figure comes from the
+`.ci/run` on a clean clone with an empty HOME, of commit 0367ec7. Every figure comes from the
 schematic: no layout is drawn yet, and the model is not built. The verdict of that run was SIGNOFF OPEN: the
 noise rows, the model, the trim-logic bench, reset test and flow are open, with their reasons in signoff/pending.
 The accuracy rows are 12 mismatch samples at each process corner; each sample is trimmed at 27 C, 1.8 V and 5 mA
@@ -92,18 +92,18 @@ which stands for the forced logic's outputs.
 
 Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread, timed from its
 deck being written to its last log line, and the seconds are summed over the bench's runs. The spec check took
-419 s of wall time on 8 cores.
+541 s of wall time on 8 cores.
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| accuracy | 36 | 2668 | 74 |
-| ripple | 3 | 227 | 76 |
-| trim | 3 | 142 | 47 |
-| startup | 6 | 52 | 9 |
-| loop | 6 | 11 | 2 |
-| psrr | 3 | 10 | 3 |
-| noise | 3 | 5 | 2 |
-| iq | 1 | 2 | 2 |
+| accuracy | 36 | 3231 | 90 |
+| ripple | 3 | 370 | 123 |
+| trim | 3 | 168 | 56 |
+| startup | 6 | 85 | 14 |
+| psrr | 3 | 14 | 5 |
+| loop | 6 | 14 | 2 |
+| noise | 3 | 8 | 3 |
+| iq | 1 | 4 | 4 |
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
 are in doc/design_review.rst.
