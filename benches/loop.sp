@@ -10,6 +10,6 @@ Ren en_src en 1k
 op
 alter vinj ac = 1
 ac dec 40 100 200meg
-wrdata loop.dat v(fb) v(inn) v(xanalog.pg) v(xanalog.ea_out)
+wrdata loop.dat v(fb) v(inn) v(xanalog.xcore.pg) v(xanalog.xcore.ea_out)
 .endc
 .end

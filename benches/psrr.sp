@@ -11,13 +11,13 @@ Ren en_src en 1k
 alter rload = 700
 op
 let vout_2ma = v(vout)
-let vfilt_2ma = v(xanalog.vfilt)
+let vfilt_2ma = v(xanalog.xcore.vfilt)
 print vout_2ma vfilt_2ma
 alter vsup ac = 1
 alter vinj ac = 0
 ac dec 20 100 100meg
 let rejection = -db(v(vout)/v(vin))
-let filter = db(v(xanalog.vfilt)/v(vin))
+let filter = db(v(xanalog.xcore.vfilt)/v(vin))
 meas ac psrr_10k_2ma_db find rejection at=10e3
 meas ac vfilt_10k_2ma_db find filter at=10e3
 alter vsup ac = 0
@@ -32,15 +32,13 @@ meas ac loop_10k_2ma_db find loop_db at=10e3
 alter rload = 140
 op
 let vout_10ma = v(vout)
-let vfilt_10ma = v(xanalog.vfilt)
+let vfilt_10ma = v(xanalog.xcore.vfilt)
 print vout_10ma vfilt_10ma
-let pass_gds_10ma_ms = @m.xanalog.xpass.xp.msky130_fd_pr__pfet_01v8[gds]*1e3
-print pass_gds_10ma_ms
 alter vsup ac = 1
 alter vinj ac = 0
 ac dec 20 100 100meg
 let rejection = -db(v(vout)/v(vin))
-let filter = db(v(xanalog.vfilt)/v(vin))
+let filter = db(v(xanalog.xcore.vfilt)/v(vin))
 meas ac psrr_10k_10ma_db find rejection at=10e3
 meas ac vfilt_10k_10ma_db find filter at=10e3
 meas ac psrr_1m_10ma_db find rejection at=1e6

@@ -7,14 +7,8 @@
 * bias and reference soft start
 Xbias VIN VSS EN IBIAS VREF VREF_SS NBIAS CMP_EN NBIAS_CMP ldo_bias
 
-* amplifier supply
-Xfilt VIN VSS VFILT ldo_supply_filter
-
-* matched core
-Xamp VFILT VSS VREF_SS INN EA_OUT NBIAS NTRACK EN ldo_error_amp
-Xdrive VIN VSS EA_OUT PG EN NBIAS NTRACK ldo_gate_drive
-Xpass VIN PG VOUT ldo_pass
-Xcout VOUT VSS ldo_output_cap
+* matched core: amplifier, filter, gate drive, pass, output capacitor
+Xcore VIN VSS VOUT EN NBIAS VREF_SS INN ldo_core
 
 * feedback and trim
 Xladder VOUT VSS VIN FB HALF
@@ -22,10 +16,8 @@ Xladder VOUT VSS VIN FB HALF
 Xcmp VIN VSS VTARGET VOUT CMP_CLK CMP_EN NBIAS_CMP CMP_OUT ldo_comparator
 
 * wire estimates between blocks
-Cw_ea EA_OUT VSS 40f
-Cw_pg PG VSS 150f
+* Nets inside ldo_core carry their own estimates there until the core is drawn.
 Cw_fb INN VSS 30f
-Cw_ntrack NTRACK VSS 30f
-Cw_vfilt VFILT VSS 60f
 Cw_nbias NBIAS VSS 80f
+Cw_vref VREF_SS VSS 40f
 .ends ldo_analog

@@ -333,7 +333,7 @@ onoise_total.m.xanalog.xdrive.xd.msky130_fd_pr__pfet_01v8 = 3e-6
 onoise_total.m.xanalog.xdrive.xd.msky130_fd_pr__pfet_01v8.id = 2.9e-6
 onoise_total.m.xanalog.xdrive.xs.msky130_fd_pr__nfet_01v8 = 1e-6
 onoise_total.m.xanalog.xamp.xm1.msky130_fd_pr__nfet_01v8 = 4e-6
-onoise_total.m.xanalog.xamp.xm2.msky130_fd_pr__nfet_01v8 = 3e-6
+onoise_total.m.xanalog.xcore.xamp.xm2.msky130_fd_pr__nfet_01v8 = 3e-6
 onoise_total_r.xanalog.xladder.xrb1.x0.rbody = 2e-6
 onoise_total_r.xanalog.xladder.xrb1.x0.rbody_thermal = 2e-6
 """

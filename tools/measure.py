@@ -163,7 +163,7 @@ def noise_groups(text):
             value = float(match[2])
         except ValueError:
             raise MeasureError(f"noise: not a number: {line.strip()}") from None
-        path = match[1]
+        path = match[1].removeprefix("xcore.")
         for prefix, name in NOISE_GROUPS.items():
             if path == prefix or path.startswith(prefix + "."):
                 groups[name] = groups.get(name, 0.0) + value ** 2

@@ -1,0 +1,16 @@
+* matched core: amplifier, supply filter, gate drive, pass device and output capacitor
+* One cell, because the 200:1 mirror (diode, replica, pass units) and the amplifier's pair are matched
+* across these blocks in one layout. VOUT is the output pin, where the ladder senses.
+.subckt ldo_core VIN VSS VOUT EN NBIAS VREF_SS INN
+Xfilt VIN VSS VFILT ldo_supply_filter
+Xamp VFILT VSS VREF_SS INN EA_OUT NBIAS NTRACK EN ldo_error_amp
+Xdrive VIN VSS EA_OUT PG EN NBIAS NTRACK ldo_gate_drive
+Xpass VIN PG VOUT ldo_pass
+Xcout VOUT VSS ldo_output_cap
+
+* wire estimates, until the core is drawn
+Cw_ea EA_OUT VSS 40f
+Cw_pg PG VSS 150f
+Cw_ntrack NTRACK VSS 30f
+Cw_vfilt VFILT VSS 60f
+.ends
