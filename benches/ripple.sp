@@ -8,8 +8,13 @@ Ren en_src en 1k
 .param iload=10m ripple_amp=0.05
 
 .control
+* the row holds the input at 1.8 V at every corner
+alter @vsup[sin] = [ 1.8 0.05 125meg ]
+alter vsup dc = 1.8
+alter ven dc = 1.8
 tran 0.1n 2u 0 0.1n
 meas tran ripple_pp pp v(vout) from=1u to=2u
+meas tran vin_avg avg v(vin) from=1u to=2u
 let ripple_mvpp = ripple_pp*1e3
 print ripple_mvpp
 .endc

@@ -7,13 +7,15 @@ XENP enb EN VFILT VFILT sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.243
 XEBI en_on enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEBP en_on enb VFILT VFILT sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* input pair, near weak inversion so that gm follows the tail
-XM1 mir INP tail VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM2 OUT INN tail VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* input pair, wide for gm/Id near 20 at the 10 mA tail and for its 1/f noise
+XM1 mir INP tail VSS sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM2 OUT INN tail VSS sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* mirror load, lvt for headroom on VFILT, long L for gds and VFILT rejection
-XM3 mir mir VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=80 L=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XM4 OUT mir VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=80 L=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* mirror load, lvt and wide for headroom on VFILT, long L for gds and VFILT rejection
+* At ss_cold and 10 mA VFILT is near 1.39 V, and a narrower mirror leaves the pair's drain within 0.25 V of its
+* source, where the pair's gds carries VFILT ripple to the output.
+XM3 mir mir VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=160 L=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM4 OUT mir VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=160 L=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * tail switch, wide so that it drops only millivolts at the 34 uA tail of 10 mA (tt)
 XSW tail en_on tail_on VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -31,7 +33,9 @@ XS4 NTRACK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58
 XS5 NTRACK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS6 NTRACK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTD NTRACK NTRACK VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTM tail_on NTRACK VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* XTM at twice XTD doubles the 10 mA crossover to about 1.4 MHz, which the diode and sink noise needs; a
+* wider XTM leaves under 50 degrees at 10 mA and takes the tail out of saturation at ss_cold.
+XTM tail_on NTRACK VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output parked on NBIAS while disabled, near the sink threshold
 XPK OUT enb NBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -85,3 +85,37 @@ Logic outputs without drive
   The digital-to-analog bridges of the trim logic drove the ladder's selects and the comparator's strobe as
   ideal sources. Each output now passes through the 2 kOhm drive of a small logic cell, as the static code
   lines of benches/bench_code.spice already did. The trim at tt is unchanged (code 12, 0.246 mV).
+
+Noise row, second attempt
+  The first attempt left 73.4 uV at tt, 92.6 at ss_cold and 83.7 at ff_hot. Two causes dominated. The diode and
+  sink noise currents reach the pass 200 times larger and are cut only by the loop gain, and the 10 mA loop
+  crossed at 745 kHz with 73 to 79 degrees of margin to spare. At ss_cold the two tap gates in series passed
+  the 1.0 V tap with near-threshold overdrive, and their channel noise sat in series with the amplifier input
+  (47.2 uV from the ladder group against 20.9 at tt).
+
+  Tripling XTM, with lvt tap gates, gave 52.6, 47.9 and 62.4 uV, but 10 kHz rejection at 10 mA fell to 35.8 dB at ss_cold.
+  With 90 uA in the amplifier VFILT sat at 1.39 V, XTM was in triode and the pair's drain was 0.24 V above its
+  source, so the pair's gds carried VFILT ripple to the output. A 100 nF test capacitor on VFILT brought the
+  rejection back to 49.5 dB, and one on NTRACK did nothing, which located the path.
+
+  The fix keeps the 200:1 ratio and the filter. The pair and the lvt mirror are four and two times wider
+  (160/2 and 160/4 um), which gives the pair a gm/Id near 20 and the mirror 60 mV less Vsg. XTM is twice XTD,
+  which nearly doubles the 10 mA crossover, and the tap gates are lvt at L 0.35 um (4 and 8 um). With the ladder
+  recentred (see below) the schematic gives:
+
+  ======== ========== ====================== ====================== ==================
+  corner   noise, uV  PSRR 10 kHz 2/10 mA, dB PSRR 1 MHz 10 mA, dB  PM 2/10 mA, deg
+  ======== ========== ====================== ====================== ==================
+  tt       47.0       43.0 / 41.6            12.9                   58.4 / 56.1
+  ss_cold  41.7       44.7 / 40.6            11.8                   54.4 / 54.9
+  ff_hot   58.5       38.9 / 41.7            13.2                   63.9 / 60.4
+  ======== ========== ====================== ====================== ==================
+
+  A third XTM width of 10 um gave 52.5 uV at ff_hot but 50.4 degrees at 10 mA and 39.7 dB at ss_cold, so 8 um
+  stays. At ff_hot the diode still gives 36 uV and the sink 23 uV, so the row holds there with 1.5 uV to spare.
+
+Code 16 off centre
+  Code 16 gave 1.410 V at tt and 5 mA. FB sat at 1.0018 V, a systematic offset of the amplifier of +1.8 mV that
+  changes with load (about -0.6 mV at 10 mA), and VOUT/FB was 1.4075 instead of 1.400, because the heads of the
+  res_high_po pieces add to the nominal section values. The ladder ratio gave 7.5 mV of the 10 mV and the offset
+  2.5 mV. The top pieces are now 0.39 um shorter, and code 16 gives 1.4001 V at tt and 5 mA.

@@ -7,15 +7,19 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 N_SMALL = "W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 P_SMALL = "W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
-# Tap gates are wide: their channel noise lands on FB, at the amplifier input.
-N_GATE = "W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-P_GATE = "W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+# Tap gates are wide lvt devices: their channel noise lands on FB, at the amplifier input, and standard
+# devices pass a 1.0 V tap with near-threshold overdrive at 1.71 V and -40 C. The lvt pfet has no model
+# below L 0.35 um.
+N_GATE = "W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+P_GATE = "W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58"
 
 # Code 16 taps 100 kOhm of 140 kOhm (1.400 V from 1.00 V). A code step is 214 Ohm (3 mV at 1.40 V)
 # and the half-step node sits 107 Ohm above its code's tap.
 SEGMENT_L = 0.62      # res_high_po_5p73, about 107 Ohm with its head
 BOTTOM_L = 27.6       # res_high_po_0p35 pieces, 4 of them make 96.8 kOhm
-TOP_L = 13.8          # 3 pieces make 36.5 kOhm
+# The top pieces are 0.39 um shorter than 1.400 V from 1.00 V would need with nominal heads, so that code 16
+# gives 1.400 V at tt and 5 mA with the amplifier's +1.8 mV systematic offset included.
+TOP_L = 13.41         # 3 pieces make about 35.4 kOhm
 FF_UNITS = 10         # 30 x 30 um MIM units, 18 pF: zero near 240 kHz with the top section
 
 
@@ -36,8 +40,8 @@ def inverter(name, out, inp):
 
 def gate(name, a, b, on, off):
     return [
-        f"X{name}N {a} {on} {b} VSS {NFET} {N_GATE}",
-        f"X{name}P {a} {off} {b} VIN {PFET} {P_GATE}",
+        f"X{name}N {a} {on} {b} VSS {NFET}_lvt {N_GATE}",
+        f"X{name}P {a} {off} {b} VIN {PFET}_lvt {P_GATE}",
     ]
 
 
