@@ -12,7 +12,7 @@ SHELL     := /bin/bash
 TRIM_STEPS := 1.3980,1.39825,1.3985,1.39875,1.3990,1.39925,1.3995,1.39975,1.4000,1.40025,1.4005,1.40075,1.4010
 TRIM_ENDS  := 1.3400,1.4620
 
-.PHONY: all trim rtl logic-smoke unit test trim-steps clean
+.PHONY: all trim rtl logic-smoke unit test trim-steps crossings layout clean
 
 all: trim
 
@@ -49,6 +49,26 @@ test: rtl unit logic-smoke
 	$(PYTHON) tools/bench_times.py build/signoff/ldo
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+# crossings of process, supply, temperature and passives that the three sign-off corners leave out; not in CI
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_passives_low,ff_hot_passives_high
+
+crossings: rtl
+	mkdir -p build
+	rm -f build/crossings.log
+	for bench in loop psrr noise iq startup trim; do \
+	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) 2>&1 | tee -a build/crossings.log; \
+	done
+
+# the matched core, drawn by one Magic script into build/layout/ldo_core.gds
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ldo_core.gds
+
+build/layout/ldo_core.gds: layout/ldo_core.tcl $(wildcard layout/parts/*.tcl) layout/top.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/ldo_core.tcl > magic.log 2>&1 </dev/null
+	test -s $@
 
 trim-steps: rtl
 	mkdir -p build

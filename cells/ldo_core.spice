@@ -7,10 +7,4 @@ Xamp VFILT VSS VREF_SS INN EA_OUT NBIAS NTRACK EN ldo_error_amp
 Xdrive VIN VSS EA_OUT PG EN NBIAS NTRACK ldo_gate_drive
 Xpass VIN PG VOUT ldo_pass
 Xcout VOUT VSS ldo_output_cap
-
-* wire estimates, until the core is drawn
-Cw_ea EA_OUT VSS 40f
-Cw_pg PG VSS 150f
-Cw_ntrack NTRACK VSS 30f
-Cw_vfilt VFILT VSS 60f
 .ends

@@ -40,8 +40,9 @@ XTM tail_on NTRACK VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16
 * output parked on NBIAS while disabled, near the sink threshold
 XPK OUT enb NBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* C_EA, dominant pole, 48 stacked MIM pairs (about 170 pF)
-* The kit's nfet shows only its overlap capacitance in ngspice AC, so C_EA is MIM.
-XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=48 m=48
-XC2 VSS OUT sky130_fd_pr__cap_mim_m3_2 W=30 L=30 mult=48 m=48
+* C_EA, dominant pole, 46 stacked MIM pairs (about 163 pF)
+* The kit's nfet shows only its overlap capacitance in ngspice AC, so C_EA is MIM. The drawn array adds
+* about 8 pF of plate fringe to VSS, so two pairs fewer give the 170 pF that the loop was set for.
+XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=46 m=46
+XC2 VSS OUT sky130_fd_pr__cap_mim_m3_2 W=30 L=30 mult=46 m=46
 .ends

@@ -152,8 +152,60 @@ MOS_TOTAL = re.compile(r"onoise_total\.m\.xanalog\.(\S+?)\.msky130_fd_pr__\w+\s*
 RES_TOTAL = re.compile(r"onoise_total_r\.xanalog\.(\S+?)\.rbody\s*=\s*(\S+)$")
 
 
-def noise_groups(text):
-    """Integrated output noise of each block (V rms), from ngspice's per-device totals of a .noise run."""
+EXTRACTED_DEVICE = re.compile(r"^xcore\.(x\d+)(\..*)?$")
+
+
+def core_devices(netlist):
+    """Terminal nets and model of each device of the extracted ldo_core, by lower-case instance name."""
+    devices = {}
+    inside = False
+    for line in re.sub(r"\n\+", " ", netlist).splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "ldo_core"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                raise MeasureError(f"noise: no model on {line.strip()}")
+            devices[words[0]] = (words[1:words.index(model)], model.removeprefix("sky130_fd_pr__"))
+    return devices
+
+
+def core_group(nets, model):
+    """The block that an extracted core device belongs to, from its nets."""
+    if model.startswith("pfet") and len(nets) == 4 and nets[1] == "pg":
+        channel = {nets[0], nets[2]}
+        if "vout" in channel:
+            return "pass"
+        if "ntrack" in channel:
+            return "drive_other"
+        if "pg" in channel:
+            return "diode"
+    if model.startswith("nfet") and len(nets) == 4 and nets[1] == "ea_out" and "pg" in (nets[0], nets[2]):
+        return "sink"
+    # series resistors are merged in extraction, so their inner nets carry no names
+    if model.startswith("res_xhigh_po"):
+        return "filter"
+    if model.startswith("res_high_po"):
+        return "drive_other"
+    if "lvt" in model or "ntrack" in nets or any(net.startswith("xamp_") for net in nets):
+        return "amplifier"
+    if "vfilt" in nets or any(net.startswith("xfilt_") for net in nets):
+        return "filter"
+    if "pg" in nets or any(net.startswith("xdrive_") for net in nets):
+        return "drive_other"
+    return "other"
+
+
+def noise_groups(text, netlist=None):
+    """Integrated output noise of each block (V rms), from ngspice's per-device totals of a .noise run.
+
+    Devices of an extracted core (xcore.x12) are grouped by their nets in netlist."""
+    devices = core_devices(netlist) if netlist is not None else {}
     groups = {}
     for line in text.splitlines():
         match = MOS_TOTAL.match(line.strip()) or RES_TOTAL.match(line.strip())
@@ -163,13 +215,16 @@ def noise_groups(text):
             value = float(match[2])
         except ValueError:
             raise MeasureError(f"noise: not a number: {line.strip()}") from None
-        path = match[1].removeprefix("xcore.")
-        for prefix, name in NOISE_GROUPS.items():
-            if path == prefix or path.startswith(prefix + "."):
-                groups[name] = groups.get(name, 0.0) + value ** 2
-                break
+        extracted = EXTRACTED_DEVICE.match(match[1])
+        if extracted:
+            if extracted[1] not in devices:
+                raise MeasureError(f"noise: {match[1]} is not a device of the extracted core")
+            name = core_group(*devices[extracted[1]])
         else:
-            groups["other"] = groups.get("other", 0.0) + value ** 2
+            path = match[1].removeprefix("xcore.")
+            name = next((group for prefix, group in NOISE_GROUPS.items()
+                         if path == prefix or path.startswith(prefix + ".")), "other")
+        groups[name] = groups.get(name, 0.0) + value ** 2
     if not groups:
         raise MeasureError("noise: no device totals found")
     return {name: math.sqrt(power) for name, power in groups.items()}
@@ -191,7 +246,9 @@ def main(argv):
             path = folder / "noise.txt"
             if not path.is_file():
                 raise MeasureError(f"{path}: no such file")
-            for name, value in sorted(noise_groups(path.read_text()).items()):
+            cells = folder / "cells.spice"
+            netlist = cells.read_text() if cells.is_file() else None
+            for name, value in sorted(noise_groups(path.read_text(), netlist).items()):
                 print(f"noise_{name}_uv = {value * 1e6:.4g}")
         else:
             time, vout, en = read_wrdata(folder / "startup.dat", 2)
