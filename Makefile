@@ -42,9 +42,10 @@ benches/bench_code.spice: tools/gen_bench_code.py
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# what CI runs: own tests, logic smoke test, then the whole sign-off
-test: rtl unit logic-smoke
+# what CI runs: own tests, logic smoke test, the drawn core, then the whole sign-off
+test: rtl unit logic-smoke layout
 	mkdir -p build
+	$(SIGNOFF) run signoff/ldo_core.toml 2>&1 | tee build/signoff_core.log
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_run.log
 	$(PYTHON) tools/bench_times.py build/signoff/ldo
 	@echo "--- signoff/pending"
@@ -65,7 +66,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/ldo_core.gds
 
-build/layout/ldo_core.gds: layout/ldo_core.tcl $(wildcard layout/parts/*.tcl) layout/top.tcl
+build/layout/ldo_core.gds: layout/ldo_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/ldo_core.tcl > magic.log 2>&1 </dev/null
 	test -s $@

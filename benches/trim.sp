@@ -6,35 +6,35 @@ trim search at 5 mA from a settled operating point with EN high
 .param iload=5m force=0
 
 * The logic's outputs only take their reset values once the transient starts, so the regulator is
-* given 20 us to settle on code 16 before start.
+* given 40 us to settle on code 16 before start: the reference soft start (15 us) is still moving at 20 us.
 Ven en_src 0 dc {vdd}
 Ren en_src en 1k
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk clk_src clk 100
 Vrst rst_src 0 pulse(0 {vdd} 1u 2n 2n 1 2)
 Rrst rst_src rst_n 1k
-Vstart start_src 0 pulse(0 {vdd} 20.2u 2n 2n 1.5u 1)
+Vstart start_src 0 pulse(0 {vdd} 40.2u 2n 2n 1.5u 1)
 Rstart start_src start 1k
 Cpins2 clk 0 5f
 
 .control
-tran 20n 125u
-meas tran vout_mid avg v(vout) from=15u to=19u
+tran 20n 145u
+meas tran vout_mid avg v(vout) from=35u to=39u
 meas tran done_at when v(done)=0.9 rise=1
-meas tran vout_trimmed avg v(vout) from=115u to=125u
-meas tran vtarget_v avg v(vtarget) from=115u to=125u
-meas tran code4_v avg v(code4) from=115u to=125u
-meas tran code3_v avg v(code3) from=115u to=125u
-meas tran code2_v avg v(code2) from=115u to=125u
-meas tran code1_v avg v(code1) from=115u to=125u
-meas tran code0_v avg v(code0) from=115u to=125u
+meas tran vout_trimmed avg v(vout) from=135u to=145u
+meas tran vtarget_v avg v(vtarget) from=135u to=145u
+meas tran code4_v avg v(code4) from=135u to=145u
+meas tran code3_v avg v(code3) from=135u to=145u
+meas tran code2_v avg v(code2) from=135u to=145u
+meas tran code1_v avg v(code1) from=135u to=145u
+meas tran code0_v avg v(code0) from=135u to=145u
 let code = 16*(code4_v gt 0.9) + 8*(code3_v gt 0.9) + 4*(code2_v gt 0.9) + 2*(code1_v gt 0.9) + (code0_v gt 0.9)
 let done_us = done_at*1e6
-* the code and output are read from 115 us; a search that ends later, or never, gives no error
-if done_us < 110
+* the code and output are read from 135 us; a search that ends later, or never, gives no error
+if done_us < 130
   let error_mv = abs(vout_trimmed - vtarget_v)*1e3
 else
-  echo "trim: done did not rise by 110 us"
+  echo "trim: done did not rise by 130 us"
 end
 print code error_mv done_us
 .endc

@@ -25,7 +25,7 @@ Icarus runs once per ngspice process
 
 Logic outputs unknown at the operating point
   The DAC bridges give their undefined level (half of VIN) until the transient starts, so every select line is
-  at 0.9 V in the operating point and the regulator starts 340 mV high. The trim bench waits 20 us on code 16
+  at 0.9 V in the operating point and the regulator starts 340 mV high. The trim bench waits 40 us on code 16
   before start. Benches that only need a fixed code use the static code lines.
 
 Bridge glitches counted as clock edges
@@ -111,11 +111,31 @@ Noise row, second attempt
   ff_hot   58.5       38.9 / 41.7            13.2                   63.9 / 60.4
   ======== ========== ====================== ====================== ==================
 
-  A third XTM width of 10 um gave 52.5 uV at ff_hot but 50.4 degrees at 10 mA and 39.7 dB at ss_cold, so 8 um
-  stays. At ff_hot the diode still gives 36 uV and the sink 23 uV, so the row holds there with 1.5 uV to spare.
+  An XTM of 10 um gave 52.5 uV at ff_hot but 50.4 degrees at 10 mA and 39.7 dB at ss_cold, so 8 um stays. At
+  ff_hot the diode still gives 36 uV and the sink 23 uV, so the row holds there with 1.5 uV to spare.
+
+Noise row, third attempt
+  The extracted core gave 60.7 uV at ff_hot. The drawn C_EA array has about 8 pF of plate fringe to VSS on
+  EA_OUT, which lowered the 10 mA crossover from 1245 to 1172 kHz, and the PG pole fell from 7.5 to 6.3 MHz.
+  C_EA is now 46 pairs instead of 48, which restores the planned 170 pF. Extracted, the core gives 48.1, 43.2
+  and 59.3 uV at tt, ss_cold and ff_hot, with at least 40.8 dB of 10 kHz rejection at 10 mA and 53.4 degrees
+  of phase margin.
+
+  The row holds at the three sign-off corners but not at every crossing (doc/crossings.rst). The diode and sink
+  noise is bound by the 10 mA crossover, which the amplifier's gm sets. In weak inversion that gm goes as 1/T,
+  so the crossover spreads 2.5 times between ff at -40 C and ss at 125 C. The cold end already sets the phase
+  margin, so the hot end cannot be given more bandwidth with this tail. A smaller output capacitor (200 pF) gave
+  4 to 5 degrees more margin everywhere, but the specification asks for about 300 pF, so Cout stays.
 
 Code 16 off centre
   Code 16 gave 1.410 V at tt and 5 mA. FB sat at 1.0018 V, a systematic offset of the amplifier of +1.8 mV that
   changes with load (about -0.6 mV at 10 mA), and VOUT/FB was 1.4075 instead of 1.400, because the heads of the
   res_high_po pieces add to the nominal section values. The ladder ratio gave 7.5 mV of the 10 mV and the offset
   2.5 mV. The top pieces are now 0.39 um shorter, and code 16 gives 1.4001 V at tt and 5 mA.
+
+Trim run and sweep apart by half a millivolt
+  With the extracted core the accuracy bench stopped at ss_cold, because the code-16 output of the trim run
+  differed from the sweep's by 0.54 mV. The trim transient read that output from 15 to 19 us, while the
+  reference's 15 us soft start was still settling from the disturbed operating point (VREF_SS moved 0.4 mV
+  between 6 and 19 us). The trim deck now waits 40 us before start and reads the output from 35 to 39 us, and
+  the two runs then agree within 0.2 mV at ss_cold.

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner
 (headroom, stability, supply rejection, noise, trim sequence and CPU time). A second reading of the plan and the
-specification followed, with three more cases (T1 to T3). Each finding below was checked against the plan's own
-numbers, and no limit was eased. The "Covered by" column names the bench, make target or run that shows the case;
-the figures are in the README's results table.
+specification followed, with three more cases (T1 to T3). A review of the first complete circuit added R1 to R4.
+Each finding below was checked against the plan's own numbers, and no limit was eased. The "Covered by" column
+names the bench, make target or run that shows the case; the figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,36 @@ the figures are in the README's results table.
      - A fixed 12 uA is taken from the replica current, so the load-following part is near zero at 2 mA and
        grows to about 30 uA at 10 mA.
      - ``psrr`` and ``loop`` benches at 2 and 10 mA.
+   * - R1
+     - At 10 mA the diode and sink noise currents reach the pass 200 times larger and are cut only by the loop
+       gain, while the 10 mA loop has 73 to 79 degrees of margin unused. The limiter in triode under the sink
+       turns its channel noise into sink current.
+     - serious
+     - XTM twice XTD, which nearly doubles the 10 mA crossover. The pair and the lvt mirror are 160 um wide, so
+       that the larger tail keeps the pair's drain clear of VFILT at ss_cold and rejection at 10 mA holds. C_EA
+       is two pairs smaller to make up for the 8 pF of plate fringe that the drawn array adds. The three
+       attempts are in design_notes.rst.
+     - ``noise``, ``psrr`` and ``loop`` benches at every corner on the extracted core; ``make crossings``
+       (doc/crossings.rst).
+   * - R2
+     - The ladder group doubles at ss_cold, because two tap gates in series pass a 1.0 V tap with
+       near-threshold overdrive at 1.71 V and -40 C, in series with the amplifier input.
+     - serious
+     - Tap gates are lvt at L 0.35 um, 4 and 8 um wide. The ladder group at ss_cold fell from 47.2 to about
+       15 uV.
+     - ``noise`` bench at ss_cold, ladder group.
+   * - R3
+     - Code 16 gives 1.410 V at tt, so the search has only about ten codes below the target.
+     - moderate
+     - The ladder ratio gave 7.5 mV (the heads of the res_high_po pieces) and the amplifier's systematic offset
+       2.5 mV. The top pieces are 0.39 um shorter and code 16 gives 1.4001 V at tt and 5 mA.
+     - ``trim`` bench at tt (vout_mid and the code), accuracy codes in the CI log.
+   * - R4
+     - The ripple row states a 1.8 V input at every corner, but the deck applied the corner's own supply.
+     - moderate
+     - The ripple deck sets the supply's DC and sine offset to 1.8 V and prints the mean input over the window
+       (vin_avg, 1.795 V after the 0.5 Ohm source at 10 mA).
+     - ``ripple`` bench at every corner.
 
 Trim steps at tt
 ----------------

@@ -68,7 +68,7 @@ def test_check_point():
 
 
 def test_trimmed_code_known_answer():
-    trim = {"code": 12.0, "error_mv": 0.25, "vout_mid": 1.41, "done_us": 100.5}
+    trim = {"code": 12.0, "error_mv": 0.25, "vout_mid": 1.41, "done_us": 120.5}
     assert accuracy.trimmed_code(trim) == 12
 
 
@@ -76,7 +76,7 @@ def test_trimmed_code_needs_done_before_the_window():
     base = {"code": 12.0, "error_mv": 0.25, "vout_mid": 1.41}
     with pytest.raises(accuracy.AccuracyError):
         accuracy.trimmed_code(base)
-    for late in (110.5, 220.0, -100.5):
+    for late in (130.5, 220.0, -120.5):
         with pytest.raises(accuracy.AccuracyError):
             accuracy.trimmed_code({**base, "done_us": late})
 
@@ -84,7 +84,7 @@ def test_trimmed_code_needs_done_before_the_window():
 def test_trimmed_code_rejects_a_garbled_code():
     for code in (12.5, 32.0, -1.0):
         with pytest.raises(accuracy.AccuracyError):
-            accuracy.trimmed_code({"code": code, "error_mv": 0.25, "vout_mid": 1.41, "done_us": 100.5})
+            accuracy.trimmed_code({"code": code, "error_mv": 0.25, "vout_mid": 1.41, "done_us": 120.5})
 
 
 def test_command_without_environment_fails(monkeypatch):

@@ -369,3 +369,69 @@ def test_noise_cli(tmp_path):
 def test_noise_cli_missing_file(tmp_path):
     result, _ = run(tmp_path, "noise")
     assert result.returncode == 1
+
+
+# extracted core: devices grouped by their nets
+
+CORE_NETLIST = """* extracted core, cut down
+.subckt ldo_core VIN VSS VOUT EN NBIAS VREF_SS INN
+X0 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8 ad=3.2 pd=22.8 as=3.2 ps=22.8 w=22.5 l=0.35
+X1 VIN pg VOUT VIN sky130_fd_pr__pfet_01v8 ad=3.2 pd=22.8 as=3.2 ps=22.8 w=22.5 l=0.35
+X2 pg pg VIN VIN sky130_fd_pr__pfet_01v8 w=22.5 l=0.35
+X3 ntrack pg VIN VIN sky130_fd_pr__pfet_01v8 w=9 l=0.35
+X4 pg ea_out xdrive_limit VSS sky130_fd_pr__nfet_01v8 w=4 l=4
+X5 ea_out INN xamp_tail VSS sky130_fd_pr__nfet_01v8 w=20 l=2
+X6 VIN net_1 VSS sky130_fd_pr__res_xhigh_po_0p35
++ l=120
+X7 net_2 NBIAS VSS sky130_fd_pr__res_high_po_0p35 l=300
+X8 VIN xfilt_gate vfilt VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6
+C0 pg VSS 1e-15
+.ends
+"""
+
+CORE_NOISE = """onoise_total.m.xanalog.xcore.x0.msky130_fd_pr__pfet_01v8 = 3e-6
+onoise_total.m.xanalog.xcore.x1.msky130_fd_pr__pfet_01v8 = 4e-6
+onoise_total.m.xanalog.xcore.x2.msky130_fd_pr__pfet_01v8 = 7e-6
+onoise_total.m.xanalog.xcore.x3.msky130_fd_pr__pfet_01v8 = 1e-6
+onoise_total.m.xanalog.xcore.x4.msky130_fd_pr__nfet_01v8 = 6e-6
+onoise_total.m.xanalog.xcore.x5.msky130_fd_pr__nfet_01v8 = 2e-6
+onoise_total_r.xanalog.xcore.x6.x0.rbody = 1e-7
+onoise_total_r.xanalog.xcore.x7.x0.rbody = 2e-6
+onoise_total.m.xanalog.xcore.x8.msky130_fd_pr__nfet_03v3_nvt = 5e-7
+onoise_total.m.xanalog.xladder.xg0sn.msky130_fd_pr__nfet_01v8_lvt = 8e-6
+"""
+
+
+def test_core_noise_groups_by_nets():
+    groups = measure.noise_groups(CORE_NOISE, CORE_NETLIST)
+    assert groups["pass"] == pytest.approx(5e-6, rel=1e-9)
+    assert groups["diode"] == pytest.approx(7e-6, rel=1e-9)
+    assert groups["sink"] == pytest.approx(6e-6, rel=1e-9)
+    assert groups["amplifier"] == pytest.approx(2e-6, rel=1e-9)
+    assert groups["drive_other"] == pytest.approx(math.sqrt(1e-12 + 4e-12), rel=1e-9)
+    assert groups["filter"] == pytest.approx(math.sqrt(1e-14 + 2.5e-13), rel=1e-9)
+    assert groups["ladder"] == pytest.approx(8e-6, rel=1e-9)
+
+
+def test_core_noise_device_not_in_netlist_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_groups("onoise_total.m.xanalog.xcore.x99.msky130_fd_pr__nfet_01v8 = 1e-6\n", CORE_NETLIST)
+
+
+def test_core_noise_without_netlist_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_groups(CORE_NOISE)
+
+
+def test_core_netlist_line_without_model_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.core_devices(".subckt ldo_core A B\nX0 a b c d nfet w=1\n.ends\n")
+
+
+def test_noise_cli_reads_the_extracted_netlist(tmp_path):
+    (tmp_path / "noise.txt").write_text(CORE_NOISE)
+    (tmp_path / "cells.spice").write_text(CORE_NETLIST)
+    result, figures = run(tmp_path, "noise")
+    assert result.returncode == 0
+    assert figures["noise_diode_uv"] == pytest.approx(7.0)
+    assert figures["noise_sink_uv"] == pytest.approx(6.0)
