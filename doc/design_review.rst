@@ -21,8 +21,9 @@ names the bench, make target or run that shows the case; the figures are in the 
        pole, and leaves almost no phase margin.
      - serious
      - C_EA is sized from the real forward gain, tau = beta A / (2 pi f_u). It is 170 pF of stacked MIM, because
-       the kit's nfet shows only overlap capacitance in ngspice AC (see design_notes.rst). The 2 mA crossover is
-       349 kHz at tt, 283 kHz at ff_hot and 373 kHz at ss_cold, with at least 56.9 degrees of phase margin.
+       the kit's nfet shows only overlap capacitance in ngspice AC (see design_notes.rst). On the extracted core
+       the 2 mA crossover is 333 kHz at tt, 266 kHz at ff_hot and 384 kHz at ss_cold, with at least 53.4 degrees
+       of phase margin.
      - ``loop`` bench at 2 and 10 mA at every corner, printing crossover, phase margin and PG pole.
    * - DR2
      - At 10 mA and 10 kHz a fixed tail lets the loop gain fall with load, and with the pfet's real gds the
@@ -35,16 +36,17 @@ names the bench, make target or run that shows the case; the figures are in the 
    * - DR3
      - At 10 mA the diode and sink noise mirrored 200 times gives 63 to 82 uV with a fixed tail.
      - serious
-     - Load-following tail, large-area sink, filtered limiter bias, wide tap gates. The 200:1 ratio stays.
+     - Load-following tail, large-area sink, filtered limiter bias, wide tap gates. The 200:1 ratio stays. With
+       R1 and R2 the row is met at the three sign-off corners on the extracted core, not at every crossing.
      - ``noise`` bench at every corner, printing the diode, sink, pass, amplifier, ladder and bias groups.
    * - DR4
      - At ss_cold and 2 mA gm rises as 1/T, the crossover grows 1.3 to 1.5 times and a pass device at L 0.5 um
        puts the PG pole near 1 MHz.
      - serious
-     - Pass L 0.35 um; feed-forward zero on the ladder. At ss_cold and 2 mA the crossover is 373 kHz and the PG
-       pole 3.7 MHz.
-     - ``loop`` bench at ss_cold (PG pole printed). The ff, -40 C crossing and the passive crossings are not run
-       yet and stand in signoff/pending.
+     - Pass L 0.35 um; feed-forward zero on the ladder. At ss_cold and 2 mA the crossover is 384 kHz and the PG
+       pole 3.1 MHz (extracted core).
+     - ``loop`` bench at ss_cold (PG pole printed); ``make crossings`` (doc/crossings.rst). At ff, -40 C and
+       1.98 V the margin is 39.3 degrees at 10 mA, which stands in signoff/pending.
    * - DR5
      - Keeping the bit while VOUT is below VTARGET truncates, so the trim error reaches a whole 3 mV step; with
        the usual tap order the search also runs the wrong way.
