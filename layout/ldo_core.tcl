@@ -1097,6 +1097,24 @@ proc amp::centroid {count} {
 
 # Rings and ports
 
+# A matched pair as one row: units of A and B in centroid order between two dummies on the
+# dummy net. Each side is {name gate source drain}.
+proc amp::matched_row {prefix model total_w finger_w l nf dummy side_a side_b} {
+    set row [list [list ${prefix}_dummy_l $model $finger_w $l 1 $dummy [list $dummy $dummy]]]
+    set k 0
+    foreach side [amp::centroid [expr {$total_w / ($finger_w * $nf)}]] {
+        if {$side eq "A"} {
+            lassign $side_a name gate source drain
+        } else {
+            lassign $side_b name gate source drain
+        }
+        lappend row [list ${name}_$k $model $finger_w $l $nf $gate [amp::strips $nf $source $drain]]
+        incr k
+    }
+    lappend row [list ${prefix}_dummy_r $model $finger_w $l 1 $dummy [list $dummy $dummy]]
+    return $row
+}
+
 proc amp::substrate_ring {x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     sky130::subconn_guard_draw
@@ -1197,20 +1215,8 @@ proc core_amp {} {
     set bias [amp::row bias $row $x0 $yrow $below $above]
 
     # Input pair, tail switch and enable buffer nfets
-    set finger_count [expr {$pair_w / ($pair_finger_w * $pair_nf)}]
-    set row [list [list pair_dummy_l $nfet $pair_finger_w $pair_l 1 VSS {VSS VSS}]]
-    set k 0
-    foreach side [amp::centroid $finger_count] {
-        if {$side eq "A"} {
-            lappend row [list xm1_$k $nfet $pair_finger_w $pair_l $pair_nf INP \
-                [amp::strips $pair_nf tail mir]]
-        } else {
-            lappend row [list xm2_$k $nfet $pair_finger_w $pair_l $pair_nf INN \
-                [amp::strips $pair_nf tail OUT]]
-        }
-        incr k
-    }
-    lappend row [list pair_dummy_r $nfet $pair_finger_w $pair_l 1 VSS {VSS VSS}]
+    set row [amp::matched_row pair $nfet $pair_w $pair_finger_w $pair_l $pair_nf VSS \
+        {xm1 INP tail mir} {xm2 INN tail OUT}]
     lappend row [list xsw $nfet $switch_w $switch_l 1 en_on {tail_on tail}]
     lappend row [list xpk $nfet $park_w $park_l 1 enb {NBIAS OUT}]
     lappend row [list xeni $nfet $inv_nw $inv_l 1 EN {VSS enb}]
@@ -1221,20 +1227,8 @@ proc core_amp {} {
     set pair [amp::row pair $row $x0 $yrow $below $above 0.9 0.9 1]
 
     # Mirror and enable buffer pfets in one n-well
-    set finger_count [expr {$mirror_w / ($mirror_finger_w * $mirror_nf)}]
-    set row [list [list mirror_dummy_l $lvt $mirror_finger_w $mirror_l 1 VFILT {VFILT VFILT}]]
-    set k 0
-    foreach side [amp::centroid $finger_count] {
-        if {$side eq "A"} {
-            lappend row [list xm3_$k $lvt $mirror_finger_w $mirror_l $mirror_nf mir \
-                [amp::strips $mirror_nf VFILT mir]]
-        } else {
-            lappend row [list xm4_$k $lvt $mirror_finger_w $mirror_l $mirror_nf mir \
-                [amp::strips $mirror_nf VFILT OUT]]
-        }
-        incr k
-    }
-    lappend row [list mirror_dummy_r $lvt $mirror_finger_w $mirror_l 1 VFILT {VFILT VFILT}]
+    set row [amp::matched_row mirror $lvt $mirror_w $mirror_finger_w $mirror_l $mirror_nf VFILT \
+        {xm3 mir VFILT mir} {xm4 mir VFILT OUT}]
     lappend row [list xenp $pfet $inv_pw $inv_l 1 EN {VFILT enb}]
     lappend row [list xebp $pfet $inv_pw $inv_l 1 enb {VFILT en_on}]
     set below {VFILT mir OUT enb en_on}

@@ -36,34 +36,38 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 
 ## Results
 
-The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-24,
-`.ci/run` on a clean clone with an empty HOME, of commit 0367ec7. Every figure comes from the
-schematic: no layout is drawn yet, and the model is not built. The verdict of that run was SIGNOFF OPEN: the
-noise rows, the model, the trim-logic bench, reset test and flow are open, with their reasons in signoff/pending.
-The accuracy rows are 12 mismatch samples at each process corner; each sample is trimmed at 27 C, 1.8 V and 5 mA
-with its own comparator offset, then swept over supply, temperature and load.
+The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-25,
+`.ci/run` on a clean clone with an empty HOME, of commit 7e40bf3; the Netlist column is added here. Every transistor
+row simulates the extracted matched core (capacitance only) with the bias cell, ladder and comparator as
+schematics, which are not drawn yet; signoff words the status "on the schematic" for that reason. The verdict of
+that run was SIGNOFF OPEN: the model, the trim-logic bench, reset test and flow are open, with their reasons in
+signoff/pending. The same run gave SIGNOFF PASS for signoff/ldo_core.toml (DRC, LVS, extraction, the core's own
+rejection row at 42.5 to 43.6 dB against 40, and its planted layout fault caught), and the planted circuit fault
+of signoff/ldo.toml was caught by the phase-margin row. The accuracy rows are 12 mismatch samples at each process
+corner; each sample is trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply,
+temperature and load.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| \|VOUT - VTARGET\| after the successive-approximation trim, whole circuit on transistors with the trim logic acting | at most 3 | 0.246 | mV | tt | 0.246 | 0.246 | met on the schematic |
-| \|VOUT - VTARGET\| after the trim, run at the corner's own supply and temperature | at most 3 | 1.242 | mV | ss_cold | 0.246 | 1.242 | met on the schematic |
-| worst \|VOUT/1.400 V - 1\| after trim over 1.71 to 1.98 V, -40 to 125 C and 2 to 10 mA, comparator offset included | at most 1.5 | 0.9586 | % | ff_hot sample 7 | 0.5536 | 0.9586 | met on the schematic |
-| reported before trim: worst \|VOUT/1.400 V - 1\| at the mid code over the same range | no limit | 1.765 | % | tt sample 1 | 0.8271 | 2.015 | measured on the schematic (stretch) |
-| output ripple p-p, 10 mA load with 50 pF of clock-tree decoupling | at most 10 | 3.5428 | mV | ss_cold | 3.0899 | 3.5428 | met on the schematic |
-| supply rejection at 10 kHz, 2 mA load | at least 36 | 39.909 | dB | ff_hot | 39.909 | 44.255 | met on the schematic |
-| supply rejection at 10 kHz, 10 mA load | at least 40 | 43.041 | dB | ss_cold | 43.041 | 43.883 | met on the schematic |
-| supply rejection at 1 MHz, 10 mA load | at least 20 | 5.6183 | dB | ss_cold | 5.6183 | 11.364 | missed on the schematic (stretch) |
-| loop phase margin at the load current iload (A), resistive load with 50 pF | at least 50 | 56.93 | deg | ss_cold iload=0.002 | 56.93 | 78.78 | met on the schematic |
-| output noise from 100 Hz to 1 MHz at 10 mA, from .noise with a noiseless reference | at most 60 | 92.609 | uV | ss_cold | 73.4 | 92.609 | missed on the schematic |
-| output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 92.609 | uV | ss_cold | 73.4 | 92.609 | missed on the schematic (stretch) |
-| enable to within 1% of the final output at the load current iload (A) | at most 200 | 90.49 | us | ss_cold iload=0.002 | 62.57 | 90.49 | met on the schematic |
-| supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 37.447 | uA | tt | 37.447 | 37.447 | met on the schematic |
-| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 |  | dB |  |  |  | not measured |
-| failed checks of the self-checking trim-logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs left unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed trim logic over the slow and fast corners | at least 0 |  |  |  |  |  | not measured |
-| worst hold slack of the routed trim logic over the slow and fast corners | at least 0 |  |  |  |  |  | not measured |
-| detailed-routing violations of the trim logic | at most 0 |  |  |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| \|VOUT - VTARGET\| after the successive-approximation trim, whole circuit on transistors with the trim logic acting | at most 3 | 0.017 | mV | tt | 0.017 | 0.017 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| \|VOUT - VTARGET\| after the trim, run at the corner's own supply and temperature | at most 3 | 1.214 | mV | ff_hot | 0.017 | 1.214 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| worst \|VOUT/1.400 V - 1\| after trim over 1.71 to 1.98 V, -40 to 125 C and 2 to 10 mA, comparator offset included | at most 1.5 | 1.291 | % | ff_hot sample 6 | 0.6664 | 1.291 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| reported before trim: worst \|VOUT/1.400 V - 1\| at the mid code over the same range | no limit | 0.6721 | % | tt sample 1 | 0.6386 | 1.534 | measured on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
+| output ripple p-p, 10 mA load with 50 pF of clock-tree decoupling | at most 10 | 3.4645 | mV | ff_hot | 3.2487 | 3.4645 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply rejection at 10 kHz, 2 mA load | at least 36 | 39.123 | dB | ff_hot | 39.123 | 44.825 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply rejection at 10 kHz, 10 mA load | at least 40 | 40.762 | dB | ss_cold | 40.762 | 41.794 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply rejection at 1 MHz, 10 mA load | at least 20 | 11.111 | dB | ss_cold | 11.111 | 12.747 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
+| loop phase margin at the load current iload (A), resistive load with 50 pF | at least 50 | 53.41 | deg | ss_cold iload=0.002 | 53.41 | 62.37 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| output noise from 100 Hz to 1 MHz at 10 mA, from .noise with a noiseless reference | at most 60 | 59.266 | uV | ff_hot | 43.23 | 59.266 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 59.266 | uV | ff_hot | 43.23 | 59.266 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
+| enable to within 1% of the final output at the load current iload (A) | at most 200 | 90.73 | us | ss_cold iload=0.002 | 62.71 | 90.73 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 37.731 | uA | tt | 37.731 | 37.731 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 |  | dB |  |  |  | not measured | not built |
+| failed checks of the self-checking trim-logic bench around the model | at most 0 |  |  |  |  |  | not measured | not built |
+| outputs left unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | not built |
+| worst setup slack of the routed trim logic over the slow and fast corners | at least 0 |  |  |  |  |  | not measured | not built |
+| worst hold slack of the routed trim logic over the slow and fast corners | at least 0 |  |  |  |  |  | not measured | not built |
+| detailed-routing violations of the trim logic | at most 0 |  |  |  |  |  | not measured | not built |
 
 ## Use
 
@@ -119,18 +123,20 @@ in an ngspice process, so benches that need several analyses hold the code lines
 which stands for the forced logic's outputs.
 
 Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread, timed from its
-deck being written to its last log line, and the seconds are summed over the bench's runs. The spec check took
-541 s of wall time on 8 cores.
+deck being written to its last log line, and the seconds are summed over the bench's runs. The spec check of
+signoff/ldo.toml took 882 s of wall time on 8 cores and the whole of `.ci/run` 17 min (107 CPU-minutes). The
+extracted core has 211 pass-array devices and 262 MIM units, and it made the accuracy runs 1.7 times slower than
+on the schematic. In signoff/ldo_core.toml the DRC took 84 s, LVS 18 s, extraction 16 s and the core's bench 20 s.
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| accuracy | 36 | 3231 | 90 |
-| ripple | 3 | 370 | 123 |
-| trim | 3 | 168 | 56 |
-| startup | 6 | 85 | 14 |
-| psrr | 3 | 14 | 5 |
-| loop | 6 | 14 | 2 |
-| noise | 3 | 8 | 3 |
+| accuracy | 36 | 5404 | 150 |
+| ripple | 3 | 461 | 154 |
+| trim | 3 | 346 | 115 |
+| startup | 6 | 97 | 16 |
+| psrr | 3 | 18 | 6 |
+| loop | 6 | 18 | 3 |
+| noise | 3 | 9 | 3 |
 | iq | 1 | 4 | 4 |
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
