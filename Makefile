@@ -58,7 +58,7 @@ crossings: rtl
 	mkdir -p build
 	rm -f build/crossings.log
 	for bench in loop psrr noise iq startup trim; do \
-	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $(CROSSINGS) 2>&1 | tee -a build/crossings.log; \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $(CROSSINGS) 2>&1 | tee -a build/crossings.log; \
 	done
 
 # the matched core, drawn by one Magic script into build/layout/ldo_core.gds

@@ -13,6 +13,7 @@ Ren en_src en 1k
 Vref vref_src 0 dc 1.0
 Rref vref_src vref_ss 1k
 Ibias vin nbias dc 2u
+Rbias vin nbias 20meg
 XNB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Xcore vin 0 vout en nbias vref_ss inn ldo_core
@@ -35,8 +36,13 @@ Cload vout 0 50p
 op
 let vout_v = v(vout)
 print vout_v
-ac dec 20 1k 100k
-let rejection = -db(v(vout)/v(vin))
-meas ac psrr_10k_10ma_db find rejection at=10e3
+* a core that does not regulate would reject the supply well, so the figure stands only within 50 mV of 1.40 V
+if abs(vout_v - 1.4) < 0.05
+  ac dec 20 1k 100k
+  let rejection = -db(v(vout)/v(vin))
+  meas ac psrr_10k_10ma_db find rejection at=10e3
+else
+  echo "core_psrr: VOUT is not regulated"
+end
 .endc
 .end

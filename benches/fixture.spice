@@ -1,9 +1,9 @@
 * regulator with its sources and its load
 * Every deck adds the code lines, from the trim logic or forced, and sets EN itself.
-.param iload=10m code=16 ripple_amp=0 vtarget=1.4
+.param iload=10m code=16 ripple_amp=0 vtarget=1.4 vin_dc={vdd}
 
 * 1.8 V supply through the package and grid
-Vsup vsup 0 dc {vdd} sin({vdd} {ripple_amp} 125meg)
+Vsup vsup 0 dc {vin_dc} sin({vin_dc} {ripple_amp} 125meg)
 Rsup vsup vin 0.5
 
 * bench reference, bias current and trim target

@@ -13,6 +13,11 @@ op
 let vout_2ma = v(vout)
 let vfilt_2ma = v(xanalog.xcore.vfilt)
 print vout_2ma vfilt_2ma
+* the rejection stands only for a regulating output, within 50 mV of 1.40 V
+if abs(vout_2ma - 1.4) > 0.05
+  echo "psrr: VOUT is not regulated at 2ma"
+  quit 1
+end
 alter vsup ac = 1
 alter vinj ac = 0
 ac dec 20 100 100meg
@@ -34,6 +39,11 @@ op
 let vout_10ma = v(vout)
 let vfilt_10ma = v(xanalog.xcore.vfilt)
 print vout_10ma vfilt_10ma
+* the rejection stands only for a regulating output, within 50 mV of 1.40 V
+if abs(vout_10ma - 1.4) > 0.05
+  echo "psrr: VOUT is not regulated at 10ma"
+  quit 1
+end
 alter vsup ac = 1
 alter vinj ac = 0
 ac dec 20 100 100meg

@@ -3,15 +3,13 @@ output ripple at 10 mA for 100 mV p-p at 125 MHz on the supply
 .include benches/bench_code.spice
 .include benches/fixture.spice
 .include benches/forced.spice
-Ven en_src 0 dc {vdd}
+Ven en_src 0 dc {vin_dc}
 Ren en_src en 1k
 .param iload=10m ripple_amp=0.05
+* the row holds the input at 1.8 V at every corner
+.param vin_dc=1.8
 
 .control
-* the row holds the input at 1.8 V at every corner
-alter @vsup[sin] = [ 1.8 0.05 125meg ]
-alter vsup dc = 1.8
-alter ven dc = 1.8
 tran 0.1n 2u 0 0.1n
 meas tran ripple_pp pp v(vout) from=1u to=2u
 meas tran vin_avg avg v(vin) from=1u to=2u

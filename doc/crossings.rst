@@ -3,7 +3,7 @@ Crossings
 
 The three sign-off corners pair slow devices with cold, low supply and high passives, and fast devices with
 hot, high supply and low passives. ``make crossings`` runs the loop, psrr, noise, iq, startup and trim benches
-once at the crossings that those corners leave out. They are defined in signoff/crossings.toml, which includes
+once at the crossings that those corners leave out. They are defined in crossings/crossings.toml, which includes
 signoff/ldo.toml, so signoff judges every figure against its own row.
 
 The run below was made on 2026-12-25 at commit 9b5f165, with the drawn core extracted (capacitance only) and the

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Failures met while building the first circuit, each with its cause and the fix taken. Figures are from
-``signoff sim`` runs of the schematic at tt unless a corner is named.
+``signoff sim`` runs of the schematic at tt unless a corner or the extracted core is named.
 
 Amplifier saturated at 10 mA
   The first operating point left EA_OUT at its upper limit and FB 20 mV low. The pass device runs at a Vsd of
@@ -115,7 +115,7 @@ Noise row, second attempt
   ff_hot the diode still gives 36 uV and the sink 23 uV, so the row holds there with 1.5 uV to spare.
 
 Noise row, third attempt
-  The extracted core gave 60.7 uV at ff_hot. The drawn C_EA array has about 8 pF of plate fringe to VSS on
+  The extracted core gave 49.4, 44.4 and 60.7 uV at tt, ss_cold and ff_hot. The drawn C_EA array has about 8 pF of plate fringe to VSS on
   EA_OUT, which lowered the 10 mA crossover from 1245 to 1172 kHz, and the PG pole fell from 7.5 to 6.3 MHz.
   C_EA is now 46 pairs instead of 48, which restores the planned 170 pF. Extracted, the core gives 48.1, 43.2
   and 59.3 uV at tt, ss_cold and ff_hot, with at least 40.8 dB of 10 kHz rejection at 10 mA and 53.4 degrees
@@ -124,8 +124,11 @@ Noise row, third attempt
   The row holds at the three sign-off corners but not at every crossing (doc/crossings.rst). The diode and sink
   noise is bound by the 10 mA crossover, which the amplifier's gm sets. In weak inversion that gm goes as 1/T,
   so the crossover spreads 2.5 times between ff at -40 C and ss at 125 C. The cold end already sets the phase
-  margin, so the hot end cannot be given more bandwidth with this tail. A smaller output capacitor (200 pF) gave
-  4 to 5 degrees more margin everywhere, but the specification asks for about 300 pF, so Cout stays.
+  margin, so the hot end cannot be given more bandwidth with this tail. Two schematic trials at the crossings
+  showed the trade. With the output capacitor cut to 55 pairs (200 pF) the margin at ff, -40 C and 1.98 V rose
+  from 40.1 to 45.0 degrees at 10 mA and from 47.7 to 52.5 at 2 mA, and noise at ss, 125 C, 1.71 V fell only
+  from 65.0 to 63.7 uV; the specification asks for about 300 pF, so Cout stays. With XTM back to 6 um as well,
+  the ff, -40 C margin was 52.7 degrees, but noise at ff_hot rose to 66.1 uV, which misses a sign-off corner.
 
 Code 16 off centre
   Code 16 gave 1.410 V at tt and 5 mA. FB sat at 1.0018 V, a systematic offset of the amplifier of +1.8 mV that
@@ -139,3 +142,14 @@ Trim run and sweep apart by half a millivolt
   reference's 15 us soft start was still settling from the disturbed operating point (VREF_SS moved 0.4 mV
   between 6 and 19 us). The trim deck now waits 40 us before start and reads the output from 35 to 39 us, and
   the two runs then agree within 0.2 mV at ss_cold.
+
+Metal5 notch at the short C_EA column
+  With C_EA at 46 pairs its last column holds 10 units instead of 12, and the m5 bridge on that column's west side
+  stopped two rows short of its neighbour's, leaving an m5 notch under 1.6 um (met5.2 in both DRC decks). A short
+  last column now keeps its bridge as tall as a full one.
+
+Extracted devices counted as other noise
+  After extraction the noise groups lost their block names (the devices are X0 to X750 inside ldo_core), so the
+  whole drive and amplifier fell into one group. tools/measure.py now reads the extracted netlist from the run
+  folder and groups each device by its nets (PG, EA_OUT, NTRACK, VFILT and the blocks' inner nets). Series
+  resistors are merged by the extraction, so their inner nets have no names, and they are grouped by model.

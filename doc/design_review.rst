@@ -110,13 +110,14 @@ names the bench, make target or run that shows the case; the figures are in the 
        near-threshold overdrive at 1.71 V and -40 C, in series with the amplifier input.
      - serious
      - Tap gates are lvt at L 0.35 um, 4 and 8 um wide. The ladder group at ss_cold fell from 47.2 to about
-       15 uV.
+       15 uV (schematic, ``signoff sim`` of the noise bench).
      - ``noise`` bench at ss_cold, ladder group.
    * - R3
      - Code 16 gives 1.410 V at tt, so the search has only about ten codes below the target.
      - moderate
      - The ladder ratio gave 7.5 mV (the heads of the res_high_po pieces) and the amplifier's systematic offset
-       2.5 mV. The top pieces are 0.39 um shorter and code 16 gives 1.4001 V at tt and 5 mA.
+       2.5 mV. The top pieces are 0.39 um shorter and code 16 gives 1.4001 V at tt and 5 mA (schematic
+       operating point). In the CI run (extracted core) the tt trim chose code 16 with 0.017 mV of error.
      - ``trim`` bench at tt (vout_mid and the code), accuracy codes in the CI log.
    * - R4
      - The ripple row states a 1.8 V input at every corner, but the deck applied the corner's own supply.

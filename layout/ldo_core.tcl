@@ -1097,6 +1097,52 @@ proc amp::centroid {count} {
 
 # Rings and ports
 
+# Trunk columns from x, one a net: {net x ...} and the x after the last
+proc amp::trunk_columns {x nets} {
+    set trunk_x {}
+    foreach net $nets {
+        dict set trunk_x $net $x
+        set x [expr {$x + $amp::trunk_pitch}]
+    }
+    return [list $trunk_x $x]
+}
+
+# Trunks, VSS ring and ports of a finished cell. South trunks run to the bottom edge and end in
+# m3 ports; the west port and the east ports are m2 on their tracks.
+proc amp::finish {trunk_x south ring_key west east inset width height} {
+    dict for {net x} $trunk_x {
+        if {$net in $south} {
+            amp::trunk $net $x 0
+        } else {
+            amp::trunk $net $x
+        }
+    }
+
+    # Guard ring on VSS
+    amp::substrate_ring $inset $inset [expr {$width - $inset}] [expr {$height - $inset}]
+    amp::ring_tie [expr {[dict get $trunk_x VSS] + 0.5}] $inset $ring_key
+
+    # Ports
+    lassign $west net key
+    set y [amp::track_y $key]
+    amp::touch $key 0.25
+    amp::pin $net m2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+    foreach {net key} $east {
+        set y [amp::track_y $key]
+        amp::touch $key [expr {$width - 0.25}]
+        amp::pin $net m2 [expr {$width - 1.0}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+    }
+    foreach net $south {
+        set x [dict get $trunk_x $net]
+        amp::pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
+    }
+
+    amp::draw_tracks
+    amp::flush_vias
+    amp::fix_bbox $width $height
+    return [list $width $height]
+}
+
 # A matched pair as one row: units of A and B in centroid order between two dummies on the
 # dummy net. Each side is {name gate source drain}.
 proc amp::matched_row {prefix model total_w finger_w l nf dummy side_a side_b} {
@@ -1250,43 +1296,11 @@ proc core_amp {} {
         set right [expr {max($right, [lindex $part 2])}]
     }
     set xt [expr {max($right, $well_right) + 1.5}]
-    set trunk_x {}
-    foreach net {tail_on NTRACK NBIAS VSS EN en_on enb mir OUT VFILT} {
-        dict set trunk_x $net $xt
-        set xt [expr {$xt + $amp::trunk_pitch}]
-    }
-    set width [expr {$xt + $inset + 0.6}]
+    set trunk_x [amp::trunk_columns $xt {tail_on NTRACK NBIAS VSS EN en_on enb mir OUT VFILT}]
+    set width [expr {[lindex $trunk_x end] + $inset + 0.6}]
     set height [expr {[lindex $mirror 5] + 0.9 + $inset}]
-
-    foreach net {VSS NTRACK NBIAS EN} {
-        amp::trunk $net [dict get $trunk_x $net] 0
-    }
-    foreach net {tail_on en_on enb mir OUT VFILT} {
-        amp::trunk $net [dict get $trunk_x $net]
-    }
-
-    # Guard ring on VSS
-    amp::substrate_ring $inset $inset [expr {$width - $inset}] [expr {$height - $inset}]
-    amp::ring_tie [expr {[dict get $trunk_x VSS] + 0.5}] $inset bias/below/VSS
-
-    # Ports
-    set y [amp::track_y pair/below/OUT]
-    amp::touch pair/below/OUT 0.25
-    amp::pin OUT m2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
-    foreach {net key} {INP pair/above/INP INN pair/above/INN VFILT mirror/below/VFILT} {
-        set y [amp::track_y $key]
-        amp::touch $key [expr {$width - 0.25}]
-        amp::pin $net m2 [expr {$width - 1.0}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
-    }
-    foreach net {VSS NTRACK NBIAS EN} {
-        set x [dict get $trunk_x $net]
-        amp::pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
-    }
-
-    amp::draw_tracks
-    amp::flush_vias
-    amp::fix_bbox $width $height
-    return [list $width $height]
+    return [amp::finish [lindex $trunk_x 0] {VSS NTRACK NBIAS EN} bias/below/VSS {OUT pair/below/OUT} \
+        {INP pair/above/INP INN pair/above/INN VFILT mirror/below/VFILT} $inset $width $height]
 }
 
 # Gate drive without the diode XD and the replica XR
@@ -1439,43 +1453,11 @@ proc core_drive {} {
         set right_edge [expr {max($right_edge, [lindex $part 2])}]
     }
     set xt [expr {max($right_edge, $well_right) + 1.5}]
-    set trunk_x {}
-    foreach net {PG VSS EN enable limit limit_gate en_on enb} {
-        dict set trunk_x $net $xt
-        set xt [expr {$xt + $amp::trunk_pitch}]
-    }
-    set width [expr {max($xt, $cx2) + $inset + 0.6}]
+    set trunk_x [amp::trunk_columns $xt {PG VSS EN enable limit limit_gate en_on enb}]
+    set width [expr {max([lindex $trunk_x end], $cx2) + $inset + 0.6}]
     set height [expr {$cy2 + 1.0 + $inset}]
-
-    foreach net {PG VSS EN} {
-        amp::trunk $net [dict get $trunk_x $net] 0
-    }
-    foreach net {enable limit limit_gate en_on enb} {
-        amp::trunk $net [dict get $trunk_x $net]
-    }
-
-    # Guard ring on VSS
-    amp::substrate_ring $inset $inset [expr {$width - $inset}] [expr {$height - $inset}]
-    amp::ring_tie [expr {[dict get $trunk_x VSS] + 0.5}] $inset limit0/below/VSS
-
-    # Ports
-    set y [amp::track_y sink/above/EA_OUT]
-    amp::touch sink/above/EA_OUT 0.25
-    amp::pin EA_OUT m2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
-    foreach {net key} {VIN pull/below/VIN NBIAS filter/below/NBIAS} {
-        set y [amp::track_y $key]
-        amp::touch $key [expr {$width - 0.25}]
-        amp::pin $net m2 [expr {$width - 1.0}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
-    }
-    foreach net {PG VSS EN} {
-        set x [dict get $trunk_x $net]
-        amp::pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
-    }
-
-    amp::draw_tracks
-    amp::flush_vias
-    amp::fix_bbox $width $height
-    return [list $width $height]
+    return [amp::finish [lindex $trunk_x 0] {PG VSS EN} limit0/below/VSS {EA_OUT sink/above/EA_OUT} \
+        {VIN pull/below/VIN NBIAS filter/below/NBIAS} $inset $width $height]
 }
 
 # --- top level: parts placed by origin, wired with met2 across and met3 up

@@ -80,7 +80,7 @@ Two commands cover normal work:
 
 `make trim-steps` steps VTARGET in 0.25 mV over one code step and beyond both ends of the code range.
 `make layout` draws the matched core into build/layout/ldo_core.gds. `make crossings` runs the loop, psrr, noise,
-iq, startup and trim benches at the crossings that the three sign-off corners leave out (signoff/crossings.toml);
+iq, startup and trim benches at the crossings that the three sign-off corners leave out (crossings/crossings.toml);
 it is not part of CI, and its last run is recorded in doc/crossings.rst.
 
 The checks are made by `signoff`, a required tool that judges the project against the locked specification table
