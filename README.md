@@ -37,12 +37,12 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 ## Results
 
 The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-25,
-`.ci/run` on a clean clone with an empty HOME, of commit a7a8e1f; the Netlist column is added here. Every transistor
+`.ci/run` on a clean clone with an empty HOME, of commit 564f433; the Netlist column is added here. Every transistor
 row simulates the extracted matched core (capacitance only) with the bias cell, ladder and comparator as
 schematics, which are not drawn yet; signoff words the status "on the schematic" for that reason. The verdict of
 that run was SIGNOFF OPEN: the model, the trim-logic bench, reset test and flow are open, with their reasons in
 signoff/pending. The same run gave SIGNOFF PASS for signoff/ldo_core.toml (DRC, LVS, extraction, the core's own
-rejection row at 42.5 to 43.6 dB against 40, and its planted layout fault caught), and the planted circuit fault
+rejection row at 42.6 to 43.6 dB against 40, and its planted layout fault caught), and the planted circuit fault
 of signoff/ldo.toml was caught by the phase-margin row. The accuracy rows are 12 mismatch samples at each process
 corner; each sample is trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply,
 temperature and load.
@@ -124,19 +124,19 @@ which stands for the forced logic's outputs.
 
 Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread, timed from its
 deck being written to its last log line, and the seconds are summed over the bench's runs. The spec check of
-signoff/ldo.toml took 937 s of wall time on 8 cores and the whole of `.ci/run` 18 min (111 CPU-minutes). The
-extracted core has 211 pass-array devices and 262 MIM units, and it made the accuracy runs 1.7 times slower than
-on the schematic. In signoff/ldo_core.toml the DRC took 78 s, LVS 15 s, extraction 13 s and the core's bench 16 s.
+signoff/ldo.toml took 974 s of wall time on 8 cores and the whole of `.ci/run` 19 min (122 CPU-minutes). The
+extracted core has 211 pass-array devices and 262 MIM units, and it made the accuracy runs 1.9 times slower than
+on the schematic. In signoff/ldo_core.toml the DRC took 88 s, LVS 18 s, extraction 16 s and the core's bench 20 s.
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| accuracy | 36 | 5516 | 153 |
-| ripple | 3 | 531 | 177 |
-| trim | 3 | 333 | 111 |
-| startup | 6 | 123 | 21 |
-| psrr | 3 | 21 | 7 |
-| loop | 6 | 23 | 4 |
-| noise | 3 | 12 | 4 |
+| accuracy | 36 | 6093 | 169 |
+| ripple | 3 | 486 | 162 |
+| trim | 3 | 366 | 122 |
+| startup | 6 | 115 | 19 |
+| psrr | 3 | 20 | 7 |
+| loop | 6 | 19 | 3 |
+| noise | 3 | 10 | 3 |
 | iq | 1 | 5 | 5 |
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
