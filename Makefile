@@ -12,7 +12,7 @@ SHELL     := /bin/bash
 TRIM_STEPS := 1.3980,1.39825,1.3985,1.39875,1.3990,1.39925,1.3995,1.39975,1.4000,1.40025,1.4005,1.40075,1.4010
 TRIM_ENDS  := 1.3400,1.4620
 
-.PHONY: all trim rtl logic-smoke unit test trim-steps crossings layout clean
+.PHONY: all trim rtl logic-smoke logic-bench logic-flow unit test trim-steps crossings model-params model-records vin-ramp plots datasheet-table layout clean
 
 all: trim
 
@@ -32,6 +32,22 @@ logic-smoke: $(RTL_BUILD)/ldo_trim_ctrl_tb
 $(RTL_BUILD)/ldo_trim_ctrl_tb: tests/ldo_trim_ctrl_tb.sv rtl/ldo_trim_ctrl.sv
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -s ldo_trim_ctrl_tb -o $@ $^
+
+# trim logic around the model, and its reset test, into build/logic
+logic-bench:
+	sh tools/logic_bench.sh
+
+# trim logic through the stock OpenROAD flow into build/flow, printing its slack and routing figures
+FLOW_GDS := build/flow/results/sky130hd/ldo_trim_ctrl/base/6_final.gds
+
+logic-flow: $(FLOW_GDS)
+
+$(FLOW_GDS): rtl/ldo_trim_ctrl.sv flow/config.mk flow/constraint.sdc flow/timing.tcl flow/run.sh tools/flow_figures.py
+	sh flow/run.sh
+
+doc/ldo_trim_ctrl_layout.png: $(FLOW_GDS) flow/layout_png.py
+	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_GDS) -rd png=$@
+	test $$(stat -c %s $@) -lt 153600
 
 cells/ldo_ladder.spice: tools/gen_ladder.py
 	$(PYTHON) tools/gen_ladder.py
@@ -60,6 +76,41 @@ crossings: rtl
 	for bench in loop psrr noise iq startup trim; do \
 	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $(CROSSINGS) 2>&1 | tee -a build/crossings.log; \
 	done
+
+# model parameters at tt, copied from the model bench's run
+model-params:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	cp build/signoff/ldo.sim.model/spec/model/tt/ldo_params.txt model/params_tt.txt
+
+# model against transistors at tt: rejection from 100 Hz to 100 MHz and the output over the codes
+model-records:
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) model_records --corner tt --out build/records/model 2>&1 | tee build/records/model.log
+
+# records too long for CI, at the three sign-off corners: VIN ramps under EN high, and the datasheet's curves
+RECORDS := records/records.toml
+SIGNOFF_CORNERS := tt,ss_cold,ff_hot
+PLOT_PYTHON := build/plot-venv/bin/python
+
+vin-ramp: rtl
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) vin_ramp --corner $(SIGNOFF_CORNERS) --at ramp=30u,300u,1m --at iload=2m,10m \
+	  --out build/records/vin_ramp 2>&1 | tee build/records/vin_ramp.log
+
+plots: rtl $(PLOT_PYTHON)
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) curves load_step --corner $(SIGNOFF_CORNERS) --out build/records/curves 2>&1 | tee build/records/curves.log
+	$(SIGNOFF) sim $(RECORDS) startup --corner $(SIGNOFF_CORNERS) --out build/records/startup 2>&1 | tee build/records/startup.log
+	$(PLOT_PYTHON) tools/plot_curves.py
+
+$(PLOT_PYTHON):
+	python3 -m venv --system-site-packages build/plot-venv
+	build/plot-venv/bin/python -m pip install -q matplotlib
+
+# the datasheet's electrical table from the last whole run; RUN names that run
+datasheet-table:
+	test -n "$(RUN)"
+	$(PYTHON) tools/datasheet_table.py build/signoff/ldo/spec/values.csv signoff/ldo.limits.toml "$(RUN)" > doc/datasheet_table.rst
 
 # the matched core, drawn by one Magic script into build/layout/ldo_core.gds
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -153,3 +153,12 @@ Extracted devices counted as other noise
   whole drive and amplifier fell into one group. tools/measure.py now reads the extracted netlist from the run
   folder and groups each device by its nets (PG, EA_OUT, NTRACK, VFILT and the blocks' inner nets). Series
   resistors are merged by the extraction, so their inner nets have no names, and they are grouped by model.
+
+Output collapses on a fast load step
+  A step from 2 to 10 mA with a 100 ns edge (benches/load_step.sp, extracted core, tt) pulled VOUT down to 0.38 V
+  and the return step pushed it up by 370 mV. With a 10 us edge the dip was still 206 mV. At 2 mA the amplifier's
+  tail is its fixed 4 uA, so EA_OUT slews C_EA (168 pF) at about 0.024 V/us, and the sink needs several
+  microseconds to follow the load while the output capacitor alone carries the step. The load-following tail
+  only grows once the load has risen. No fix was made within the specified topology, since a faster EA_OUT costs
+  either phase margin at 2 mA or noise at 10 mA. The datasheet states the load slew that the regulator supports
+  (LOAD_SLEW_NOTE).

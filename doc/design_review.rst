@@ -52,7 +52,8 @@ names the bench, make target or run that shows the case; the figures are in the 
        the usual tap order the search also runs the wrong way.
      - serious
      - Half-step trial taps (HALF) so the search rounds; a raised code raises VOUT.
-     - ``trim`` bench; ``make trim-steps`` steps VTARGET in 0.25 mV over one code step and at codes 0 and 31.
+     - ``trim`` bench; ``make trim-steps`` steps VTARGET in 0.25 mV over one code step and at codes 0 and 31;
+       ``logic`` bench, 50 uV either side of each of the 31 rounding boundaries on the model.
    * - DR6
      - Trim transients with a soft-start ramp and 36 accuracy runs push CI far past its time.
      - serious (aim)
@@ -61,13 +62,15 @@ names the bench, make target or run that shows the case; the figures are in the 
    * - DR7
      - The amplifier's own supply path is -47 dB at tt and -42.5 dB at ff_hot, not below -50 dB.
      - moderate
-     - Path budgeted with its 1/beta gain; long-L lvt mirror. The model bench is not built yet.
-     - ``psrr`` bench prints VFILT/VIN at 10 kHz. Model agreement is pending.
+     - Path budgeted with its 1/beta gain; long-L lvt mirror. The model carries the VFILT path, the filter's
+       floor and the ladder's coupling to VIN with their phase.
+     - ``psrr`` bench prints VFILT/VIN at 10 kHz; ``model`` bench, psrr_10k_error_db at 2 and 10 mA.
    * - DR8
      - EN high while VIN ramps winds the amplifier up; enable at ss_cold waits for EA_OUT to slew a large C_EA.
      - moderate
-     - EN must follow a valid VIN (datasheet rule, datasheet pending); EA_OUT is parked on NBIAS while disabled.
-     - ``startup`` bench prints dead time and slew separately. The VIN-ramp make target is not built yet.
+     - EN must follow a valid VIN (datasheet rule); EA_OUT is parked on NBIAS while disabled.
+     - ``startup`` bench prints dead time and slew separately; ``make vin-ramp`` (30 us, 300 us and 1 ms ramps
+       under EN high at three corners), recorded in the datasheet.
    * - DR9
      - At 1 MHz and 10 mA the feedthrough is gds-limited and the loop has no gain, so rejection is about 6 to 9 dB
        against the 20 dB stretch row.
@@ -81,13 +84,14 @@ names the bench, make target or run that shows the case; the figures are in the 
      - Asynchronous reset to code 16 with half, cmp_en and cmp_clk low; force selects code_in combinationally and
        holds half and cmp_en low.
      - ``startup`` bench: reset with a static clock, code 22 forced, prints SEL22, HALF and CMP_EN levels and the
-       final output. Logic smoke test in Icarus.
+       final output. ``logic`` bench: forced codes with the clock stopped, reset mid-search, and the reset test
+       with an unknown or floating clock.
    * - T2
      - A trim started soon after EN compares a soft-starting output and ends with done high on a wrong code.
      - serious
      - Rule: EN high for at least 300 us before start. After done the tester forces the code, measures VOUT and
        rejects a part outside the rounding and comparator-offset allowance.
-     - Production trim procedure, not written yet (pending).
+     - doc/trim_procedure.rst (sequence, 4.5 mV accept window, retrim and reject).
    * - T3
      - A tail current proportional to load cannot give both the 2 mA phase margin and the 10 mA rejection.
      - serious

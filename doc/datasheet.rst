@@ -1,0 +1,180 @@
+PLL supply regulator, SKY130
+============================
+
+The macro is a trimmed linear regulator that gives a PLL and its clock tree a quiet 1.40 V rail from the 1.8 V
+core supply. It takes 1.71 to 1.98 V at -40 to 125 C and delivers 2 to 10 mA. After a one-time trim at 27 C the
+output stays within 1.5% of 1.400 V over that whole range.
+
+The error amplifier runs from its own filtered supply (VFILT), the source of a native follower whose gate sits on
+a 1 MOhm, 20 pF RC from VIN. The pass device is a 200:1 mirror of a diode-connected PMOS on VIN, so supply ripple
+moves the pass gate together with its source. A 5-bit resistor ladder with half-step taps sets the output in
+steps of about 2.6 mV, and a successive-approximation search with a preamplified StrongARM comparator finds the
+code on the tester. The macro contains no fuses. The SoC stores the code and applies it on the code pins.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Type
+     - Function and level
+   * - VIN
+     - supply
+     - 1.71 to 1.98 V input, also the supply of the comparator and the enable buffers
+   * - VSS
+     - ground
+     -
+   * - VOUT
+     - output
+     - 1.40 V, 2 to 10 mA
+   * - EN
+     - input
+     - high (above 0.65 VIN) enables the regulator; low pulls the pass gate to VIN and discharges the soft start
+   * - IBIAS
+     - input
+     - 2 uA bias current into the macro, from the SoC's reference
+   * - VREF
+     - input
+     - 1.00 V reference, high impedance (gate of the amplifier behind a 150 kOhm soft-start filter)
+   * - VTARGET
+     - input
+     - 1.400 V trim target during the trim, high impedance; may be left at any level in use
+   * - clk
+     - input
+     - 1 MHz trim clock; may stop in use
+   * - rst_n
+     - input
+     - asynchronous reset of the trim logic, active low; leaves code 16
+   * - start
+     - input
+     - starts a trim search, sampled on the rising edge of clk
+   * - force
+     - input
+     - high applies code_in[4:0] at once, with no clock; holds the comparator off
+   * - code_in[4:0]
+     - input
+     - stored trim code, applied while force is high
+   * - code[4:0]
+     - output
+     - code in use: the search result, or code_in while force is high
+   * - done
+     - output
+     - high once a search has ended, until the next start or reset
+
+Logic inputs switch at 0.35 and 0.65 of VIN. The trim logic is a small block of sky130_fd_sc_hd cells placed
+beside the analog macro, and its outputs (one-hot select lines, half and the comparator strobe) stay inside the
+IP.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VIN
+     - 1.71
+     - 1.80
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Load current, resistive
+     - 2
+     -
+     - 10
+     - mA
+   * - Load capacitance besides the on-chip 300 pF
+     -
+     - 50
+     - 50
+     - pF
+   * - VREF
+     -
+     - 1.00
+     -
+     - V
+   * - IBIAS
+     -
+     - 2.0
+     -
+     - uA
+   * - Trim clock
+     -
+     - 1.0
+     -
+     - MHz
+
+Electrical characteristics
+--------------------------
+
+The table is the one that ``signoff run signoff/ldo.toml`` printed in the CI run named at its head, regrouped
+for this datasheet by tools/datasheet_table.py. Min and max are taken over the three sign-off corners (tt at
+1.80 V and 27 C, ss at 1.71 V and -40 C with high resistor and capacitor values, ff at 1.98 V and 125 C with low
+ones), Typ is the tt figure (the mean of its samples for the mismatch rows). Every transistor figure simulates
+the matched core extracted from its layout (capacitance only), with the bias cell, ladder and comparator as
+schematics because they are not drawn. The trim rows run the trim logic in Icarus inside ngspice.
+
+.. include:: datasheet_table.rst
+
+Rules for use
+-------------
+
+- EN must rise only after VIN is valid (1.71 V or more), for example from the SoC's power-on reset. With EN held
+  high while VIN ramps, the output follows the ramp (see the ramp table below) and is not specified until VIN is
+  in range.
+- EN must be high for at least 300 us before a trim is started, so that the output and the soft start have
+  settled. The tester's sequence is in the production trim procedure (doc/trim_procedure.rst).
+- The loop is designed for the load it feeds: a clock tree that draws its current as a resistor at 1.40 V, with
+  up to 50 pF of decoupling. A constant-current load has a far higher output resistance, moves the output pole
+  down, and is not supported.
+- Load steps between 2 and 10 mA with edges of 100 ns or slower are supported (see the load-step curve). Faster
+  edges were not simulated.
+- The gate drive limits the sink current, which limits the output to about LIMIT_MA mA into a short at tt. The
+  limit protects the pass device against a fault and is not a second operating point.
+- Keep code_in at the stored code and force high from power-up. Without force the reset code (16) applies, which
+  leaves the untrimmed error (up to 1.5% in the sign-off run).
+
+Power-up with EN high
+---------------------
+
+VIN_RAMP_TABLE
+
+Typical curves
+--------------
+
+The curves come from ``make plots``, which runs the record benches of records/records.toml at the three sign-off
+corners (extracted core, code 16 forced unless noted) and draws them with tools/plot_curves.py. Solid lines are
+tt, dashed ss_cold, dotted ff_hot. Plot run: PLOT_RUN.
+
+.. image:: datasheet/rejection.png
+
+.. image:: datasheet/noise.png
+
+.. image:: datasheet/startup.png
+
+.. image:: datasheet/code.png
+
+.. image:: datasheet/line.png
+
+.. image:: datasheet/load.png
+
+.. image:: datasheet/load_step.png
+
+Model
+-----
+
+A real-number SystemVerilog model (model/ldo_model.sv) covers the output level, the trim and the supply rejection
+against frequency. Its parameters are extracted from block simulations at each corner, and it is held to the
+transistors on rejection at 10 kHz by the model row above. doc/model.rst describes it and records its comparison
+with the transistors from 100 Hz to 100 MHz.

@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Typical curves for the datasheet, from the runs that make plots leaves in build/records."""
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, read_wrdata  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORDS = ROOT / "build/records"
+OUT = ROOT / "doc/datasheet"
+CORNERS = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+LOADS = {2: "tab:blue", 10: "tab:red"}
+
+
+def run_folder(bench, corner, suffix=""):
+    folder = RECORDS / ("startup" if bench == "startup" else "curves") / "spec" / bench / (corner + suffix)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such run (run make plots)")
+    return folder
+
+
+def points(folder, kind):
+    """The 'kind x y' lines that a deck echoed into its log."""
+    found = [tuple(map(float, match)) for match in re.findall(rf"(?m)^{kind} (\S+) (\S+)$", (folder / "run.log").read_text())]
+    if not found:
+        raise MeasureError(f"{folder}: no {kind} lines")
+    return list(zip(*found))
+
+
+def figure(title, xlabel, ylabel):
+    fig, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both", alpha=0.3)
+    return fig, axes
+
+
+def save(fig, axes, name):
+    axes.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / name)
+    plt.close(fig)
+    print(f"wrote doc/datasheet/{name}")
+
+
+def rejection():
+    fig, axes = figure("Supply rejection", "frequency (Hz)", "rejection (dB)")
+    for corner, style in CORNERS.items():
+        for load, colour in LOADS.items():
+            freq, value = read_wrdata(run_folder("curves", corner) / f"rejection_{load}ma.dat", 1)
+            axes.semilogx(freq, value, style, color=colour, label=f"{load} mA, {corner}")
+    save(fig, axes, "rejection.png")
+
+
+def noise():
+    fig, axes = figure("Output noise density, 10 mA", "frequency (Hz)", "noise (nV/rtHz)")
+    for corner, style in CORNERS.items():
+        freq, value = read_wrdata(run_folder("curves", corner) / "noise_10ma.dat", 1)
+        axes.loglog(freq, value * 1e9, style, color="k", label=corner)
+    save(fig, axes, "noise.png")
+
+
+def line():
+    fig, axes = figure("Line regulation, code 16", "VIN (V)", "VOUT (V)")
+    for corner, style in CORNERS.items():
+        for load, colour in LOADS.items():
+            vin, vout = read_wrdata(run_folder("curves", corner) / f"line_{load}ma.dat", 1)
+            axes.plot(vin, vout, style, color=colour, label=f"{load} mA, {corner}")
+    axes.axvspan(1.71, 1.98, color="0.9")
+    save(fig, axes, "line.png")
+
+
+def load():
+    fig, axes = figure("Load regulation, code 16, 1.8 V", "load (mA)", "VOUT (V)")
+    for corner, style in CORNERS.items():
+        current, vout = points(run_folder("curves", corner), "load_point")
+        axes.plot(current, vout, style, marker=".", color="k", label=corner)
+    save(fig, axes, "load.png")
+
+
+def code():
+    fig, axes = figure("Output against code, 5 mA, 1.8 V", "code", "VOUT (V)")
+    for corner, style in CORNERS.items():
+        codes, vout = points(run_folder("curves", corner), "code_point")
+        axes.plot(codes, vout, style, marker=".", color="k", label=corner)
+    save(fig, axes, "code.png")
+
+
+def load_step():
+    fig, axes = figure("Load step 2 to 10 mA and back, 100 ns edges", "time (us)", "VOUT (V)")
+    for corner, style in CORNERS.items():
+        time, vout, _ = read_wrdata(run_folder("load_step", corner) / "load_step.dat", 2)
+        axes.plot(time * 1e6, vout, style, color="k", label=corner)
+    save(fig, axes, "load_step.png")
+
+
+def startup():
+    fig, axes = figure("Start-up from EN, code 22", "time from EN (us)", "VOUT (V)")
+    for corner, style in CORNERS.items():
+        for load, colour in LOADS.items():
+            suffix = f"_iload_{load / 1000:g}"
+            time, vout, _ = read_wrdata(run_folder("startup", corner, suffix) / "startup.dat", 2)
+            axes.plot((time - 10e-6) * 1e6, vout, style, color=colour, label=f"{load} mA, {corner}")
+    axes.set_xlim(-5, 250)
+    save(fig, axes, "startup.png")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    try:
+        for plot in (rejection, noise, line, load, code, load_step, startup):
+            plot()
+    except (MeasureError, OSError) as error:
+        print(f"plot_curves.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
