@@ -148,7 +148,151 @@ Rules for use
 Power-up with EN high
 ---------------------
 
-VIN_RAMP_TABLE
+``make vin-ramp`` ramps VIN from 0 V to the corner's supply in 30 us, 300 us and 1 ms with EN held high through
+1 kOhm to VIN and code 16 forced (benches/vin_ramp.sp, records/records.toml). The table is from its run on
+commit 526df8a with the extracted core. Settled is the last time VOUT leaves a 1% band about its final value,
+counted from the end of the ramp, so a negative time means that the output had settled while VIN was still
+rising. VIN at settling is the input at that moment. With slow ramps the output regulates once VIN passes about
+1.41 to 1.57 V, and the largest overshoot is 16 mV, at 2 mA with the 300 us ramp. The wind-up of 160 to 280 mV
+that the design review feared for this case did not appear. The rule that EN follows a valid VIN still stands,
+because these runs cover three ramps and not every supply sequence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - Load
+     - Corner
+     - Final VOUT (V)
+     - Overshoot (mV)
+     - Settled (us)
+     - VIN at settling (V)
+   * - 30 us
+     - 2 mA
+     - tt
+     - 1.4051
+     - 0.0
+     - 24
+     - 1.799
+   * - 30 us
+     - 2 mA
+     - ss_cold
+     - 1.3998
+     - 0.0
+     - 41
+     - 1.709
+   * - 30 us
+     - 2 mA
+     - ff_hot
+     - 1.4169
+     - 0.0
+     - 8
+     - 1.979
+   * - 30 us
+     - 10 mA
+     - tt
+     - 1.3967
+     - 0.0
+     - 28
+     - 1.795
+   * - 30 us
+     - 10 mA
+     - ss_cold
+     - 1.3936
+     - 0.0
+     - 45
+     - 1.705
+   * - 30 us
+     - 10 mA
+     - ff_hot
+     - 1.4012
+     - 0.0
+     - 11
+     - 1.975
+   * - 300 us
+     - 2 mA
+     - tt
+     - 1.4051
+     - 16.2
+     - -50
+     - 1.501
+   * - 300 us
+     - 2 mA
+     - ss_cold
+     - 1.3998
+     - 10.7
+     - -50
+     - 1.421
+   * - 300 us
+     - 2 mA
+     - ff_hot
+     - 1.4169
+     - 16.2
+     - -68
+     - 1.527
+   * - 300 us
+     - 10 mA
+     - tt
+     - 1.3967
+     - 0.0
+     - -45
+     - 1.522
+   * - 300 us
+     - 10 mA
+     - ss_cold
+     - 1.3936
+     - 0.0
+     - -24
+     - 1.570
+   * - 300 us
+     - 10 mA
+     - ff_hot
+     - 1.4012
+     - 0.0
+     - -69
+     - 1.522
+   * - 1 ms
+     - 2 mA
+     - tt
+     - 1.4051
+     - 1.2
+     - -216
+     - 1.411
+   * - 1 ms
+     - 2 mA
+     - ss_cold
+     - 1.3998
+     - 1.2
+     - -175
+     - 1.409
+   * - 1 ms
+     - 2 mA
+     - ff_hot
+     - 1.4169
+     - 0.0
+     - -279
+     - 1.426
+   * - 1 ms
+     - 10 mA
+     - tt
+     - 1.3967
+     - 0.0
+     - -158
+     - 1.511
+   * - 1 ms
+     - 10 mA
+     - ss_cold
+     - 1.3936
+     - 0.0
+     - -106
+     - 1.523
+   * - 1 ms
+     - 10 mA
+     - ff_hot
+     - 1.4012
+     - 0.0
+     - -231
+     - 1.517
 
 Typical curves
 --------------

@@ -78,17 +78,32 @@ Two commands cover normal work:
   `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml` whole, followed by the time of each bench
   and the open items in signoff/pending.
 
-`make trim-steps` steps VTARGET in 0.25 mV over one code step and beyond both ends of the code range.
-`make layout` draws the matched core into build/layout/ldo_core.gds. `make crossings` runs the loop, psrr, noise,
-iq, startup and trim benches at the crossings that the three sign-off corners leave out (crossings/crossings.toml);
-it is not part of CI, and its last run is recorded in doc/crossings.rst.
+Other targets, none of them in CI:
+
+| Target | What it does |
+|---|---|
+| `make trim-steps` | steps VTARGET in 0.25 mV over one code step and beyond both ends of the code range |
+| `make layout` | draws the matched core into build/layout/ldo_core.gds |
+| `make logic-bench` | the trim-logic testbench around the model and the reset test, as the `logic` bench runs them |
+| `make logic-flow` | the trim logic through the stock OpenROAD flow into build/flow |
+| `make model-params` | runs the `model` bench at tt and copies its parameters to model/params_tt.txt (generated) |
+| `make model-records` | model against transistors at tt from 100 Hz to 100 MHz and over the codes, recorded in doc/model.rst |
+| `make vin-ramp` | VIN ramps of 30 us, 300 us and 1 ms under EN high at three corners, recorded in the datasheet |
+| `make plots` | the datasheet's typical curves, drawn into doc/datasheet/ by tools/plot_curves.py |
+| `make datasheet-table RUN=...` | the datasheet's electrical table from the last whole sign-off run |
+| `make crossings` | the loop, psrr, noise, iq, startup and trim benches at the crossings that the three sign-off corners leave out (crossings/crossings.toml), recorded in doc/crossings.rst |
+
+The record benches (curves, load steps, VIN ramps, model records) are configured in records/records.toml, which
+includes signoff/ldo.toml.
 
 The checks are made by `signoff`, a required tool that judges the project against the locked specification table
 (signoff/ldo.limits.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending with its reason. The other tools are ngspice 45 with
-XSPICE d_cosim and its Icarus library, Icarus Verilog 13, Magic 8.3 and Netgen (layout, extraction and LVS), the
-sky130A PDK under $PDK_ROOT, GNU make, and Python 3 with NumPy and pytest. The layout picture is drawn by
-tools/plot_layout.py with KLayout's Python module. `.ci/run` checks and installs these and then calls `make test`.
+XSPICE d_cosim and its Icarus library, Icarus Verilog 13 (the model needs its real ports), Magic 8.3 and Netgen
+(layout, extraction and LVS), Yosys with its slang front end, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME
+(platform sky130hd), KLayout, the sky130A PDK under $PDK_ROOT, GNU make, and Python 3 with NumPy and pytest.
+`make plots` installs matplotlib from PyPI into build/plot-venv. `.ci/run` checks and installs the tools and then
+calls `make test`.
 
 ## Layout
 
@@ -141,3 +156,50 @@ on the schematic. In signoff/ldo_core.toml the DRC took 88 s, LVS 18 s, extracti
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
 are in doc/design_review.rst.
+
+## Model
+
+model/ldo_model.sv is a real-number SystemVerilog model of the regulator for Icarus. It gives the output level
+from the reference and the ladder ratio of the selected code and half step, with the loop's finite gain, the
+comparator with its decision level and strobe, and the supply rejection against frequency from a small state
+space (filter gate, soft start, EA_OUT on C_EA, the pass current behind the PG pole, VOUT, and VIN's coupling
+into FB). Its parameters are extracted at each corner from block simulations by the `model` bench
+(tools/model_bench.py, decks in benches/model/), which then runs the model and the whole regulator on
+transistors at 10 kHz and prints both rejections and their difference. doc/model.rst lists the equations, the
+extracted values and the records from 100 Hz to 100 MHz.
+
+## Trim logic
+
+rtl/ldo_trim_ctrl.sv is the successive-approximation search. It runs inside ngspice through d_cosim in the
+trim, accuracy and startup benches. The `logic` bench (tools/logic_bench.sh) runs two Icarus testbenches: a
+self-checking bench (tests/logic/ldo_trim_logic_tb.sv) that drives the model with 101 searches from
+tests/cases/trim_cases.txt (both ends of the code range, 50 uV either side of every rounding boundary,
+comparator offsets, reset in the middle of a search, start while busy) and 32 forced codes with the clock
+stopped, and a reset test (tests/logic/ldo_trim_reset_tb.sv) that counts unknown output bits after an
+asynchronous reset with no clock, also with an unknown or floating clock and start. The `flow` bench
+(flow/run.sh) takes the logic through the stock OpenROAD flow on sky130hd at the tester's 1 MHz clock, with
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5% derate, and reads the slacks of the
+routed block one corner at a time. The routed block (doc/ldo_trim_ctrl_layout.png) is 63 um square.
+
+![ldo_trim_ctrl routed](doc/ldo_trim_ctrl_layout.png)
+
+## Planted faults
+
+Each is a patch in tests/faults/ that signoff applies to a copy of the project. Its first lines say that it is
+a deliberate test bug.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| ladder_feedforward_to_vss.patch | the ladder's feed-forward capacitor lands on VSS | phase-margin row |
+| comparator_load_digits_swapped.patch | one preamplifier load of the comparator is 105 um long, not 150 um; the model's extracted decision level moves to -19.8 mV | trim row at tt |
+| core_nbias_via_missing.patch (signoff/ldo_core.toml) | a via on the core's NBIAS line is missing | LVS |
+| trim_start_restarts_search.patch | the search takes a start pulse while busy and restarts from code 16 | logic bench |
+
+## Documents
+
+- doc/datasheet.rst: pins, operating conditions, the electrical table, rules for use and typical curves.
+- doc/trim_procedure.rst: the tester's trim sequence and the accept window.
+- doc/model.rst: the real-number model and its records.
+- doc/design_notes.rst: design failures and their fixes.
+- doc/design_review.rst: the review findings and the runs that cover them.
+- doc/crossings.rst: the crossings run.
