@@ -118,8 +118,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table is the one that ``signoff run signoff/ldo.toml`` printed in the CI run named at its head, regrouped
-for this datasheet by tools/datasheet_table.py. Min and max are taken over the three sign-off corners (tt at
+The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit c2d0667
+(``.ci/run`` on a clean clone, 2026-12-25, verdict SIGNOFF PASS), regrouped by ``make datasheet-table``
+(tools/datasheet_table.py). Min and max are taken over the three sign-off corners (tt at
 1.80 V and 27 C, ss at 1.71 V and -40 C with high resistor and capacitor values, ff at 1.98 V and 125 C with low
 ones), Typ is the tt figure (the mean of its samples for the mismatch rows). Every transistor figure simulates
 the matched core extracted from its layout (capacitance only), with the bias cell, ladder and comparator as
@@ -138,12 +139,18 @@ Rules for use
 - The loop is designed for the load it feeds: a clock tree that draws its current as a resistor at 1.40 V, with
   up to 50 pF of decoupling. A constant-current load has a far higher output resistance, moves the output pole
   down, and is not supported.
-- Load steps between 2 and 10 mA with edges of 100 ns or slower are supported (see the load-step curve). Faster
-  edges were not simulated.
-- The gate drive limits the sink current, which limits the output to about LIMIT_MA mA into a short at tt. The
-  limit protects the pass device against a fault and is not a second operating point.
+- The load must change slowly. Between 2 and 10 mA, a ramp over 200 us (0.04 mA/us) keeps VOUT within 1% (dip
+  at most 1.9 mV, rise at most 12.2 mV over the three corners), and a ramp over 100 us within 1.8% (dip 10.6 mV,
+  rise 24.7 mV). Over 50 us the rise reaches 51 mV, over 10 us the dip 206 mV (tt), and with a 100 ns edge the
+  output falls to 0.38 V (see the load-step curve). At 2 mA the amplifier's 4 uA tail slews its 168 pF
+  compensation capacitor at about 0.024 V/us, so a faster load change is carried by the output capacitor alone.
+  These figures come from benches/load_step.sp in records/records.toml, run on the tree of commit c2d0667 with
+  the extracted core.
+- The gate drive limits the sink current, which limits the output into a 1 Ohm short to 16.2 to 17.3 mA over
+  the three corners (16.7 mA at tt, from the curves run below). The limit protects the pass device against a
+  fault and is not a second operating point.
 - Keep code_in at the stored code and force high from power-up. Without force the reset code (16) applies, which
-  leaves the untrimmed error (up to 1.5% in the sign-off run).
+  leaves the untrimmed error (up to 1.53% in the sign-off run).
 
 Power-up with EN high
 ---------------------
@@ -299,7 +306,11 @@ Typical curves
 
 The curves come from ``make plots``, which runs the record benches of records/records.toml at the three sign-off
 corners (extracted core, code 16 forced unless noted) and draws them with tools/plot_curves.py. Solid lines are
-tt, dashed ss_cold, dotted ff_hot. Plot run: PLOT_RUN.
+tt, dashed ss_cold, dotted ff_hot. The plots are from one run of ``make plots`` on the tree of commit c2d0667,
+with the matched core extracted and the bias cell, ladder and comparator as schematics. The start-up curves come
+from the sign-off start-up bench with the trim logic forcing code 22 and the clock stopped. At enable the output
+jumps to about 1.1 V for a microsecond before the soft start takes over, and it never passes its final value.
+The load step with 100 ns edges shows the collapse described under the rules for use.
 
 .. image:: datasheet/rejection.png
 

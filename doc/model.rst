@@ -102,8 +102,8 @@ comparator.sp
     OUT and at the strobe before it. The wide first run lets a comparator with a large systematic offset be
     measured rather than fail the bench (the planted fault of the comparator's load gives -19.8 mV).
 
-Extracted values at tt (1.80 V, 27 C), from the bench ``model`` run by ``signoff sim`` at tt on the working tree
-of commit 892d9e5 with the model files added, schematic blocks plus the extracted ldo_core:
+Extracted values at tt (1.80 V, 27 C), from the bench ``model`` in the CI run of commit c2d0667 (``signoff run``
+on a clean clone), schematic blocks plus the extracted ldo_core. model/params_tt.txt holds the same file:
 
 =========================== ================ ================ =============================================
 Parameter                   2 mA             10 mA            Note
@@ -139,8 +139,7 @@ code 16, benches/model/psrr_reference.sp). It prints ``psrr_10k_error_db``, the 
 both sides' values and the parameters. A parameter that can't be extracted, or a failed simulation, fails the
 run. It takes about 65 s a corner.
 
-The same run at the three corners (``signoff sim ... model --corner tt,ss_cold,ff_hot``, schematic blocks and
-the extracted ldo_core):
+The same CI run at the three corners, schematic blocks and the extracted ldo_core:
 
 ========= ================== ======================= ================== ======================= ===========
 Corner    model 2 mA (dB)    transistors 2 mA (dB)   model 10 mA (dB)   transistors 10 mA (dB)  error (dB)
@@ -165,8 +164,9 @@ once for the transistors. It then sweeps the model over every code and half step
 code, and simulates the transistors at codes 0, 8, 16, 24 and 31 with half low (benches/model/codes_reference.sp).
 These records are outside CI because they take about 5 min.
 
-The run below was made once at tt on the working tree of commit 892d9e5 with the model files added, schematic
-blocks plus the extracted ldo_core. Differences are model minus transistors; those beyond 3 dB are in bold.
+The run below was made at tt on the working tree of commit 892d9e5 with the model files added, schematic
+blocks plus the extracted ldo_core, and ``make model-records`` on the tree of commit c2d0667 gave the same rejection
+figures. Differences are model minus transistors; those beyond 3 dB are in bold.
 
 Supply rejection (dB)
 ~~~~~~~~~~~~~~~~~~~~~

@@ -97,6 +97,6 @@ Rejected parts
 
 A part outside the window is trimmed once more from step 2. If it fails again, it is binned as a trim reject and
 its code is not stored. Typical causes are a VTARGET or load fault on the tester, a search started before the
-output had settled, and a comparator with an offset far beyond the allowance. A part whose forced VOUT does not
-move by about one step (2.4 to 2.7 mV) between the code and its neighbours has a broken ladder or select line
-and is rejected without a second trim.
+output had settled, and a comparator with an offset far beyond the allowance. Where the tester also measures the
+neighbouring codes, a part whose VOUT does not move by about one step (2.4 to 2.7 mV) between them has a broken
+ladder or select line, and it is rejected without a second trim.

@@ -25,13 +25,15 @@ ROWS = {
     "noise_stretch": ("Output noise, 100 Hz to 1 MHz (stretch)", "10 mA, noiseless reference", EXTRACTED),
     "startup": ("Start-up to within 1%", "from EN", EXTRACTED),
     "quiescent": ("Quiescent current", "2 mA load, comparator off, tt", EXTRACTED),
-    "model_psrr_agreement": ("Model against transistors, rejection at 10 kHz", "2 and 10 mA", "model and extracted core"),
+    "model_psrr_agreement": ("Model against transistors, rejection at 10 kHz", "2 and 10 mA", "model against extracted core"),
     "logic_bench": ("Trim-logic bench failures", "around the model", "RTL in Icarus"),
     "logic_reset": ("Unknown outputs after reset", "no clock", "RTL in Icarus"),
     "flow_setup": ("Setup slack of the trim logic", "slow and fast, 5% derate, 1 MHz", "routed netlist"),
     "flow_hold": ("Hold slack of the trim logic", "slow and fast, 5% derate", "routed netlist"),
     "flow_route": ("Routing violations of the trim logic", "", "routed layout"),
 }
+# the flow prints its slacks in ns, and the limits give them no unit
+UNITS = {"flow_setup": "ns", "flow_hold": "ns"}
 
 
 class TableError(Exception):
@@ -121,7 +123,7 @@ def table(groups, specs, run):
                 f"     - {typical}",
                 f"     - {number(max(group['values']))}",
                 f"     - {limit_text(spec)}",
-                f"     - {group['unit']}",
+                f"     - {group['unit'] or UNITS.get(name, '')}",
                 f"     - {source}",
             ]
     return "\n".join(lines) + "\n"

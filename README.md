@@ -37,15 +37,16 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 ## Results
 
 The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-25,
-`.ci/run` on a clean clone with an empty HOME, of commit 564f433; the Netlist column is added here. Every transistor
+`.ci/run` on a clean clone with an empty HOME, of commit c2d0667; the Netlist column is added here. Every transistor
 row simulates the extracted matched core (capacitance only) with the bias cell, ladder and comparator as
 schematics, which are not drawn yet; signoff words the status "on the schematic" for that reason. The verdict of
-that run was SIGNOFF OPEN: the model, the trim-logic bench, reset test and flow are open, with their reasons in
-signoff/pending. The same run gave SIGNOFF PASS for signoff/ldo_core.toml (DRC, LVS, extraction, the core's own
-rejection row at 42.6 to 43.6 dB against 40, and its planted layout fault caught), and the planted circuit fault
-of signoff/ldo.toml was caught by the phase-margin row. The accuracy rows are 12 mismatch samples at each process
-corner; each sample is trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply,
-temperature and load.
+that run was SIGNOFF PASS, with the two stretch rows (rejection at 1 MHz and noise below 40 uV) printed as missed.
+The same run gave SIGNOFF PASS for signoff/ldo_core.toml (DRC, LVS, extraction, the core's own rejection row at
+42.6 to 43.6 dB against 40, and its planted layout fault caught). All three planted faults of signoff/ldo.toml
+were caught (see Planted faults below). The accuracy rows are 12 mismatch samples at each process corner; each
+sample is trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply, temperature and
+load. The crossings outside the sign-off corners still miss three rows, which stand in signoff/pending with their
+figures (doc/crossings.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -62,12 +63,12 @@ temperature and load.
 | output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 59.266 | uV | ff_hot | 43.23 | 59.266 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
 | enable to within 1% of the final output at the load current iload (A) | at most 200 | 90.73 | us | ss_cold iload=0.002 | 62.71 | 90.73 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
 | supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 37.731 | uA | tt | 37.731 | 37.731 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 |  | dB |  |  |  | not measured | not built |
-| failed checks of the self-checking trim-logic bench around the model | at most 0 |  |  |  |  |  | not measured | not built |
-| outputs left unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | not built |
-| worst setup slack of the routed trim logic over the slow and fast corners | at least 0 |  |  |  |  |  | not measured | not built |
-| worst hold slack of the routed trim logic over the slow and fast corners | at least 0 |  |  |  |  |  | not measured | not built |
-| detailed-routing violations of the trim logic | at most 0 |  |  |  |  |  | not measured | not built |
+| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 | 0.3419 | dB | ff_hot | 0.1607 | 0.3419 | met on the schematic | model from schematic blocks and extracted ldo_core, against the transistor rows' netlist |
+| failed checks of the self-checking trim-logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model in Icarus |
+| outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| worst setup slack of the routed trim logic over the slow and fast corners | at least 0 | 956.47 |  | tt | 956.47 | 956.47 | met | routed trim logic (OpenROAD, sky130hd) |
+| worst hold slack of the routed trim logic over the slow and fast corners | at least 0 | 0.1984 |  | tt | 0.1984 | 0.1984 | met | routed trim logic (OpenROAD, sky130hd) |
+| detailed-routing violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed trim logic (OpenROAD, sky130hd) |
 
 ## Use
 
@@ -137,21 +138,26 @@ at 1.40 V with 50 pF. The trim logic runs inside ngspice in trim, accuracy and s
 in an ngspice process, so benches that need several analyses hold the code lines with benches/bench_code.spice,
 which stands for the forced logic's outputs.
 
-Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread, timed from its
-deck being written to its last log line, and the seconds are summed over the bench's runs. The spec check of
-signoff/ldo.toml took 974 s of wall time on 8 cores and the whole of `.ci/run` 19 min (122 CPU-minutes). The
-extracted core has 211 pass-array devices and 262 MIM units, and it made the accuracy runs 1.9 times slower than
-on the schematic. In signoff/ldo_core.toml the DRC took 88 s, LVS 18 s, extraction 16 s and the core's bench 20 s.
+Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread (or the bench's
+own command), timed from its deck being written to its last log line, and the seconds are summed over the
+bench's runs. The spec check of signoff/ldo.toml took 1255 s of wall time on 8 cores, the faults 117 s, and the
+whole of `.ci/run` 25.5 min. The machine also ran `make plots` and a set of load-step runs during the first
+15 minutes of that CI run, so the times are somewhat longer than on an idle machine (the accuracy runs took 169 s
+each in the previous, idle run). In signoff/ldo_core.toml the DRC took 102 s, LVS 19 s, extraction 15 s and the
+core's bench 20 s.
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| accuracy | 36 | 6093 | 169 |
-| ripple | 3 | 486 | 162 |
-| trim | 3 | 366 | 122 |
-| startup | 6 | 115 | 19 |
-| psrr | 3 | 20 | 7 |
-| loop | 6 | 19 | 3 |
-| noise | 3 | 10 | 3 |
+| accuracy | 36 | 7710 | 214 |
+| ripple | 3 | 614 | 205 |
+| trim | 3 | 590 | 197 |
+| model | 3 | 198 | 66 |
+| startup | 6 | 139 | 23 |
+| flow | 1 | 98 | 98 |
+| loop | 6 | 24 | 4 |
+| psrr | 3 | 21 | 7 |
+| noise | 3 | 18 | 6 |
+| logic | 1 | 12 | 12 |
 | iq | 1 | 5 | 5 |
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
