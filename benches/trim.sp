@@ -1,8 +1,9 @@
 trim search at 5 mA from a settled operating point with EN high
 .include design/ldo_analog.spice
 .include design/ldo_trim_logic.spice
-.include benches/fixture.spice
-.include benches/logic.spice
+.include design/ldo_top.spice
+.include benches/fixture_supply.spice
+.include benches/tester_pins.spice
 .param iload=5m force=0
 
 * The logic's outputs only take their reset values once the transient starts, so the regulator is
@@ -16,6 +17,9 @@ Rrst rst_src rst_n 1k
 Vstart start_src 0 pulse(0 {vdd} 40.2u 2n 2n 1.5u 1)
 Rstart start_src start 1k
 Cpins2 clk 0 5f
+
+Xtop vin 0 vout en ibias vref vtarget clk rst_n start force code_in4 code_in3 code_in2 code_in1 code_in0
++ done code4 code3 code2 code1 code0 ldo_top
 
 .control
 tran 20n 145u

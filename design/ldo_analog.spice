@@ -1,6 +1,6 @@
 * regulator analog macro
 * FB and INN are separate ports so that a loop bench can break the loop at the amplifier input;
-* ldo_top joins them.
+* design/ldo_top.spice joins them.
 .subckt ldo_analog VIN VSS VOUT EN IBIAS VREF VTARGET FB INN CMP_EN CMP_CLK CMP_OUT HALF
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31
 

@@ -162,3 +162,16 @@ Output collapses on a fast load step
   only grows once the load has risen. No fix was made within the specified topology, since a faster EA_OUT costs
   either phase margin at 2 mA or noise at 10 mA. The datasheet states the load slew that the regulator supports:
   a ramp from 2 to 10 mA over 200 us keeps VOUT within 1% at the three sign-off corners.
+
+Comparator level out of the model bench's reach
+  With the planted comparator fault (one preamplifier load 105 um instead of 150 um) the model bench stopped with
+  "OUT never set": its VTARGET ramp spanned only 8 mV about VOUT, and the faulty comparator trips at -19.8 mV. A
+  bench that stops on a large offset hides the figure that the fault should move. The bench now ramps 128 mV
+  first and then 4.8 mV about the level found, and the fault reads -19.8 mV against 0.03 mV on the clean tree.
+
+Model rejection 2 dB high at 10 mA
+  The first model read the rejection at 10 kHz and 10 mA 2.1 dB above the transistors at tt. It took the supply
+  filter as a single pole and left out VIN's coupling into FB through the ladder's switch wells and the select
+  lines, which are pulled to VIN. At 10 mA the amplifier's VFILT path is larger than the feed-through and lags it
+  by about 95 degrees, so both small terms move the sum. The model now carries the filter's floor (0.10 through
+  the native's drain) and the ladder coupling (36 ns, 218 kHz pole), and agrees within 0.34 dB at every corner.

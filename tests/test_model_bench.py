@@ -431,3 +431,13 @@ def test_code_sweep_known_answer():
 def test_code_sweep_missing_point_fails():
     with pytest.raises(records.bench.ModelError):
         records.code_sweep(sweep_text(skip=(7, 1)))
+
+
+def test_regulated_output_passes_and_a_dead_one_fails():
+    bench.check_regulated({"transistor_vout_2ma_v": 1.405, "transistor_vout_10ma_v": 1.397})
+    with pytest.raises(bench.ModelError):
+        bench.check_regulated({"transistor_vout_2ma_v": 1.405, "transistor_vout_10ma_v": 0.9})
+    with pytest.raises(bench.ModelError):
+        bench.check_regulated({"transistor_vout_2ma_v": 1.5, "transistor_vout_10ma_v": 1.397})
+    with pytest.raises(bench.ModelError):
+        bench.check_regulated({"transistor_vout_2ma_v": 1.405})

@@ -5,11 +5,12 @@ The trim logic runs in Icarus, which can't be started twice in one ngspice proce
 are separate runs of the same netlist and seed. Both runs check the output at code 16 under trim conditions,
 which shows that they drew the same mismatch.
 """
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice_run import SpiceError, figures, run, signoff_paths  # noqa: E402
 
 TARGET = 1.400
 TRIM_TEMP = 27.0
@@ -30,17 +31,6 @@ def trim_header(text):
     if temps != 1 or supplies != 1:
         raise AccuracyError("header: expected one .temp line and one .param vdd line")
     return text
-
-
-def figures(text):
-    """The 'name = number' lines that ngspice printed."""
-    values = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", text):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            pass
-    return values
 
 
 def sweep_points(text):
@@ -86,27 +76,13 @@ def trimmed_code(trim):
     return int(code)
 
 
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    bad = re.search(r"(?m)^(Error|.*mismatched|.*simulation\(s\) aborted).*$", done.stdout + done.stderr)
-    if done.returncode != 0 or bad:
-        raise AccuracyError(f"{name}: ngspice failed ({bad[0] if bad else done.returncode}); see {log}")
-    return done.stdout
-
-
 def deck(title, header, netlist, body):
     return f"{title}\n.include {header}\n.include {netlist}\n" + body
 
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = signoff_paths()
     except KeyError as missing:
         print(f"accuracy.py: {missing} is not set", file=sys.stderr)
         return 2
@@ -119,7 +95,7 @@ def main():
         (folder / "ldo_trim_logic.spice").write_text(logic)
         trim_body = (ROOT / "benches/trim.sp").read_text().split("\n", 1)[1]
         trim_body = trim_body.replace(".include design/ldo_trim_logic.spice", f".include {folder / 'ldo_trim_logic.spice'}")
-        trim = figures(run_deck(folder, "trim", deck("production trim", trim_copy, netlist, trim_body)))
+        trim = figures(run(folder, "trim", deck("production trim", trim_copy, netlist, trim_body)))
         code = trimmed_code(trim)
 
         # sweeps at the trimmed code and at code 16
@@ -127,7 +103,7 @@ def main():
         results = {}
         for label, value in (("trimmed", code), ("untrimmed", 16)):
             body = sweep_body.replace(".include benches/forced.spice", f".include benches/forced.spice\n.param code={value}")
-            results[label] = sweep_points(run_deck(folder, f"sweep_{label}", deck(f"sweep at code {value}", header, netlist, body)))
+            results[label] = sweep_points(run(folder, f"sweep_{label}", deck(f"sweep at code {value}", header, netlist, body)))
 
         drift = abs(check_output(results["untrimmed"]) - trim["vout_mid"])
         if drift > CHECK_LIMIT:
@@ -138,7 +114,7 @@ def main():
         print(f"trimmed_error_pct = {worst_error_pct(results['trimmed']):.4g}")
         print(f"untrimmed_error_pct = {worst_error_pct(results['untrimmed']):.4g}")
         print(f"run_match_mv = {drift * 1e3:.3g}")
-    except (AccuracyError, OSError) as error:
+    except (AccuracyError, SpiceError, OSError) as error:
         print(f"accuracy.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,11 +9,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice_run import SpiceError, figures, run, signoff_paths  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 LOADS = {"2ma": 2e-3, "10ma": 10e-3}
 LOAD_CAP = 50e-12
 FIT_FREQUENCY = 1e4
 LOAD_VOLTAGE = 1.4
+REGULATED = 0.05
 RIPPLE = 0.01
 SAMPLES_PER_PERIOD = 200
 
@@ -36,17 +40,6 @@ class ModelError(Exception):
 
 
 # text of the simulators
-
-def figures(text):
-    """The 'name = number' lines that ngspice printed, from echo and from meas."""
-    values = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", text):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            pass
-    return values
-
 
 def require(values, names, what):
     missing = [name for name in names if name not in values]
@@ -328,15 +321,7 @@ def deck_text(title, header, netlist, body):
 
 def run_deck(folder, name, source, header, netlist, parameters=""):
     lines = (ROOT / source).read_text().split("\n", 1)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(lines[0], header, netlist, parameters + lines[1]))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    bad = re.search(r"(?m)^(Error|.*simulation\(s\) aborted).*$", done.stdout + done.stderr)
-    if done.returncode != 0 or bad:
-        raise ModelError(f"{name}: ngspice failed ({bad[0] if bad else done.returncode}); see {log}")
-    return done.stdout
+    return run(folder, name, deck_text(lines[0], header, netlist, parameters + lines[1]))
 
 
 def compile_model(folder, step_ns=1.0):
@@ -394,8 +379,18 @@ def extract(folder, header, netlist, vdd):
     return values
 
 
+def check_regulated(reference):
+    """A regulator that does not regulate rejects nothing that the model describes, so both loads must hold VOUT
+    within 50 mV of 1.40 V."""
+    for tag in LOADS:
+        vout = require(reference, [f"transistor_vout_{tag}_v"], "transistor rejection")[0]
+        if abs(vout - LOAD_VOLTAGE) > REGULATED:
+            raise ModelError(f"transistor rejection: VOUT is {vout:.4f} V at {tag}, not regulated")
+
+
 def transistor_rejection(folder, header, netlist):
     reference = figures(run_deck(folder, "psrr_reference", "benches/model/psrr_reference.sp", header, netlist))
+    check_regulated(reference)
     return reference
 
 
@@ -408,9 +403,7 @@ def corner_vdd(header):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = signoff_paths()
     except KeyError as missing:
         print(f"model_bench.py: {missing} is not set", file=sys.stderr)
         return 2
@@ -439,7 +432,7 @@ def main():
                                         for tag in LOADS]:
             print(f"{name} = {values[name]:.6g}")
         print(f"ladder_step_16_v = {1.0 / values['ladder_c17_h0'] - 1.0 / values['ladder_c16_h0']:.6g}")
-    except (ModelError, OSError) as error:
+    except (ModelError, SpiceError, OSError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -33,6 +33,7 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 | ldo_core | cells/ldo_core.spice, layout/ldo_core.tcl | the matched core (filter, amplifier, drive, pass, output capacitor), drawn |
 | ldo_analog | design/ldo_analog.spice | ldo_core, bias, ladder and comparator wired together, with estimated loads on the undrawn wires |
 | ldo_trim_logic | design/ldo_trim_logic.spice, rtl/ | trim search in SystemVerilog, run in ngspice through d_cosim and Icarus |
+| ldo_top | design/ldo_top.spice | ldo_analog with its loop closed and the trim logic beside it; the trim bench simulates it |
 
 ## Results
 
@@ -185,7 +186,8 @@ stopped, and a reset test (tests/logic/ldo_trim_reset_tb.sv) that counts unknown
 asynchronous reset with no clock, also with an unknown or floating clock and start. The `flow` bench
 (flow/run.sh) takes the logic through the stock OpenROAD flow on sky130hd at the tester's 1 MHz clock, with
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5% derate, and reads the slacks of the
-routed block one corner at a time. The routed block (doc/ldo_trim_ctrl_layout.png) is 63 um square.
+routed block one corner at a time. In the CI run of commit c2d0667 the routed block (doc/ldo_trim_ctrl_layout.png,
+from that flow's GDS) is 63 um square with 218 cells.
 
 ![ldo_trim_ctrl routed](doc/ldo_trim_ctrl_layout.png)
 
@@ -197,7 +199,7 @@ a deliberate test bug.
 | Patch | Slip | Caught by |
 |---|---|---|
 | ladder_feedforward_to_vss.patch | the ladder's feed-forward capacitor lands on VSS | phase-margin row |
-| comparator_load_digits_swapped.patch | one preamplifier load of the comparator is 105 um long, not 150 um; the model's extracted decision level moves to -19.8 mV | trim row at tt |
+| comparator_load_digits_swapped.patch | one preamplifier load of the comparator is 105 um long, not 150 um; the trim ends 20.9 mV off and the model's extracted decision level moves to -19.8 mV (signoff sim of trim and model at tt on a patched copy, schematic comparator) | trim row at tt |
 | core_nbias_via_missing.patch (signoff/ldo_core.toml) | a via on the core's NBIAS line is missing | LVS |
 | trim_start_restarts_search.patch | the search takes a start pulse while busy and restarts from code 16 | logic bench |
 
