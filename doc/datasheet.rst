@@ -118,7 +118,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit c2d0667
+The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit 496d914
 (``.ci/run`` on a clean clone, 2026-12-25, verdict SIGNOFF PASS), regrouped by ``make datasheet-table``
 (tools/datasheet_table.py). Min and max are taken over the three sign-off corners (tt at
 1.80 V and 27 C, ss at 1.71 V and -40 C with high resistor and capacitor values, ff at 1.98 V and 125 C with low

@@ -70,8 +70,8 @@ Sequence
      - Accept or reject (below). Store the accepted code.
      -
 
-The 300 us after EN cover start-up (at most 91 us at the sign-off corners, extracted core, CI run of commit c2d0667) and the reference's soft start. A search
-that starts earlier compares a rising output and ends with done high on a wrong code, and the check in step 7
+The 300 us after EN cover start-up and the reference's soft start. Start-up took at most 91 us at the
+sign-off corners in the CI run of commit 496d914 (extracted core). A search that starts earlier compares a rising output and ends with done high on a wrong code, and the check in step 7
 is what catches it. A start pulse longer than the search (80 clocks) starts a second search when the first one
 ends, so keep it short.
 
@@ -85,7 +85,7 @@ Accept window
 
 A part is accepted when the measured VOUT at the forced code lies within 4.5 mV of VTARGET. The window is half a
 code step (at most 1.36 mV, at the top codes) plus an allowance of 3.1 mV for the comparator's offset. In the CI
-run of commit c2d0667 (36 mismatch samples over the three process corners, extracted core with schematic bias,
+run of commit 496d914 (36 mismatch samples over the three process corners, extracted core with schematic bias,
 ladder and comparator) the largest trim error was 3.2 mV, and the worst trimmed error over line, load and
 temperature was 1.29% against 1.5%. That margin of 0.21% (2.9 mV) on top of the sample's own 1.8 mV trim error
 sets the 4.5 mV window. The measurement itself must be good to 0.2 mV. The code steps and the trim range below

@@ -38,7 +38,7 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 ## Results
 
 The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-25,
-`.ci/run` on a clean clone with an empty HOME, of commit c2d0667; the Netlist column is added here. Every transistor
+`.ci/run` on a clean clone with an empty HOME, of commit 496d914; the Netlist column is added here. Every transistor
 row simulates the extracted matched core (capacitance only) with the bias cell, ladder and comparator as
 schematics, which are not drawn yet; signoff words the status "on the schematic" for that reason. The verdict of
 that run was SIGNOFF PASS, with the two stretch rows (rejection at 1 MHz and noise below 40 uV) printed as missed.
@@ -141,24 +141,22 @@ which stands for the forced logic's outputs.
 
 Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread (or the bench's
 own command), timed from its deck being written to its last log line, and the seconds are summed over the
-bench's runs. The spec check of signoff/ldo.toml took 1255 s of wall time on 8 cores, the faults 117 s, and the
-whole of `.ci/run` 25.5 min. The machine also ran `make plots` and a set of load-step runs during the first
-15 minutes of that CI run, so the times are somewhat longer than on an idle machine (the accuracy runs took 169 s
-each in the previous, idle run). In signoff/ldo_core.toml the DRC took 102 s, LVS 19 s, extraction 15 s and the
-core's bench 20 s.
+bench's runs. The spec check of signoff/ldo.toml took 1039 s of wall time on 8 cores, the faults 139 s, and the
+whole of `.ci/run` 21.6 min. In signoff/ldo_core.toml the DRC took 80 s, LVS 14 s, extraction 12 s and the core's
+bench 16 s.
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| accuracy | 36 | 7710 | 214 |
-| ripple | 3 | 614 | 205 |
-| trim | 3 | 590 | 197 |
-| model | 3 | 198 | 66 |
-| startup | 6 | 139 | 23 |
-| flow | 1 | 98 | 98 |
-| loop | 6 | 24 | 4 |
-| psrr | 3 | 21 | 7 |
-| noise | 3 | 18 | 6 |
-| logic | 1 | 12 | 12 |
+| accuracy | 36 | 6319 | 176 |
+| ripple | 3 | 586 | 195 |
+| trim | 3 | 420 | 140 |
+| model | 3 | 201 | 67 |
+| startup | 6 | 129 | 22 |
+| flow | 1 | 94 | 94 |
+| loop | 6 | 20 | 3 |
+| psrr | 3 | 19 | 6 |
+| logic | 1 | 14 | 14 |
+| noise | 3 | 13 | 4 |
 | iq | 1 | 5 | 5 |
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
@@ -186,8 +184,8 @@ stopped, and a reset test (tests/logic/ldo_trim_reset_tb.sv) that counts unknown
 asynchronous reset with no clock, also with an unknown or floating clock and start. The `flow` bench
 (flow/run.sh) takes the logic through the stock OpenROAD flow on sky130hd at the tester's 1 MHz clock, with
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5% derate, and reads the slacks of the
-routed block one corner at a time. In the CI run of commit c2d0667 the routed block (doc/ldo_trim_ctrl_layout.png,
-from that flow's GDS) is 63 um square with 218 cells.
+routed block one corner at a time. In the CI run of commit 496d914 the routed block is 63 um square with 218
+cells; doc/ldo_trim_ctrl_layout.png is drawn from that run's GDS by flow/layout_png.py.
 
 ![ldo_trim_ctrl routed](doc/ldo_trim_ctrl_layout.png)
 
