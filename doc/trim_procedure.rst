@@ -70,10 +70,10 @@ Sequence
      - Accept or reject (below). Store the accepted code.
      -
 
-The 300 us after EN cover start-up and the reference's soft start. Start-up took at most 91 us at the
-sign-off corners in the CI run of commit 496d914 (extracted core). A search that starts earlier compares a rising output and ends with done high on a wrong code, and the check in step 7
-is what catches it. A start pulse longer than the search (80 clocks) starts a second search when the first one
-ends, so keep it short.
+The 300 us after EN cover start-up and the reference's soft start. Start-up took at most 91 us at the sign-off
+corners in the CI run of commit 496d914 (extracted core). A search that starts earlier compares a rising output
+and ends with done high on a wrong code, and the check in step 7 is what catches it. A start pulse longer than the
+search (80 clocks) starts a second search when the first one ends, so keep it short.
 
 During the search half and cmp_en are high. Each of the five bits gets a 16-clock settle window and one
 comparator strobe over its last two clocks, so the trial output has settled for 14 us before the decision.
