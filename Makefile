@@ -17,7 +17,7 @@ TRIM_ENDS  := 1.3400,1.4620
 all: trim
 
 # main job: the trim search on transistors at tt, printing the code and the trimmed output
-trim: rtl
+trim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
 rtl: $(RTL_BUILD)/ldo_trim_cosim.vvp
@@ -63,27 +63,30 @@ test: rtl unit logic-smoke layout
 	mkdir -p build
 	$(SIGNOFF) run signoff/ldo_core.toml 2>&1 | tee build/signoff_core.log
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_run.log
+	$(PYTHON) tools/crossover_table.py build/signoff/ldo/spec
 	$(PYTHON) tools/bench_times.py build/signoff/ldo
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-# crossings of process, supply, temperature and passives that the three sign-off corners leave out; not in CI
-CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_passives_low,ff_hot_passives_high
-
-crossings: rtl
-	mkdir -p build
+# crossings that the five sign-off corners and their sweeps leave out; not in CI
+# sf and fs at both temperatures and supplies, then typical passives at 27 C at ss and ff
+crossings: rtl layout
+	mkdir -p build/crossings
 	rm -f build/crossings.log
 	for bench in loop psrr noise iq startup trim; do \
-	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $(CROSSINGS) 2>&1 | tee -a build/crossings.log; \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner sf,fs --at temp=-40,125 --at vdd=1.71,1.98 \
+	    --out build/crossings/$$bench-mixed 2>&1 | tee -a build/crossings.log; \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner ss_typical,ff_typical --at temp=27 --at vdd=1.71,1.98 \
+	    --out build/crossings/$$bench-typical 2>&1 | tee -a build/crossings.log; \
 	done
 
 # model parameters at tt, copied from the model bench's run
-model-params:
+model-params: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	cp build/signoff/ldo.sim.model/spec/model/tt/ldo_params.txt model/params_tt.txt
 
 # model against transistors at tt: rejection from 100 Hz to 100 MHz and the output over the codes
-model-records:
+model-records: rtl layout
 	mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) model_records --corner tt --out build/records/model 2>&1 | tee build/records/model.log
 
@@ -92,12 +95,12 @@ RECORDS := records/records.toml
 SIGNOFF_CORNERS := tt,ss_cold,ff_hot
 PLOT_PYTHON := build/plot-venv/bin/python
 
-vin-ramp: rtl
+vin-ramp: rtl layout
 	mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) vin_ramp --corner $(SIGNOFF_CORNERS) --at ramp=30u,300u,1m --at iload=2m,10m \
 	  --out build/records/vin_ramp 2>&1 | tee build/records/vin_ramp.log
 
-plots: rtl $(PLOT_PYTHON)
+plots: rtl layout $(PLOT_PYTHON)
 	mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) curves load_step --corner $(SIGNOFF_CORNERS) --out build/records/curves 2>&1 | tee build/records/curves.log
 	$(SIGNOFF) sim $(RECORDS) startup --corner $(SIGNOFF_CORNERS) --out build/records/startup 2>&1 | tee build/records/startup.log
@@ -122,7 +125,7 @@ build/layout/ldo_core.gds: layout/ldo_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/ldo_core.tcl > magic.log 2>&1 </dev/null
 	test -s $@
 
-trim-steps: rtl
+trim-steps: rtl layout
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at vtarget=$(TRIM_STEPS) 2>&1 | tee build/trim_steps.log
 	# targets outside the code range miss their rows by design; the search must end at code 0 and code 31

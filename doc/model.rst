@@ -22,7 +22,7 @@ half        logic  half-step trial tap
 cmp_en      logic  comparator enable; the output is cleared while it is low
 cmp_clk     logic  comparator strobe, decides on its rising edge
 vout        real   output (V)
-cmp_out     logic  high when VOUT is below VTARGET, held between strobes
+cmp_out     logic  high when VOUT is below VTARGET, held between strobes, low while cmp_en is low
 =========== ====== ==============================================================================
 
 A testbench may set the real variable ``cmp_offset_v`` (default 0) to add an input-referred offset to the

@@ -219,8 +219,6 @@ module ldo_model #(
         return last_code;
     endfunction
 
-    // time step
-
     // small-signal values at the present load, refreshed only when the load changes
     real cached_load = -1.0;
     real gm, go, gvf, gvi, ea_cap, offset, ea_op, gd, gvin, pg_pole, gds, vout_op, load_r, ea_off;

@@ -65,14 +65,34 @@ def write_real(path, time, vectors):
             file.write(ngspice_row(row) + "\n")
 
 
+def source_to_load(freq, resistance=29e3, capacitance=1e-12, zero=20e6):
+    # ladder resistance at FB with its feed-forward capacitor, against the pair's gate capacitance at INN
+    return resistance / (1 + 1j * freq / zero) * 2j * math.pi * freq * capacitance
+
+
+def injection_vectors(gain, ratio):
+    """fb, inn and i(vinj) of the two sweeps for a loop of gain T with source-to-load ratio Zs/Zl.
+
+    The ladder side is a Thevenin source -A v(inn) behind Zs, the amplifier side a load Zl, and
+    T = A Zl/(Zs + Zl). The first sweep puts 1 V between fb and inn, the second 1 A into fb."""
+    open_gain = gain * (1 + ratio)
+    inn = -1 / (1 + open_gain + ratio)
+    fb = 1 + inn
+    current = ratio / (1 + open_gain + ratio)
+    return fb, inn, current
+
+
 def loop_vectors(freq, a0=1000, p1=1e3, p2=1e6, pg_pole=3e6):
-    # source of 1 V between fb and inn, so fb - inn = 1 and T = -fb/inn
-    gain = two_pole(freq, a0, p1, p2)
-    inn = -1 / (1 + gain)
-    fb = gain / (1 + gain)
+    fb, inn, current = injection_vectors(two_pole(freq, a0, p1, p2), source_to_load(freq))
     ea_out = 0.5 * np.exp(-1j * freq / 1e7)
     pg = ea_out / (1 + 1j * freq / pg_pole)
-    return [fb, inn, pg, ea_out]
+    return [fb, inn, pg, ea_out, current]
+
+
+def fine_margin(freq, gain):
+    # reference margin from a dense sweep, without loop_margin's interpolation
+    k = np.nonzero(np.abs(gain) <= 1)[0][0]
+    return freq[k], 180 + math.degrees(np.unwrap(np.angle(gain))[k])
 
 
 def startup_vectors(time, enable_at=10e-6, delay=20e-6, tau=10e-6, final=1.2):
@@ -134,6 +154,79 @@ def test_loop_margin_falling_frequencies():
     freq = sweep(1, 100e6)[::-1]
     with pytest.raises(measure.MeasureError, match="must rise"):
         measure.loop_margin(freq, two_pole(freq, 1000, 1e3, 1e6))
+
+
+# Double injection
+
+def test_injection_vectors_obey_the_circuit():
+    # Kirchhoff's laws of the split node, with Zl taken as 1 Ohm so that Zs is the ratio
+    freq = sweep(1e3, 1e8)
+    gain = two_pole(freq, 1000, 2e3, 2e6)
+    ratio = source_to_load(freq)
+    fb, inn, current = injection_vectors(gain, ratio)
+    open_gain = gain * (1 + ratio)
+    assert np.allclose(fb - inn, 1)
+    assert np.allclose(fb, -open_gain * inn - ratio * inn)
+
+    # second sweep: the node sits at i(vinj) Zl, and i(vinj) - 1 leaves the ladder
+    assert np.allclose(current, -open_gain * current - ratio * (current - 1))
+
+
+@pytest.mark.parametrize("ratio", [0.3 + 0.2j, 5 - 1j, 1e-4j])
+def test_double_injection_recovers_the_gain(ratio):
+    freq = sweep(1, 100e6)
+    gain = two_pole(freq, 1000, 2e3, 2e6)
+    fb, inn, current = injection_vectors(gain, ratio)
+    voltage_ratio, current_ratio = measure.loop_ratios(fb, inn, current)
+    assert np.allclose(voltage_ratio, gain * (1 + ratio) + ratio, rtol=1e-9)
+    assert np.allclose(current_ratio, gain * (1 + 1 / ratio) + 1 / ratio, rtol=1e-9)
+    assert np.allclose(measure.double_injection(voltage_ratio, current_ratio), gain, rtol=1e-9)
+
+
+def test_double_injection_is_symmetric():
+    # swapping the voltage and current ratios leaves T unchanged, swapping a sign does not
+    tv, ti = 120 - 30j, 4 + 2j
+    assert measure.double_injection(tv, ti) == pytest.approx(measure.double_injection(ti, tv))
+    assert measure.double_injection(tv, -ti) != pytest.approx(measure.double_injection(tv, ti), rel=0.1)
+
+
+def test_ideal_point_gives_both_ratios_as_gain():
+    # a source impedance far below the load makes Tv = T, and far above it makes Ti = T
+    freq = sweep(1, 100e6)
+    gain = two_pole(freq, 1000, 1e3, 1e6)
+    voltage_ratio, _ = measure.loop_ratios(*injection_vectors(gain, 1e-9))
+    _, current_ratio = measure.loop_ratios(*injection_vectors(gain, 1e9))
+    assert np.allclose(voltage_ratio, gain, rtol=1e-6)
+    assert np.allclose(current_ratio, gain, rtol=1e-6)
+
+
+def test_double_injection_margin_against_single():
+    # 29 kOhm against 1 pF is a ratio near j0.36 at 2 MHz, so the single injection reads some 13 degrees high
+    freq = sweep(1, 100e6, 40)
+    dense = sweep(1e5, 1e8, 20000)
+    a0, p1, p2 = 1000, 2e3, 2e6
+    expected_crossover, expected_margin = two_pole_crossover(a0, p1, p2)
+    _, expected_single = fine_margin(dense, two_pole(dense, a0, p1, p2) * (1 + source_to_load(dense))
+                                     + source_to_load(dense))
+    assert expected_single - expected_margin > 3
+
+    voltage_ratio, current_ratio = measure.loop_ratios(*injection_vectors(two_pole(freq, a0, p1, p2),
+                                                                          source_to_load(freq)))
+    crossover, margin = measure.loop_margin(freq, measure.double_injection(voltage_ratio, current_ratio))
+    _, single = measure.loop_margin(freq, voltage_ratio)
+    assert crossover == pytest.approx(expected_crossover, rel=0.005)
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+    assert single == pytest.approx(expected_single, abs=0.2)
+
+
+def test_loop_ratios_without_current_fail():
+    with pytest.raises(measure.MeasureError, match="divides by zero"):
+        measure.loop_ratios(np.ones(3), -np.ones(3) * 1e-3, np.array([1e-3, 0, 1e-3]))
+
+
+def test_double_injection_singular_fails():
+    with pytest.raises(measure.MeasureError, match="is zero"):
+        measure.double_injection(np.array([3.0, -1.0]), np.array([3.0, -1.0]))
 
 
 # Pole
@@ -233,14 +326,25 @@ def test_rise_time_never_reached():
 # Command line
 
 def test_cli_loop(tmp_path):
-    freq = sweep(1, 100e6)
-    write_complex(tmp_path / "loop.dat", freq, loop_vectors(freq))
+    freq = sweep(1, 100e6, 40)
+    a0, p1, p2 = 1000, 2e3, 2e6
+    write_complex(tmp_path / "loop.dat", freq, loop_vectors(freq, a0, p1, p2))
     result, figures = run(tmp_path, "loop")
     assert result.returncode == 0, result.stderr
-    expected_crossover, expected_margin = two_pole_crossover(1000, 1e3, 1e6)
-    assert figures["crossover_khz"] == pytest.approx(expected_crossover / 1e3, rel=0.02)
-    assert figures["phase_margin_deg"] == pytest.approx(expected_margin, abs=1.0)
+    expected_crossover, expected_margin = two_pole_crossover(a0, p1, p2)
+    assert figures["crossover_khz"] == pytest.approx(expected_crossover / 1e3, rel=0.005)
+    assert figures["phase_margin_deg"] == pytest.approx(expected_margin, abs=0.2)
+    assert figures["phase_margin_single_deg"] - figures["phase_margin_deg"] > 3
     assert figures["pg_pole_mhz"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_cli_loop_current_column_missing(tmp_path):
+    # a file from the single-injection bench has one vector less
+    freq = sweep(1, 100e6)
+    write_complex(tmp_path / "loop.dat", freq, loop_vectors(freq)[:4])
+    result, _ = run(tmp_path, "loop")
+    assert result.returncode == 1
+    assert "columns, expected 15" in result.stderr
 
 
 def test_cli_startup(tmp_path):
@@ -281,13 +385,13 @@ def test_cli_garbled_line(tmp_path):
     assert "loop.dat:21: not a number row" in result.stderr
 
 
-@pytest.mark.parametrize("vectors", [3, 5])
+@pytest.mark.parametrize("vectors", [3, 6])
 def test_cli_wrong_column_count(tmp_path, vectors):
     freq = sweep(1, 100e6)
     write_complex(tmp_path / "loop.dat", freq, (loop_vectors(freq) * 2)[:vectors])
     result, _ = run(tmp_path, "loop")
     assert result.returncode == 1
-    assert "columns, expected 12" in result.stderr
+    assert "columns, expected 15" in result.stderr
 
 
 def test_cli_short_row(tmp_path):
@@ -301,13 +405,18 @@ def test_cli_short_row(tmp_path):
     assert "row 101 has 3 columns" in result.stderr
 
 
-def test_cli_real_file_for_complex_bench(tmp_path):
-    # a transient table of 6 vectors has the 12 columns of the loop file
-    time = np.linspace(0, 400e-6, 401)
-    write_real(tmp_path / "loop.dat", time, startup_vectors(time) * 3)
+def test_cli_shifted_scale(tmp_path):
+    # the current sweep's frequencies must be those of the voltage sweep
+    freq = sweep(1, 100e6)
+    write_complex(tmp_path / "loop.dat", freq, loop_vectors(freq))
+    lines = (tmp_path / "loop.dat").read_text().splitlines()
+    words = lines[30].split()
+    words[12] = f"{float(words[12]) * 1.01:.8e}"
+    lines[30] = " ".join(words)
+    (tmp_path / "loop.dat").write_text("\n".join(lines) + "\n")
     result, _ = run(tmp_path, "loop")
     assert result.returncode == 1
-    assert "scale column" in result.stderr
+    assert "scale column of vector 5" in result.stderr
 
 
 def test_cli_empty_file(tmp_path):

@@ -81,6 +81,27 @@ def loop_margin(freq, gain):
     return crossover, 180.0 + phase_at
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain T from Middlebrook's voltage and current loop ratios taken at one point."""
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasureError("loop gain: Tv + Ti + 2 is zero")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def loop_ratios(fb, inn, current):
+    """Tv and Ti of the loop bench, both +T for an ideal point in a negative-feedback loop.
+
+    Tv is -v(fb)/v(inn) under the voltage injection. Under the 1 A current injection into FB,
+    i(vinj) flows into the amplifier and i(vinj) - 1 out of the ladder, so Ti = (1 - i(vinj))/i(vinj)."""
+    fb, inn, current = (np.asarray(vector, dtype=complex) for vector in (fb, inn, current))
+    if np.any(inn == 0) or np.any(current == 0):
+        raise MeasureError("loop gain: a loop ratio divides by zero")
+    return -fb / inn, (1 - current) / current
+
+
 def pole_3db(freq, response):
     """First frequency where |response| falls 3 dB below its lowest-frequency value."""
     freq = np.asarray(freq, dtype=float)
@@ -237,10 +258,13 @@ def main(argv):
         return 2
     try:
         if argv[1] == "loop":
-            freq, fb, inn, pg, ea = read_complex(folder / "loop.dat", 4)
-            crossover, margin = loop_margin(freq, -fb / inn)
+            freq, fb, inn, pg, ea, current = read_complex(folder / "loop.dat", 5)
+            voltage_ratio, current_ratio = loop_ratios(fb, inn, current)
+            crossover, margin = loop_margin(freq, double_injection(voltage_ratio, current_ratio))
+            _, single = loop_margin(freq, voltage_ratio)
             print(f"crossover_khz = {crossover / 1e3:.4g}")
             print(f"phase_margin_deg = {margin:.4g}")
+            print(f"phase_margin_single_deg = {single:.4g}")
             print(f"pg_pole_mhz = {pole_3db(freq, pg / ea) / 1e6:.4g}")
         elif argv[1] == "noise":
             path = folder / "noise.txt"
