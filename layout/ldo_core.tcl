@@ -1,6 +1,158 @@
 # ldo_core layout: pass array, capacitor arrays, supply filter, amplifier and gate drive, wired at the top
 # make layout runs it in build/layout, where it writes ldo_core.gds
 
+# --- geometry helpers for every part
+
+set part ""
+set ports {}
+set origins {}
+set vias {}
+
+proc on_grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc um {value} {
+    return [format %.3fum [on_grid $value]]
+}
+
+proc set_box {x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# one of the kit's draw procedures (nwell, subconn, subconn_guard) over a box
+proc kit {kind x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    sky130::${kind}_draw
+}
+
+proc middle {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Ports are recorded with their boxes, so that the top level can wire to a placed part.
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5 0 0 0 c $layer
+    port make
+    dict set ::ports $::part $name [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+# contacts
+
+# Each kind has its smallest cut and the growth of its two metals past the cut in x and y, as
+# the kit's draw procedures paint them. A cut on a vertical wire takes the growth turned.
+set contact_rules {
+    mcon {0.17 {m1 0.06 0.03}}
+    via1 {0.26 {m1 0.05 0 m2 0 0.05}}
+    via2 {0.28 {m2 0 0.05 m3 0.05 0.025}}
+    via3 {0.32 {m3 0.05 0 m4 0.005 0.005}}
+}
+
+# A contact centred on (x, y), of the smallest cut unless a width and height are given, with
+# "vertical" last for the turned growth
+proc via {kind x y args} {
+    set vertical [expr {[lindex $args end] eq "vertical"}]
+    if {$vertical} {
+        set args [lrange $args 0 end-1]
+    }
+    set size [lindex [dict get $::contact_rules $kind] 0]
+    lassign [concat $args $size $size] width height
+    set x [on_grid $x]
+    set y [on_grid $y]
+    via_box $kind [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}] $vertical
+}
+
+# Contacts are queued and painted when the part is finished, so that no later metal paint
+# lands on a finished contact.
+proc via_box {kind x1 y1 x2 y2 {vertical 0}} {
+    lappend ::vias [list $kind $x1 $y1 $x2 $y2 $vertical]
+}
+
+proc flush_vias {} {
+    foreach item $::vias {
+        lassign $item kind x1 y1 x2 y2 vertical
+        if {$kind eq "mcon" && $x2 - $x1 < $y2 - $y1} {
+            set vertical 1
+        }
+        rect $kind $x1 $y1 $x2 $y2
+        foreach {layer grow_x grow_y} [lindex [dict get $::contact_rules $kind] 1] {
+            if {$vertical} {
+                lassign [list $grow_y $grow_x] grow_x grow_y
+            }
+            rect $layer [expr {$x1 - $grow_x}] [expr {$y1 - $grow_y}] [expr {$x2 + $grow_x}] [expr {$y2 + $grow_y}]
+        }
+    }
+    set ::vias {}
+}
+
+# devices and parts
+
+proc bbox {name} {
+    select cell $name
+    set scale [magic::i2u 1]
+    return [lmap value [box values] {expr {$value * $scale}}]
+}
+
+# A generator cell, turned first if asked (rotate 90, sideways), with the anchor of its box
+# (sw, w, e or c) moved to (x, y); returns the placed box in um. Magic refuses a generator
+# cell made exactly on an identical one, so each device leaves the origin before the next.
+proc place {name device parameters x y {anchor sw} {turn ""}} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$device $name {*}$parameters
+    select cell $name
+    if {$turn ne ""} {
+        {*}$turn
+    }
+    lassign [bbox $name] x1 y1 x2 y2
+    lassign [dict get {sw {0 0} w {0 0.5} e {1 0.5} c {0.5 0.5}} $anchor] fx fy
+    move to [um [expr {$x - $fx * ($x2 - $x1)}]] [um [expr {$y - $fy * ($y2 - $y1)}]]
+    set placed [bbox $name]
+    select clear
+    return $placed
+}
+
+proc part {name} {
+    load $name -force
+    box 0um 0um 0um 0um
+    set ::part $name
+    set ::vias {}
+}
+
+proc finish_part {} {
+    flush_vias
+    select clear
+    box 0um 0um 0um 0um
+}
+
+# FIXED_BBOX becomes the cell boundary in the GDS. It is read in the current units, lambda (0.01 um)
+# by default, and "snap internal" switches the units as well, so no part changes the snap.
+proc outline {width height} {
+    property FIXED_BBOX "0 0 [expr {round($width / 0.01)}] [expr {round($height / 0.01)}]"
+}
+
+# A placed part's port as its box in the top cell
+proc part_port {cell name} {
+    lassign [dict get $::origins $cell] dx dy
+    lassign [dict get $::ports $cell $name] x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc put_part {cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    dict set ::origins $cell [list $x $y]
+}
+
 # --- pass array with its diode and replica
 
 namespace eval pass {
@@ -9,7 +161,7 @@ namespace eval pass {
     variable unit_w 22.5
     variable unit_l 0.35
     variable replica_w 9.0
-    variable model sky130::sky130_fd_pr__pfet_01v8
+    variable model sky130_fd_pr__pfet_01v8
 
     # Fingers run horizontally so that three columns of single fingers make a near-square array.
     # Offsets below are the generator's: contact centre 0.145 inside the diffusion end, finger pitch
@@ -40,64 +192,27 @@ namespace eval pass {
     variable pg_bar_y {8.0 8.8}
 }
 
-# Geometry helpers
-
-proc pass::um {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc pass::snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc pass::rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+# Taps and via stacks
 
 proc pass::stack {x1 x2 yc} {
-    box [um $x1] [um [expr {$yc - 0.13}]] [um $x2] [um [expr {$yc + 0.13}]]
-    sky130::via1_draw
-    box [um $x1] [um [expr {$yc - 0.14}]] [um $x2] [um [expr {$yc + 0.14}]]
-    sky130::via2_draw
-}
-
-proc pass::via1 {x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::via1_draw
+    via_box via1 $x1 [expr {$yc - 0.13}] $x2 [expr {$yc + 0.13}]
+    via_box via2 $x1 [expr {$yc - 0.14}] $x2 [expr {$yc + 0.14}]
 }
 
 # vertical n-tap, drawn as the kit's guard ring draws one side
 proc pass::tap_strip {x y1 y2} {
-    box [um [expr {$x - 0.085}]] [um $y1] [um [expr {$x + 0.085}]] [um $y2]
-    paint li
-    paint nsd
-    box [um [expr {$x - 0.085}]] [um [expr {$y1 + 0.3}]] [um [expr {$x + 0.085}]] [um [expr {$y2 - 0.3}]]
-    paint nsc
-}
-
-proc pass::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
+    rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect nsd [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect nsc [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
 }
 
 # Device placement
 
 # A device is placed by the centre of its diffusion; the generator's cell is symmetric about it.
-proc pass::place {name w nf cx yb} {
+proc pass::device {name w nf cx yb} {
     variable model
     variable unit_l
-    set height [finger_run $nf]
-    box 0um 0um 0um 0um
-    magic::gencell $model $name w $w l $unit_l nf $nf guard 0
-    select cell $name
-    rotate 90
-    set bb [box values]
-    set half_w [expr {([lindex $bb 2] - [lindex $bb 0]) * 0.005 / 2.0}]
-    set half_h [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.005 / 2.0}]
-    move to [um [expr {$cx - $half_w}]] [um [expr {$yb + $height / 2.0 - $half_h}]]
-    select clear
+    place $name $model [list w $w l $unit_l nf $nf guard 0] $cx [expr {$yb + [finger_run $nf] / 2.0}] c {rotate 90}
 }
 
 proc pass::pitch {} {
@@ -130,9 +245,9 @@ proc pass::straps {cx} {
     set width [expr {($unit_w - ($straps_per_column - 1) * $strap_gap) / $straps_per_column}]
     set result {}
     for {set n 0} {$n < $straps_per_column} {incr n} {
-        set x1 [snap [expr {$cx - $unit_w / 2.0 + $n * ($width + $strap_gap)}]]
+        set x1 [on_grid [expr {$cx - $unit_w / 2.0 + $n * ($width + $strap_gap)}]]
         set net [expr {$n % 2 == 0 ? "VIN" : "VOUT"}]
-        lappend result [list $x1 [snap [expr {$x1 + $width}]] $net]
+        lappend result [list $x1 [on_grid [expr {$x1 + $width}]] $net]
     }
     return $result
 }
@@ -177,7 +292,7 @@ proc pass::pad_bar {edge side y1 y2} {
 proc pass::pass_block {name nf cx yb} {
     variable unit_w
     set half_w [expr {$unit_w / 2.0}]
-    place $name $unit_w $nf $cx $yb
+    device $name $unit_w $nf $cx $yb
 
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {($k == 0 || $k == $nf || $k % 2 == 1) ? "VIN" : "VOUT"}]
@@ -198,7 +313,7 @@ proc pass::pass_block {name nf cx yb} {
 proc pass::diode {name cx yb} {
     variable unit_w
     set half_w [expr {$unit_w / 2.0}]
-    place $name $unit_w 1 $cx $yb
+    device $name $unit_w 1 $cx $yb
     strip_to_straps $cx $half_w [strip_y $yb 0] VIN
     set g [gate_y $yb 0]
     foreach side {-1 1} {
@@ -215,7 +330,7 @@ proc pass::replica {name cx yb drain_k} {
     variable pad_in
     variable spine_offset
     set half_w [expr {$replica_w / 2.0}]
-    place $name $replica_w 1 $cx $yb
+    device $name $replica_w 1 $cx $yb
     strip_to_straps $cx $half_w [strip_y $yb [expr {1 - $drain_k}]] VIN
     set g [gate_y $yb 0]
     foreach side {-1 1} {
@@ -224,7 +339,7 @@ proc pass::replica {name cx yb drain_k} {
         rect m1 [expr {min($x1, $x2)}] [expr {$g - 0.115}] [expr {max($x1, $x2)}] [expr {$g + 0.115}]
     }
     set yd [strip_y $yb $drain_k]
-    via1 [expr {$cx - 0.13}] [expr {$yd - 0.13}] [expr {$cx + 0.13}] [expr {$yd + 0.13}]
+    via via1 $cx $yd
     return $yd
 }
 
@@ -246,8 +361,7 @@ proc core_pass {} {
     variable pass::pg_y
     variable pass::pg_bar_y
 
-    load core_pass -force
-    box 0um 0um 0um 0um
+    part core_pass
 
     # split of the pass units
     # The centre column holds the diode, the replica halves and two pass blocks; it takes the most
@@ -282,7 +396,7 @@ proc core_pass {} {
     set run [pass::finger_run $side_nf]
     set y_top [expr {$y0 + $run}]
     set height [expr {$y_top + $strap_end_space + 0.05 + $bar_height}]
-    set yc [pass::snap [expr {$y0 + $run / 2.0}]]
+    set yc [on_grid [expr {$y0 + $run / 2.0}]]
     set cx [lindex $centres 1]
 
     # outer columns
@@ -309,26 +423,25 @@ proc core_pass {} {
     set right_spine [expr {[lindex $centres 2] + $unit_w / 2.0 + $spine_offset}]
     lappend spines $right_spine
     foreach s $spines {
-        pass::rect m1 [expr {$s - 0.25}] [lindex $pg_bar_y 0] [expr {$s + 0.25}] $spine_top
+        rect m1 [expr {$s - 0.25}] [lindex $pg_bar_y 0] [expr {$s + 0.25}] $spine_top
     }
-    pass::rect m1 [expr {[lindex $spines 0] - 0.25}] [lindex $pg_bar_y 0] \
+    rect m1 [expr {[lindex $spines 0] - 0.25}] [lindex $pg_bar_y 0] \
         [expr {$right_spine + 0.25}] [lindex $pg_bar_y 1]
-    pass::rect m1 [expr {$right_spine - 0.25}] [lindex $pg_y 0] [expr {$right_spine + 0.25}] $spine_top
-    pass::via1 [expr {$right_spine - 0.2}] [expr {[lindex $pg_y 0] + 0.2}] \
+    rect m1 [expr {$right_spine - 0.25}] [lindex $pg_y 0] [expr {$right_spine + 0.25}] $spine_top
+    via_box via1 [expr {$right_spine - 0.2}] [expr {[lindex $pg_y 0] + 0.2}] \
         [expr {$right_spine + 0.2}] [expr {[lindex $pg_y 1] - 0.2}]
-    pass::rect m2 [expr {$right_spine - 0.2}] [lindex $pg_y 0] $width [lindex $pg_y 1]
-    pass::pin PG m2 [expr {$width - 1.0}] [lindex $pg_y 0] $width [lindex $pg_y 1]
+    rect m2 [expr {$right_spine - 0.2}] [lindex $pg_y 0] $width [lindex $pg_y 1]
+    pin PG m2 [expr {$width - 1.0}] [lindex $pg_y 0] $width [lindex $pg_y 1]
 
     # NTRACK down the centre gap between straps, then out under the VIN bar
     lassign $ntrack_y n1 n2
-    pass::rect m2 [expr {$cx - 0.2}] $n1 [expr {$cx + 0.2}] [expr {$ntrack_top + 0.18}]
-    pass::rect m2 [expr {$cx - 0.2}] $n1 $width $n2
-    pass::pin NTRACK m2 [expr {$width - 1.0}] [expr {$n1 - 0.5}] $width [expr {$n2 + 0.5}]
+    rect m2 [expr {$cx - 0.2}] $n1 [expr {$cx + 0.2}] [expr {$ntrack_top + 0.18}]
+    rect m2 [expr {$cx - 0.2}] $n1 $width $n2
+    pin NTRACK m2 [expr {$width - 1.0}] [expr {$n1 - 0.5}] $width [expr {$n2 + 0.5}]
 
     # n-well and VIN tap ring, tied up to the VIN bar under it
     set ring_top [expr {$y_top + 1.2}]
-    box [pass::um $ring_inset] [pass::um $ring_inset] [pass::um [expr {$width - $ring_inset}]] [pass::um $ring_top]
-    sky130::nwell_draw
+    kit nwell $ring_inset $ring_inset [expr {$width - $ring_inset}] $ring_top
 
     # The ring alone leaves the column centres more than 15 um from a tap (LU.3), so each gap
     # between columns gets a tap under its PG spine, joined to the ring at both ends.
@@ -336,9 +449,7 @@ proc core_pass {} {
         pass::tap_strip $s $ring_inset $ring_top
     }
     foreach c $centres {
-        box [pass::um [expr {$c - 3.0}]] [pass::um [expr {$ring_inset - 0.085}]] \
-            [pass::um [expr {$c + 3.0}]] [pass::um [expr {$ring_inset + 0.085}]]
-        sky130::mcon_draw
+        via_box mcon [expr {$c - 3.0}] [expr {$ring_inset - 0.085}] [expr {$c + 3.0}] [expr {$ring_inset + 0.085}]
         pass::stack [expr {$c - 3.0}] [expr {$c + 3.0}] $ring_inset
     }
 
@@ -347,20 +458,19 @@ proc core_pass {} {
         foreach strap [pass::straps $c] {
             lassign $strap a b net
             if {$net eq "VIN"} {
-                pass::rect m3 $a [expr {$bar_height - 1.0}] $b [expr {$y_top + 0.05}]
+                rect m3 $a [expr {$bar_height - 1.0}] $b [expr {$y_top + 0.05}]
             } else {
-                pass::rect m3 $a [expr {$bar_height + $strap_end_space}] $b [expr {$height - 1.0}]
+                rect m3 $a [expr {$bar_height + $strap_end_space}] $b [expr {$height - 1.0}]
             }
         }
     }
-    pass::pin VIN m3 0 0 $width $bar_height
-    pass::pin VOUT m3 0 [expr {$height - $bar_height}] $width $height
+    pin VIN m3 0 0 $width $bar_height
+    pin VOUT m3 0 [expr {$height - $bar_height}] $width $height
 
-    select clear
-    box 0um 0um 0um 0um
+    finish_part
 }
 
-# --- capacitor arrays and supply filter
+# --- capacitor arrays
 
 namespace eval caps {
     # stacked MIM unit
@@ -384,36 +494,6 @@ namespace eval caps {
     variable margin 1.0
 }
 
-# Place a generator cell so that its bounding box starts at (x, y) in um.
-proc caps::put {name x y {mirror 0}} {
-    select cell $name
-    if {$mirror} {
-        sideways
-    }
-    move to ${x}um ${y}um
-    select clear
-}
-
-proc caps::draw {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc caps::pin {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
-}
-
-proc caps::bbox_um {name} {
-    select cell $name
-    set values [box values]
-    select clear
-    set scale [magic::i2u 1]
-    return [lmap value $values {expr {$value * $scale}}]
-}
-
 # One stacked pair centred on (x, y). Column type a has the m3_2 contact column on the
 # left and the m3_1 bottom-plate column on the right; type b is its mirror image.
 proc caps::stacked_pair {prefix type x y} {
@@ -421,35 +501,20 @@ proc caps::stacked_pair {prefix type x y} {
     variable mim_l
     variable stack_shift
 
-    set lower ${prefix}_lower
-    set upper ${prefix}_upper
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $lower w $mim_w l $mim_l
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 $upper w $mim_w l $mim_l
-
-    # generator outlines
-    set lower_box [bbox_um $lower]
-    set upper_box [bbox_um $upper]
-    set lower_width [expr {[lindex $lower_box 2] - [lindex $lower_box 0]}]
-    set lower_height [expr {[lindex $lower_box 3] - [lindex $lower_box 1]}]
-    set upper_width [expr {[lindex $upper_box 2] - [lindex $upper_box 0]}]
-    set upper_height [expr {[lindex $upper_box 3] - [lindex $upper_box 1]}]
+    set size [list w $mim_w l $mim_l]
     set half_w [expr {$mim_w / 2.0}]
+    set lower [list ${prefix}_lower sky130_fd_pr__cap_mim_m3_1 $size]
+    set upper [list ${prefix}_upper sky130_fd_pr__cap_mim_m3_2 $size]
 
     # The upper cap sits 0.2 um towards its contact column, which keeps the lower cap's
     # plate column 1.34 um clear of cap2m (Magic cap2m.11) while cap2m still covers
     # the lower cap's contact.
     if {$type eq "a"} {
-        set lower_x [expr {$x - $half_w - 0.2}]
-        set upper_x [expr {$x + $half_w - $stack_shift + 0.4 - $upper_width}]
-        put $lower $lower_x [expr {$y - $lower_height / 2.0}]
-        put $upper $upper_x [expr {$y - $upper_height / 2.0}] 1
+        place {*}$lower [expr {$x - $half_w - 0.2}] $y w
+        place {*}$upper [expr {$x + $half_w - $stack_shift + 0.4}] $y e sideways
     } else {
-        set lower_x [expr {$x + $half_w + 0.2 - $lower_width}]
-        set upper_x [expr {$x - $half_w + $stack_shift - 0.4}]
-        put $lower $lower_x [expr {$y - $lower_height / 2.0}] 1
-        put $upper $upper_x [expr {$y - $upper_height / 2.0}]
+        place {*}$lower [expr {$x + $half_w + 0.2}] $y e sideways
+        place {*}$upper [expr {$x - $half_w + $stack_shift - 0.4}] $y w
     }
 }
 
@@ -503,26 +568,26 @@ proc caps::stacked_straps {centres y0 m4_bottom m4_top} {
 
         # top-plate contact column, m4 and m5
         set band [lsort -real [list [expr {$x + $side * ($half_w + 0.8)}] [expr {$x + $side * ($half_w + 3.0)}]]]
-        draw m4 [lindex $band 0] $m4_bottom [lindex $band 1] $top
+        rect m4 [lindex $band 0] $m4_bottom [lindex $band 1] $top
         set column [lsort -real [list [expr {$x + $side * ($half_w + 1.8)}] [expr {$x + $side * ($half_w + 3.4)}]]]
-        draw m5 [lindex $column 0] [expr {$y_low - 0.4}] [lindex $column 1] [expr {$y_high + 0.4}]
+        rect m5 [lindex $column 0] [expr {$y_low - 0.4}] [lindex $column 1] [expr {$y_high + 0.4}]
 
         # upper plates along the column
-        draw m5 [expr {$x - $half_w + 1.0}] [expr {$y_low + 0.5}] \
+        rect m5 [expr {$x - $half_w + 1.0}] [expr {$y_low + 0.5}] \
             [expr {$x + $half_w - 1.0}] [expr {$y_high - 0.5}]
 
         # bottom-plate island, via4 and m5 bridge
         if {$type eq "a"} {
             set island_x0 [expr {$x + $half_w + 1.16}]
             set island_x1 [expr {$x + $half_w + 2.44}]
-            draw m4 $island_x0 [expr {$y_low + 0.2}] $island_x1 [expr {$y_high - 0.2}]
-            draw via4 $island_x0 [expr {$y_low + 0.5}] $island_x1 [expr {$y_high - 0.5}]
-            draw m5 [expr {$x + $half_w - 1.0}] [expr {$y_low + 0.5}] \
+            rect m4 $island_x0 [expr {$y_low + 0.2}] $island_x1 [expr {$y_high - 0.2}]
+            rect via4 $island_x0 [expr {$y_low + 0.5}] $island_x1 [expr {$y_high - 0.5}]
+            rect m5 [expr {$x + $half_w - 1.0}] [expr {$y_low + 0.5}] \
                 [expr {$island_x1 + 0.31}] [expr {$y_high - 0.5}]
         } else {
             # A short last column keeps its bridge as tall as its neighbour's, to avoid an m5 notch.
             set bridge_high [expr {$y0 + ($rows - 1) * $pitch_y + $half_l}]
-            draw m5 [expr {$x - $half_w - 2.75}] [expr {$y_low + 0.5}] \
+            rect m5 [expr {$x - $half_w - 2.75}] [expr {$y_low + 0.5}] \
                 [expr {$x - $half_w + 1.0}] [expr {$bridge_high - 0.5}]
         }
     }
@@ -533,8 +598,7 @@ proc core_caps {} {
         variable $name
     }
 
-    load core_caps -force
-    box 0um 0um 0um 0um
+    part core_caps
 
     set half_w [expr {$mim_w / 2.0}]
     set half_l [expr {$mim_l / 2.0}]
@@ -567,33 +631,34 @@ proc core_caps {} {
     set vss_top [expr {$top_row + $half_l + 0.2}]
     set columns [concat $out_columns $ea_columns]
     lassign [lindex $columns 0] first_x
-    caps::draw m3 [expr {$vss_port / 2.0}] $vss_bottom [expr {$first_x - $half_w - 0.1}] $vss_top
+    rect m3 [expr {$vss_port / 2.0}] $vss_bottom [expr {$first_x - $half_w - 0.1}] $vss_top
     foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
-        caps::draw m3 [expr {[lindex $left 0] + $half_w + 0.1}] $vss_bottom \
+        rect m3 [expr {[lindex $left 0] + $half_w + 0.1}] $vss_bottom \
             [expr {[lindex $right 0] - $half_w - 0.1}] $vss_top
     }
     for {set row 0} {$row < $rows - 1} {incr row} {
         set y [expr {$y0 + $row * $pitch_y + $half_l}]
-        caps::draw m3 [expr {$vss_port / 2.0}] [expr {$y + 0.1}] \
+        rect m3 [expr {$vss_port / 2.0}] [expr {$y + 0.1}] \
             [expr {$ea_last + $half_w + 0.2}] [expr {$y + $row_gap - 0.1}]
     }
-    caps::pin VSS m3 0 $vss_bottom $vss_port $vss_top
+    pin VSS m3 0 $vss_bottom $vss_port $vss_top
 
     # VOUT strap
     lassign [lindex $out_columns 0] out_first
-    caps::pin VOUT m4 [expr {$out_first - $half_w - 3.0}] 0 [expr {$out_last + $half_w + 0.2}] $vout_strap
+    pin VOUT m4 [expr {$out_first - $half_w - 3.0}] 0 [expr {$out_last + $half_w + 0.2}] $vout_strap
 
     # EA_OUT strap
     lassign [lindex $ea_columns 0] ea_first
-    caps::draw m4 [expr {$ea_first - $half_w - 3.0}] $ea_strap_bottom \
+    rect m4 [expr {$ea_first - $half_w - 3.0}] $ea_strap_bottom \
         [expr {$ea_last + $half_w + 1.8}] $ea_strap_top
-    caps::pin EA_OUT m4 [expr {$ea_last + $half_w + 1.8}] $array_bottom $cell_right $cell_top
+    pin EA_OUT m4 [expr {$ea_last + $half_w + 1.8}] $array_bottom $cell_right $cell_top
 
-    select clear
-    box 0um 0um 0um 0um
+    finish_part
 }
 
-namespace eval caps::filter {
+# --- supply filter
+
+namespace eval filter {
     # devices
     variable res_length 30
     variable res_segments 4
@@ -621,124 +686,82 @@ namespace eval caps::filter {
     variable port_length 2.0
 }
 
-proc caps::filter::draw {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# Magic refuses a generator cell placed exactly on an identical one, so each device is
-# moved out of the origin before the next is made.
-proc caps::filter::device {name x y device args} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$device $name {*}$args
-    caps::put $name $x $y
-}
-
-# Kit contact helpers paint the cut layer and its metal surround from a box given by its
-# centre and size.
-proc caps::filter::contact {kind x y {width 0.26} {height 0.26}} {
-    set half_w [expr {$width / 2.0}]
-    set half_h [expr {$height / 2.0}]
-    box [expr {$x - $half_w}]um [expr {$y - $half_h}]um [expr {$x + $half_w}]um [expr {$y + $half_h}]um
-    sky130::${kind}_draw
-}
-
-proc caps::filter::track {y x0 x1} {
+proc filter::track {y x0 x1} {
     variable track_width
     set half [expr {$track_width / 2.0}]
-    draw m2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    rect m2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
 }
 
 # m1 drop from a device pin to an m2 track
-proc caps::filter::drop {x y_pin y_track} {
-    draw m1 [expr {$x - 0.13}] [expr {min($y_pin, $y_track) - 0.13}] \
+proc filter::drop {x y_pin y_track} {
+    rect m1 [expr {$x - 0.13}] [expr {min($y_pin, $y_track) - 0.13}] \
         [expr {$x + 0.13}] [expr {max($y_pin, $y_track) + 0.13}]
-    contact via1 $x $y_track
+    via via1 $x $y_track
 }
 
 # m2 to m4 stack on a track, then m4 up to y_top
-proc caps::filter::riser {x y_track y_top} {
-    draw m3 [expr {$x - 0.4}] [expr {$y_track - 0.4}] [expr {$x + 0.4}] [expr {$y_track + 0.4}]
-    contact via2 $x $y_track 0.4 0.4
-    contact via3 $x $y_track 0.4 0.4
-    draw m4 [expr {$x - 0.5}] [expr {$y_track - 0.5}] [expr {$x + 0.5}] $y_top
-}
-
-proc caps::filter::centre {name} {
-    set values [caps::bbox_um $name]
-    return [list [expr {([lindex $values 0] + [lindex $values 2]) / 2.0}] \
-                 [expr {([lindex $values 1] + [lindex $values 3]) / 2.0}] \
-                 [expr {[lindex $values 2] - [lindex $values 0]}] \
-                 [expr {[lindex $values 3] - [lindex $values 1]}]]
-}
-
-proc caps::filter::pin {name layer y x1 width} {
-    variable port_length
-    set half [expr {$width / 2.0}]
-    box [expr {$x1 - $port_length}]um [expr {$y - $half}]um ${x1}um [expr {$y + $half}]um
-    paint $layer
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
+proc filter::riser {x y_track y_top} {
+    rect m3 [expr {$x - 0.4}] [expr {$y_track - 0.4}] [expr {$x + 0.4}] [expr {$y_track + 0.4}]
+    via via2 $x $y_track 0.4 0.4
+    via via3 $x $y_track 0.4 0.4
+    rect m4 [expr {$x - 0.5}] [expr {$y_track - 0.5}] [expr {$x + 0.5}] $y_top
 }
 
 proc core_filter {} {
-    foreach name [info vars caps::filter::*] {
+    foreach name [info vars filter::*] {
         variable $name
     }
 
-    load core_filter -force
-    box 0um 0um 0um 0um
+    part core_filter
 
     # device row
     set left [expr {$ring_inset + 1.2}]
-    caps::filter::device XR $left $device_bottom sky130_fd_pr__res_xhigh_po_0p35 \
-        l $res_length nx $res_segments
-    lassign [caps::filter::centre XR] resistor_x resistor_y resistor_width resistor_height
-    set follower_left [expr {$resistor_x + $resistor_width / 2.0 + $device_gap}]
-    caps::filter::device XF $follower_left $device_bottom sky130_fd_pr__nfet_03v3_nvt \
-        w $follower_w l $follower_l nf $follower_fingers
-    lassign [caps::filter::centre XF] follower_x follower_y follower_width follower_height
-    set follower_right [expr {$follower_x + $follower_width / 2.0}]
-    set vfilt_exit [expr {$follower_right + 0.8}]
+    set resistor [place XR sky130_fd_pr__res_xhigh_po_0p35 [list l $res_length nx $res_segments] \
+        $left $device_bottom]
+    lassign $resistor rx1 ry1 rx2 ry2
+    set follower [place XF sky130_fd_pr__nfet_03v3_nvt \
+        [list w $follower_w l $follower_l nf $follower_fingers] [expr {$rx2 + $device_gap}] $device_bottom]
+    lassign $follower fx1 fy1 fx2 fy2
+    lassign [middle $follower] follower_x follower_y
+    set vfilt_exit [expr {$fx2 + 0.8}]
     set gate_exit [expr {$vfilt_exit + 0.84}]
-    caps::filter::device XB [expr {$gate_exit + 0.8}] $device_bottom sky130_fd_pr__nfet_01v8 \
-        w $bleed_w l $bleed_l
-    lassign [caps::filter::centre XB] bleed_x bleed_y bleed_width bleed_height
-    caps::filter::device XB2 [expr {$gate_exit + 0.8}] [expr {$device_bottom + $bleed_height + 0.6}] \
-        sky130_fd_pr__nfet_01v8 w $bleed_w l $bleed_l
-    lassign [caps::filter::centre XB2] diode_x diode_y
+    set bleed_size [list w $bleed_w l $bleed_l]
+    set bleed [place XB sky130_fd_pr__nfet_01v8 $bleed_size [expr {$gate_exit + 0.8}] $device_bottom]
+    lassign $bleed bx1 by1 bx2 by2
+    lassign [middle $bleed] bleed_x bleed_y
+    set diode [place XB2 sky130_fd_pr__nfet_01v8 $bleed_size [expr {$gate_exit + 0.8}] [expr {$by2 + 0.6}]]
+    lassign [middle $diode] diode_x diode_y
 
     # capacitors
-    caps::filter::device XCF $left $cap_bottom sky130_fd_pr__cap_mim_m3_1 \
-        w $local_cap_w l $local_cap_l wmax $local_cap_w lmax $local_cap_l
-    lassign [caps::filter::centre XCF] local_x local_y local_width local_height
-    set local_cap_x [expr {$local_x - $local_width / 2.0 + 0.2 + $local_cap_w / 2.0}]
-    caps::filter::device XCG [expr {$local_x + $local_width / 2.0 + 3.0}] $cap_bottom sky130_fd_pr__cap_mim_m3_1 \
-        w $gate_cap_w l $gate_cap_l nx $gate_cap_columns ny $gate_cap_rows wmax $gate_cap_w lmax $gate_cap_l
-    lassign [caps::filter::centre XCG] gate_x gate_y gate_width gate_height
-    set gate_column_x [expr {$gate_x - $gate_width / 2.0 + 0.2 + $gate_cap_w / 2.0}]
+    set local [place XCF sky130_fd_pr__cap_mim_m3_1 \
+        [list w $local_cap_w l $local_cap_l wmax $local_cap_w lmax $local_cap_l] $left $cap_bottom]
+    lassign $local lx1 ly1 lx2 ly2
+    set local_y [lindex [middle $local] 1]
+    set local_cap_x [expr {$lx1 + 0.2 + $local_cap_w / 2.0}]
+    set gate [place XCG sky130_fd_pr__cap_mim_m3_1 [list w $gate_cap_w l $gate_cap_l \
+        nx $gate_cap_columns ny $gate_cap_rows wmax $gate_cap_w lmax $gate_cap_l] [expr {$lx2 + 3.0}] $cap_bottom]
+    lassign $gate gx1 gy1 gx2 gy2
+    lassign [middle $gate] gate_x gate_y
+    set gate_column_x [expr {$gx1 + 0.2 + $gate_cap_w / 2.0}]
     set gate_pitch [expr {$gate_cap_w + 3.06}]
 
-    set devices_right [expr {$bleed_x + $bleed_width / 2.0}]
-    set caps_right [expr {$gate_x + $gate_width / 2.0}]
-    set caps_top [expr {$gate_y + $gate_height / 2.0}]
-    set ring_right [expr {max($devices_right, $caps_right) + 1.5}]
-    set ring_top [expr {$caps_top + 1.5}]
+    set ring_right [expr {max($bx2, $gx2) + 1.5}]
+    set ring_top [expr {$gy2 + 1.5}]
     set cell_right [expr {$ring_right + $ring_inset}]
 
     # resistor segments in series, VIN on the first, gate on the last
     set bar_pitch 0.83
-    set pad_y [expr {$resistor_y - $resistor_height / 2.0 + 1.855}]
-    set top_pad_y [expr {$resistor_y + $resistor_height / 2.0 - 1.855}]
-    set first_bar [expr {$resistor_x - ($res_segments - 1) * $bar_pitch / 2.0}]
+    set pad_y [expr {$ry1 + 1.855}]
+    set top_pad_y [expr {$ry2 - 1.855}]
+    set first_bar [expr {[lindex [middle $resistor] 0] - ($res_segments - 1) * $bar_pitch / 2.0}]
     for {set k 0} {$k < $res_segments - 1} {incr k} {
         set x [expr {$first_bar + $k * $bar_pitch}]
         set y [expr {$k % 2 ? $pad_y : $top_pad_y}]
-        caps::filter::draw m1 [expr {$x - 0.125}] [expr {$y - 0.5}] [expr {$x + $bar_pitch + 0.125}] [expr {$y + 0.5}]
+        rect m1 [expr {$x - 0.125}] [expr {$y - 0.5}] [expr {$x + $bar_pitch + 0.125}] [expr {$y + 0.5}]
     }
     set last_bar [expr {$first_bar + ($res_segments - 1) * $bar_pitch}]
-    caps::filter::drop $first_bar $pad_y $vin_track
-    caps::filter::drop $last_bar $pad_y $gate_track
+    filter::drop $first_bar $pad_y $vin_track
+    filter::drop $last_bar $pad_y $gate_track
 
     # follower: odd diffusions VIN, even ones VFILT
     set pitch [expr {$follower_l + 0.29}]
@@ -747,108 +770,95 @@ proc core_filter {} {
     set vfilt_bar [expr {$follower_y - $follower_w / 4.0}]
     for {set k 0} {$k <= $follower_fingers} {incr k} {
         set x [expr {$follower_x + ($k - $half_fingers) * $pitch}]
-        caps::filter::contact via1 $x [expr {$k % 2 ? $vin_bar : $vfilt_bar}]
+        via via1 $x [expr {$k % 2 ? $vin_bar : $vfilt_bar}]
     }
-    set vin_exit [expr {$follower_x - $follower_width / 2.0 - 0.8}]
+    set vin_exit [expr {$fx1 - 0.8}]
     set first [expr {$follower_x - $half_fingers * $pitch}]
     set last [expr {$follower_x + $half_fingers * $pitch}]
-    caps::filter::draw m2 $vin_exit [expr {$vin_bar - 0.2}] [expr {$last - $pitch}] [expr {$vin_bar + 0.2}]
-    caps::filter::draw m2 $first [expr {$vfilt_bar - 0.2}] $vfilt_exit [expr {$vfilt_bar + 0.2}]
-    caps::filter::contact via1 $vin_exit $vin_bar
-    caps::filter::drop $vin_exit $vin_bar $vin_track
-    caps::filter::contact via1 $vfilt_exit $vfilt_bar
-    caps::filter::drop $vfilt_exit $vfilt_bar $vfilt_track
+    rect m2 $vin_exit [expr {$vin_bar - 0.2}] [expr {$last - $pitch}] [expr {$vin_bar + 0.2}]
+    rect m2 $first [expr {$vfilt_bar - 0.2}] $vfilt_exit [expr {$vfilt_bar + 0.2}]
+    via via1 $vin_exit $vin_bar
+    filter::drop $vin_exit $vin_bar $vin_track
+    via via1 $vfilt_exit $vfilt_bar
+    filter::drop $vfilt_exit $vfilt_bar $vfilt_track
 
     # follower gate bar over the upper poly contacts
     set gate_bar [expr {$follower_y + $follower_w / 2.0 + 0.275}]
-    caps::filter::draw m1 [expr {$first + $pitch / 2.0 - 0.28}] [expr {$gate_bar - 0.115}] \
+    rect m1 [expr {$first + $pitch / 2.0 - 0.28}] [expr {$gate_bar - 0.115}] \
         [expr {$gate_exit + 0.13}] [expr {$gate_bar + 0.115}]
-    caps::filter::drop $gate_exit $gate_bar $gate_track
+    filter::drop $gate_exit $gate_bar $gate_track
 
     # bleed pair: XB drain and gate on VFILT, XB2 a diode on bleed
     set pad_offset [expr {$bleed_l / 2.0 + 0.145}]
     foreach y [list $bleed_y $diode_y] {
-        caps::filter::draw m1 [expr {$bleed_x - $pad_offset - 0.115}] [expr {$y - 0.6}] \
+        rect m1 [expr {$bleed_x - $pad_offset - 0.115}] [expr {$y - 0.6}] \
             [expr {$bleed_x - $pad_offset + 0.245}] [expr {$y + 0.6}]
     }
-    caps::filter::drop [expr {$bleed_x - $pad_offset}] [expr {$bleed_y - 0.6}] $vfilt_track
-    caps::filter::contact via1 [expr {$bleed_x + $pad_offset}] $bleed_y
-    caps::filter::contact via1 [expr {$bleed_x - $pad_offset}] $diode_y
+    filter::drop [expr {$bleed_x - $pad_offset}] [expr {$bleed_y - 0.6}] $vfilt_track
+    via via1 [expr {$bleed_x + $pad_offset}] $bleed_y
+    via via1 [expr {$bleed_x - $pad_offset}] $diode_y
     set bleed_mid [expr {($bleed_y + $diode_y) / 2.0}]
-    caps::filter::draw m2 [expr {$bleed_x + $pad_offset - 0.13}] [expr {$bleed_y - 0.13}] \
+    rect m2 [expr {$bleed_x + $pad_offset - 0.13}] [expr {$bleed_y - 0.13}] \
         [expr {$bleed_x + $pad_offset + 0.13}] [expr {$bleed_mid + 0.13}]
-    caps::filter::draw m2 [expr {$bleed_x - $pad_offset - 0.13}] [expr {$bleed_mid - 0.13}] \
+    rect m2 [expr {$bleed_x - $pad_offset - 0.13}] [expr {$bleed_mid - 0.13}] \
         [expr {$bleed_x + $pad_offset + 0.13}] [expr {$bleed_mid + 0.13}]
-    caps::filter::draw m2 [expr {$bleed_x - $pad_offset - 0.13}] [expr {$bleed_mid - 0.13}] \
+    rect m2 [expr {$bleed_x - $pad_offset - 0.13}] [expr {$bleed_mid - 0.13}] \
         [expr {$bleed_x - $pad_offset + 0.13}] [expr {$diode_y + 0.13}]
 
     # XB2 source to its own tap ring
-    caps::filter::draw li [expr {$diode_x + $pad_offset - 0.085}] [expr {$diode_y - 0.085}] \
+    rect li [expr {$diode_x + $pad_offset - 0.085}] [expr {$diode_y - 0.085}] \
         [expr {$diode_x + $bleed_l / 2.0 + 0.8}] [expr {$diode_y + 0.085}]
 
     # tracks
-    caps::filter::track $vin_track [expr {$first_bar - 0.13}] $cell_right
-    caps::filter::track $vfilt_track $vfilt_exit $cell_right
+    filter::track $vin_track [expr {$first_bar - 0.13}] $cell_right
+    filter::track $vfilt_track $vfilt_exit $cell_right
     set gate_riser [expr {$gate_column_x - 2.0}]
-    caps::filter::track $gate_track [expr {$last_bar - 0.13}] [expr {$gate_riser + 0.5}]
+    filter::track $gate_track [expr {$last_bar - 0.13}] [expr {$gate_riser + 0.5}]
 
     # gate to the top plates of XCG
     set strap_top [expr {$cap_bottom - 1.0}]
-    caps::filter::riser $gate_riser $gate_track $strap_top
+    filter::riser $gate_riser $gate_track $strap_top
     set last_column_x [expr {$gate_column_x + ($gate_cap_columns - 1) * $gate_pitch}]
-    caps::filter::draw m4 [expr {$gate_riser - 0.5}] [expr {$strap_top - 1.0}] [expr {$last_column_x + 0.5}] $strap_top
+    rect m4 [expr {$gate_riser - 0.5}] [expr {$strap_top - 1.0}] [expr {$last_column_x + 0.5}] $strap_top
     for {set column 0} {$column < $gate_cap_columns} {incr column} {
         set x [expr {$gate_column_x + $column * $gate_pitch}]
-        caps::filter::draw m4 [expr {$x - 0.5}] [expr {$strap_top - 1.0}] [expr {$x + 0.5}] [expr {$cap_bottom + 0.5}]
+        rect m4 [expr {$x - 0.5}] [expr {$strap_top - 1.0}] [expr {$x + 0.5}] [expr {$cap_bottom + 0.5}]
     }
 
     # VFILT to the top plate of XCF
-    caps::filter::riser $local_cap_x $vfilt_track [expr {$cap_bottom + 0.5}]
+    filter::riser $local_cap_x $vfilt_track [expr {$cap_bottom + 0.5}]
 
     # bottom plates on m3
-    set gate_plate_top [expr {$gate_y + $gate_height / 2.0 - 0.6}]
-    set gate_plate_bottom [expr {$gate_y - $gate_height / 2.0 + 0.6}]
-    caps::filter::draw m3 [expr {$gate_x - 0.7}] $gate_plate_bottom [expr {$gate_x + 0.7}] $gate_plate_top
-    caps::filter::draw m3 [expr {$gate_x - $gate_width / 2.0}] [expr {$gate_y - 0.7}] \
-        [expr {$gate_x + $gate_width / 2.0}] [expr {$gate_y + 0.7}]
-    caps::filter::draw m3 [expr {$local_x + $local_width / 2.0 - 0.5}] [expr {$local_y - 1.0}] \
-        [expr {$gate_x - $gate_width / 2.0 + 0.1}] [expr {$local_y + 1.0}]
+    rect m3 [expr {$gate_x - 0.7}] [expr {$gy1 + 0.6}] [expr {$gate_x + 0.7}] [expr {$gy2 - 0.6}]
+    rect m3 $gx1 [expr {$gate_y - 0.7}] $gx2 [expr {$gate_y + 0.7}]
+    rect m3 [expr {$lx2 - 0.5}] [expr {$local_y - 1.0}] [expr {$gx1 + 0.1}] [expr {$local_y + 1.0}]
 
     # guard ring round the whole filter
-    box ${ring_inset}um ${ring_inset}um ${ring_right}um ${ring_top}um
-    sky130::subconn_guard_draw
+    kit subconn_guard $ring_inset $ring_inset $ring_right $ring_top
 
     # VSS strap, tied to the ring where it crosses it
-    caps::filter::draw m3 [expr {$gate_x + $gate_width / 2.0 - 0.1}] [expr {$gate_y - 1.0}] \
-        $cell_right [expr {$gate_y + 1.0}]
-    caps::filter::contact mcon $ring_right $gate_y 0.17 1.0
-    caps::filter::contact via1 $ring_right $gate_y 0.26 1.0
-    caps::filter::contact via2 $ring_right $gate_y 0.4 1.0
+    rect m3 [expr {$gx2 - 0.1}] [expr {$gate_y - 1.0}] $cell_right [expr {$gate_y + 1.0}]
+    via mcon $ring_right $gate_y 0.17 1.0
+    via via1 $ring_right $gate_y 0.26 1.0
+    via via2 $ring_right $gate_y 0.4 1.0
 
     # XB2 source to the VSS strap in metal, not only through its tap ring
-    caps::filter::contact via1 [expr {$diode_x + $pad_offset}] $diode_y
-    caps::filter::draw m2 [expr {$diode_x + $pad_offset - 0.13}] [expr {$diode_y - 0.2}] \
+    via via1 [expr {$diode_x + $pad_offset}] $diode_y
+    rect m2 [expr {$diode_x + $pad_offset - 0.13}] [expr {$diode_y - 0.2}] \
         [expr {$ring_right + 0.2}] [expr {$diode_y + 0.2}]
-    caps::filter::draw m2 [expr {$ring_right - 0.2}] [expr {$diode_y - 0.2}] \
-        [expr {$ring_right + 0.2}] $gate_y
+    rect m2 [expr {$ring_right - 0.2}] [expr {$diode_y - 0.2}] [expr {$ring_right + 0.2}] $gate_y
 
     # ports
-    caps::filter::pin VSS m3 $gate_y $cell_right 2.0
-    caps::filter::pin VIN m2 $vin_track $cell_right $track_width
-    caps::filter::pin VFILT m2 $vfilt_track $cell_right $track_width
+    set port_x [expr {$cell_right - $port_length}]
+    set half [expr {$track_width / 2.0}]
+    pin VSS m3 $port_x [expr {$gate_y - 1.0}] $cell_right [expr {$gate_y + 1.0}]
+    pin VIN m2 $port_x [expr {$vin_track - $half}] $cell_right [expr {$vin_track + $half}]
+    pin VFILT m2 $port_x [expr {$vfilt_track - $half}] $cell_right [expr {$vfilt_track + $half}]
 
     # The outline runs 1.3 um past the ring on the three edges without ports, so the
-    # cell keeps its clearance there. FIXED_BBOX is read in the current snap units, so
-    # it is set on the internal grid.
-    set cell_top [expr {$ring_top + $ring_inset}]
-    box 0um 0um ${cell_right}um ${cell_top}um
-    set saved_snap [snap]
-    snap internal
-    property FIXED_BBOX [box values]
-    snap $saved_snap
-
-    select clear
-    box 0um 0um 0um 0um
+    # cell keeps its clearance there.
+    outline $cell_right [expr {$ring_top + $ring_inset}]
+    finish_part
 }
 
 # --- error amplifier and gate drive
@@ -859,82 +869,13 @@ namespace eval amp {
     variable trunk_pitch 1.5
     variable ring_inset 1.3
     variable tracks {}
-    variable vias {}
-}
-
-# Geometry helpers
-
-proc amp::um {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc amp::rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Vias are queued and painted after all wiring, so that no later metal paint
-# lands on a finished contact.
-proc amp::via {kind x y} {
-    variable vias
-    lappend vias [list $kind $x $y]
-}
-
-proc amp::flush_vias {} {
-    variable vias
-    foreach item $vias {
-        lassign $item kind x y
-        switch $kind {
-            mcon {
-                rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-                rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            }
-            via1 {
-                rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-                rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            via2 {
-                rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-                rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-            }
-            via3 {
-                rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-                rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            }
-        }
-    }
-    set vias {}
-}
-
-proc amp::bbox {name} {
-    select cell $name
-    set result {}
-    foreach value [box values] {
-        lappend result [expr {$value * 0.005}]
-    }
-    return $result
-}
-
-# Place a generated device with its bounding box's lower-left corner at x, y.
-proc amp::place {name model x y parameters} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$model $name {*}$parameters
-    select cell $name
-    move to [um $x] [um $y]
-    return [bbox $name]
 }
 
 # Tracks
 
 proc amp::reset {} {
     variable tracks
-    variable vias
     set tracks {}
-    set vias {}
 }
 
 proc amp::track {key net y} {
@@ -1019,7 +960,7 @@ proc amp::row {band units x0 yrow below above {below_start 0.9} {above_start 0.9
             set padoff 0.05
         }
         set parameters [list w $w l $l nf $nf guard 0 botc 0]
-        lassign [place $name $model $x [expr {$yrow - $yoff}] $parameters] x1 y1 x2 y2
+        lassign [place $name $model $parameters $x [expr {$yrow - $yoff}]] x1 y1 x2 y2
         lappend placed [list $x1 $x2 [expr {$y2 - $padoff}] $xoff $nf $gate $strips]
         set ytop [expr {max($ytop, $y2)}]
         set x [expr {$x2 + $unit_gap}]
@@ -1028,10 +969,8 @@ proc amp::row {band units x0 yrow below above {below_start 0.9} {above_start 0.9
     # Substrate taps under and over an nfet row keep every n-diffusion within
     # 15 um of one (LU.2).
     if {$tap} {
-        box [um $x0] [um [expr {$yrow - 0.635}]] [um [expr {$x - $unit_gap}]] [um [expr {$yrow - 0.465}]]
-        sky130::subconn_draw
-        box [um $x0] [um [expr {$ytop + 0.4}]] [um [expr {$x - $unit_gap}]] [um [expr {$ytop + 0.57}]]
-        sky130::subconn_draw
+        kit subconn $x0 [expr {$yrow - 0.635}] [expr {$x - $unit_gap}] [expr {$yrow - 0.465}]
+        kit subconn $x0 [expr {$ytop + 0.4}] [expr {$x - $unit_gap}] [expr {$ytop + 0.57}]
     }
 
     set index 0
@@ -1054,7 +993,7 @@ proc amp::row {band units x0 yrow below above {below_start 0.9} {above_start 0.9
             set xs [expr {$first + $k * $pitch}]
             set y [track_y $band/below/$net]
             rect m1 [expr {$xs - 0.115}] [expr {$yrow + 0.05}] [expr {$xs + 0.115}] [expr {$y - 0.18}]
-            via via1 $xs $y
+            via via1 $xs $y vertical
             touch $band/below/$net $xs
             incr k
         }
@@ -1065,7 +1004,7 @@ proc amp::row {band units x0 yrow below above {below_start 0.9} {above_start 0.9
         set xc [expr {($x1 + $x2) / 2}]
         set y [track_y $band/above/$gate]
         rect m1 [expr {$xc - 0.13}] [expr {$padtop - 0.23}] [expr {$xc + 0.13}] [expr {$y + 0.18}]
-        via via1 $xc $y
+        via via1 $xc $y vertical
         touch $band/above/$gate $xc
     }
     return [list $x0 $yrow [expr {$x - $unit_gap}] $ytop \
@@ -1119,27 +1058,27 @@ proc amp::finish {trunk_x south ring_key west east inset width height} {
     }
 
     # Guard ring on VSS
-    amp::substrate_ring $inset $inset [expr {$width - $inset}] [expr {$height - $inset}]
+    kit subconn_guard $inset $inset [expr {$width - $inset}] [expr {$height - $inset}]
     amp::ring_tie [expr {[dict get $trunk_x VSS] + 0.5}] $inset $ring_key
 
     # Ports
     lassign $west net key
     set y [amp::track_y $key]
     amp::touch $key 0.25
-    amp::pin $net m2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+    pin $net m2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
     foreach {net key} $east {
         set y [amp::track_y $key]
         amp::touch $key [expr {$width - 0.25}]
-        amp::pin $net m2 [expr {$width - 1.0}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+        pin $net m2 [expr {$width - 1.0}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     }
     foreach net $south {
         set x [dict get $trunk_x $net]
-        amp::pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
+        pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
     }
 
     amp::draw_tracks
-    amp::flush_vias
-    amp::fix_bbox $width $height
+    outline $width $height
+    finish_part
     return [list $width $height]
 }
 
@@ -1161,37 +1100,13 @@ proc amp::matched_row {prefix model total_w finger_w l nf dummy side_a side_b} {
     return $row
 }
 
-proc amp::substrate_ring {x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::subconn_guard_draw
-}
-
-proc amp::well_ring {x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::nwell_draw
-}
-
 # Tie a ring's bottom side at x to a track.
 proc amp::ring_tie {x yring key} {
     set ytrack [track_y $key]
     rect m1 [expr {$x - 0.13}] $yring [expr {$x + 0.13}] $ytrack
-    via mcon $x $yring
-    via via1 $x $ytrack
+    via mcon $x $yring vertical
+    via via1 $x $ytrack vertical
     touch $key $x
-}
-
-proc amp::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
-}
-
-# FIXED_BBOX is read in lambda (0.01 um), not in internal units; it becomes the
-# cell boundary in the GDS and keeps the 1 um margin on the edges without ports.
-proc amp::fix_bbox {width height} {
-    property FIXED_BBOX "0 0 [expr {round($width / 0.01)}] [expr {round($height / 0.01)}]"
 }
 
 # Error amplifier without its C_EA capacitors
@@ -1225,7 +1140,7 @@ proc core_amp {} {
     set x0 4.0
     set inset $amp::ring_inset
 
-    load core_amp -force
+    part core_amp
     amp::reset
 
     # Bias array
@@ -1287,7 +1202,7 @@ proc core_amp {} {
     lassign $mirror mx1 myrow mx2 mytop
     set well_bottom [expr {$myrow - 0.31 - $well_gap}]
     set well_right [expr {$mx2 + $well_gap}]
-    amp::well_ring [expr {$mx1 - $well_gap}] $well_bottom $well_right [expr {$mytop + $well_gap}]
+    kit nwell [expr {$mx1 - $well_gap}] $well_bottom $well_right [expr {$mytop + $well_gap}]
     amp::ring_tie [expr {$well_right - 0.4}] $well_bottom mirror/below/VFILT
 
     # Trunks
@@ -1333,7 +1248,7 @@ proc core_drive {} {
     set inset $amp::ring_inset
     set pitch $amp::track_pitch
 
-    load core_drive -force
+    part core_drive
     amp::reset
 
     # Limiter array, with a dummy at each end of every row
@@ -1383,19 +1298,15 @@ proc core_drive {} {
     lassign $pull px1 pyrow px2 pytop
     set well_bottom [expr {$pyrow - 0.31 - $well_gap}]
     set well_right [expr {$px2 + $well_gap}]
-    amp::well_ring [expr {$px1 - $well_gap}] $well_bottom $well_right [expr {$pytop + $well_gap}]
+    kit nwell [expr {$px1 - $well_gap}] $well_bottom $well_right [expr {$pytop + $well_gap}]
     amp::ring_tie [expr {$well_right - 0.4}] $well_bottom pull/below/VIN
 
     # Limit bias filter strips in series
     set ytrack [expr {[lindex $pull 5] + 1.2}]
     amp::track filter/below/NBIAS NBIAS $ytrack
     set y [expr {$ytrack + 1.5}]
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrl l $filter_l nx $filter_count guard 0
-    select cell xrl
-    rotate 90
-    move to [amp::um $x0] [amp::um $y]
-    lassign [amp::bbox xrl] rx1 ry1 rx2 ry2
+    lassign [place xrl sky130_fd_pr__res_high_po_0p35 [list l $filter_l nx $filter_count guard 0] \
+        $x0 $y sw {rotate 90}] rx1 ry1 rx2 ry2
     set centres {}
     for {set i 0} {$i < $filter_count} {incr i} {
         lappend centres [expr {$ry1 + 0.175 + $i * $filter_pitch}]
@@ -1404,11 +1315,11 @@ proc core_drive {} {
     set right [expr {$rx2 - 1.0}]
     for {set i 1} {$i < $filter_count} {incr i} {
         set x [expr {$i % 2 ? $left : $right}]
-        amp::rect m1 [expr {$x - 0.125}] [expr {[lindex $centres [expr {$i - 1}]] - 0.125}] \
+        rect m1 [expr {$x - 0.125}] [expr {[lindex $centres [expr {$i - 1}]] - 0.125}] \
             [expr {$x + 0.125}] [expr {[lindex $centres $i] + 0.125}]
     }
-    amp::rect m1 [expr {$right - 0.13}] [lindex $centres 0] [expr {$right + 0.13}] [expr {$ytrack + 0.18}]
-    amp::via via1 $right $ytrack
+    rect m1 [expr {$right - 0.13}] [lindex $centres 0] [expr {$right + 0.13}] [expr {$ytrack + 0.18}]
+    via via1 $right $ytrack vertical
     amp::touch filter/below/NBIAS $right
 
     # Filter capacitor
@@ -1419,31 +1330,27 @@ proc core_drive {} {
     amp::track cap/VSS VSS $vss_y
     amp::track cap/limit_gate limit_gate $gate_y
     set free_x [expr {$filter_count % 2 ? $left : $right}]
-    amp::rect m1 [expr {$free_x - 0.13}] [lindex $centres end] [expr {$free_x + 0.13}] [expr {$gate_y - 0.18}]
-    amp::via via1 $free_x $gate_y
+    rect m1 [expr {$free_x - 0.13}] [lindex $centres end] [expr {$free_x + 0.13}] [expr {$gate_y - 0.18}]
+    via via1 $free_x $gate_y vertical
     amp::touch cap/limit_gate $free_x
 
     set cy [expr {$gate_y + 2.5}]
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcl w $cap_w l $cap_l nx $cap_count ny 1 \
-        wmax $cap_w lmax $cap_l
-    select cell xcl
-    move to [amp::um $x0] [amp::um $cy]
-    lassign [amp::bbox xcl] cx1 cy1 cx2 cy2
+    lassign [place xcl sky130_fd_pr__cap_mim_m3_1 \
+        [list w $cap_w l $cap_l nx $cap_count ny 1 wmax $cap_w lmax $cap_l] $x0 $cy] cx1 cy1 cx2 cy2
     # The generator leaves 1.2 um between the units' bottom plates.
     set unit_pitch [expr {($cx2 - $cx1 + 1.2) / $cap_count}]
     for {set i 0} {$i < $cap_count} {incr i} {
         set ux [expr {$cx1 + $i * $unit_pitch}]
         set tab_x [expr {$ux + $unit_pitch / 2}]
         set tab_y [expr {$cy1 - 1.9}]
-        amp::rect m4 [expr {$tab_x - 0.5}] [expr {$tab_y - 0.165}] [expr {$tab_x + 0.5}] [expr {$cy1 + 1.0}]
-        amp::via via3 $tab_x $tab_y
-        amp::rect m3 [expr {$tab_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$tab_x + 0.2}] $tab_y
-        amp::via via2 $tab_x $gate_y
+        rect m4 [expr {$tab_x - 0.5}] [expr {$tab_y - 0.165}] [expr {$tab_x + 0.5}] [expr {$cy1 + 1.0}]
+        via via3 $tab_x $tab_y
+        rect m3 [expr {$tab_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$tab_x + 0.2}] $tab_y
+        via via2 $tab_x $gate_y
         amp::touch cap/limit_gate $tab_x
         set plate_x [expr {$ux + 5.0}]
-        amp::rect m3 [expr {$plate_x - 0.2}] [expr {$vss_y - 0.2}] [expr {$plate_x + 0.2}] [expr {$cy1 + 0.5}]
-        amp::via via2 $plate_x $vss_y
+        rect m3 [expr {$plate_x - 0.2}] [expr {$vss_y - 0.2}] [expr {$plate_x + 0.2}] [expr {$cy1 + 0.5}]
+        via via2 $plate_x $vss_y
         amp::touch cap/VSS $plate_x
     }
 
@@ -1460,48 +1367,19 @@ proc core_drive {} {
         {VIN pull/below/VIN NBIAS filter/below/NBIAS} $inset $width $height]
 }
 
-# --- top level: parts placed by origin, wired with met2 across and met3 up
+# --- top level: parts placed by origin, wired with met2 across and met3 up to their ports
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# met2 to met3 at a point
-proc via23 {x y} {
-    set h 0.3
-    rect metal2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect metal3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    box [um [expr {$x - $h}]] [um [expr {$y - $h}]] [um [expr {$x + $h}]] [um [expr {$y + $h}]]
-    sky130::via2_draw
-}
-
-# met3 to met4 over a box
-proc via34 {x1 y1 x2 y2} {
-    rect metal3 $x1 $y1 $x2 $y2
-    rect metal4 $x1 $y1 $x2 $y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::via3_draw
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
-}
-
-# horizontal met2 and vertical met3 wires, 0.5 um wide
+# horizontal met2 and vertical met3 wires, 0.5 um wide, and the via2 where they meet
 proc h2 {y x1 x2} {
-    rect metal2 [expr {min($x1, $x2)}] [expr {$y - 0.25}] [expr {max($x1, $x2)}] [expr {$y + 0.25}]
+    rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
 
 proc v3 {x y1 y2} {
-    rect metal3 [expr {$x - 0.25}] [expr {min($y1, $y2)}] [expr {$x + 0.25}] [expr {max($y1, $y2)}]
+    rect metal3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+}
+
+proc via23 {x y} {
+    via via2 $x $y 0.6 0.6
 }
 
 proc ldo_core {} {
@@ -1511,19 +1389,13 @@ proc ldo_core {} {
     core_amp
     core_drive
 
-    load ldo_core -force
+    part ldo_core
 
     # floorplan: output capacitor and C_EA over the pass array, drive, amplifier and filter in a column
-    set pass_x 10.0
-    set caps_y 69.82
     set col_x 402.0
-    set drive_y 69.82
-    set amp_y 180.5
-    set filter_y 264.4
-    foreach {cell x y} [list core_pass $pass_x 0 core_caps 0 $caps_y core_drive $col_x $drive_y \
-                            core_amp $col_x $amp_y core_filter $col_x $filter_y] {
-        box 0 0 0 0
-        getcell $cell child 0 0 parent [um $x] [um $y]
+    foreach {cell x y} [list core_pass 10.0 0 core_caps 0 69.82 core_drive $col_x 69.82 \
+                            core_amp $col_x 180.5 core_filter $col_x 264.4] {
+        put_part $cell $x $y
     }
 
     # spines and pin columns
@@ -1534,52 +1406,61 @@ proc ldo_core {} {
     set vin_x2 562.0
     set vss_x1 568.0
     set vss_x2 574.0
+    set vss_x [expr {($vss_x1 + $vss_x2) / 2}]
     set en_x 580.0
     set nbias_x 584.0
     set pin_x 590.0
     set vss_bus_y {-14.0 -8.0}
 
     # VOUT: pass bar up into the capacitor strap
-    via34 [expr {$pass_x + 2.0}] 66.0 [expr {$pass_x + 76.5}] [expr {$caps_y + 11.0}]
-    pin VOUT metal3 [expr {$pass_x + 2.0}] 60.0 [expr {$pass_x + 10.0}] 66.0
+    lassign [part_port core_pass VOUT] x1 y1 x2 bar_top
+    set strap_top [lindex [part_port core_caps VOUT] 3]
+    via_box via3 [expr {$x1 + 2.0}] [expr {$bar_top - 1.0}] [expr {$x2 - 2.0}] [expr {$strap_top - 1.0}]
+    pin VOUT metal3 [expr {$x1 + 2.0}] [expr {$bar_top - 7.0}] [expr {$x1 + 10.0}] [expr {$bar_top - 1.0}]
 
     # VIN: pass bar east on met4 to the VIN spine
-    pin VIN metal3 $pass_x 0.0 [expr {$pass_x + 78.5}] 10.0
-    via34 [expr {$pass_x + 70.0}] 1.0 [expr {$pass_x + 77.5}] 9.0
-    rect metal4 [expr {$pass_x + 70.0}] 1.0 $vin_x2 9.0
-    rect metal4 $vin_x1 1.0 $vin_x2 [expr {$filter_y + 4.0}]
+    set bar [part_port core_pass VIN]
+    pin VIN metal3 {*}$bar
+    lassign $bar x1 y1 x2 y2
+    via_box via3 [expr {$x2 - 8.5}] [expr {$y1 + 1.0}] [expr {$x2 - 1.0}] [expr {$y2 - 1.0}]
+    rect metal4 [expr {$x2 - 8.5}] [expr {$y1 + 1.0}] $vin_x2 [expr {$y2 - 1.0}]
+    set filter_vin_y [lindex [middle [part_port core_filter VIN]] 1]
+    rect metal4 $vin_x1 [expr {$y1 + 1.0}] $vin_x2 [expr {$filter_vin_y + 1.0}]
 
     # VSS: capacitor plates down the west side, along the bottom, up the VSS spine
-    rect metal3 0.0 [lindex $vss_bus_y 0] 2.0 [expr {$caps_y + 20.0}]
-    rect metal3 0.0 [lindex $vss_bus_y 0] $vss_x2 [lindex $vss_bus_y 1]
-    rect metal3 $vss_x1 [lindex $vss_bus_y 0] $vss_x2 [expr {$filter_y + 99.0}]
-    pin VSS metal3 0.0 [lindex $vss_bus_y 0] 10.0 [lindex $vss_bus_y 1]
+    lassign [part_port core_caps VSS] x1 y1 x2
+    lassign $vss_bus_y bus_y1 bus_y2
+    rect metal3 $x1 $bus_y1 $x2 [expr {$y1 + 2.0}]
+    rect metal3 $x1 $bus_y1 $vss_x2 $bus_y2
+    set filter_vss [part_port core_filter VSS]
+    rect metal3 $vss_x1 $bus_y1 $vss_x2 [lindex $filter_vss 3]
+    pin VSS metal3 0.0 $bus_y1 10.0 $bus_y2
 
     # PG and NTRACK from the pass array's east side
-    set pg_y [expr {7.0}]
-    set nt_y [expr {3.5}]
-    set pg_x [expr {$col_x + 88.16}]
-    h2 $pg_y [expr {$pass_x + 78.0}] $pg_x
+    lassign [middle [part_port core_pass PG]] pass_pg_x pg_y
+    lassign [middle [part_port core_drive PG]] pg_x
+    set drive_bottom [lindex [part_port core_drive PG] 1]
+    h2 $pg_y $pass_pg_x $pg_x
     via23 $pg_x $pg_y
-    v3 $pg_x $pg_y [expr {$drive_y + 0.8}]
-    h2 $nt_y [expr {$pass_x + 78.0}] $ntrack_x
+    v3 $pg_x $pg_y [expr {$drive_bottom + 0.8}]
+    lassign [middle [part_port core_pass NTRACK]] pass_nt_x nt_y
+    h2 $nt_y $pass_nt_x $ntrack_x
     via23 $ntrack_x $nt_y
 
     # amplifier's south ports in the channel above the drive
-    set amp_nt_x [expr {$col_x + 94.5}]
-    set amp_nb_x [expr {$col_x + 96.0}]
-    set amp_vss_x [expr {$col_x + 97.5}]
-    set amp_en_x [expr {$col_x + 99.0}]
     set track_nt 173.5
     set track_nb 175.0
     set track_vss 176.5
     set track_en 178.0
+    set amp_nt_x [lindex [middle [part_port core_amp NTRACK]] 0]
     v3 $ntrack_x $nt_y $track_nt
     via23 $ntrack_x $track_nt
     h2 $track_nt $ntrack_x $amp_nt_x
-    foreach {x track east} [list $amp_nt_x $track_nt {} $amp_nb_x $track_nb $nbias_x \
-                                 $amp_vss_x $track_vss [expr {($vss_x1 + $vss_x2) / 2}] $amp_en_x $track_en $en_x] {
-        v3 $x $track [expr {$amp_y + 0.8}]
+    foreach {net track east} [list NTRACK $track_nt {} NBIAS $track_nb $nbias_x \
+                                   VSS $track_vss $vss_x EN $track_en $en_x] {
+        set south [part_port core_amp $net]
+        set x [lindex [middle $south] 0]
+        v3 $x $track [expr {[lindex $south 1] + 0.8}]
         via23 $x $track
         if {$east ne ""} {
             h2 $track $x $east
@@ -1588,65 +1469,65 @@ proc ldo_core {} {
     }
 
     # drive's south ports
-    set drive_vss_x [expr {$col_x + 89.66}]
-    set drive_en_x [expr {$col_x + 91.16}]
     set track_dvss 60.0
     set track_den 63.0
-    v3 $drive_vss_x $track_dvss [expr {$drive_y + 0.8}]
-    via23 $drive_vss_x $track_dvss
-    h2 $track_dvss $drive_vss_x [expr {($vss_x1 + $vss_x2) / 2}]
-    via23 [expr {($vss_x1 + $vss_x2) / 2}] $track_dvss
-    v3 $drive_en_x $track_den [expr {$drive_y + 0.8}]
-    via23 $drive_en_x $track_den
-    h2 $track_den $drive_en_x $en_x
-    via23 $en_x $track_den
+    foreach {net track east} [list VSS $track_dvss $vss_x EN $track_den $en_x] {
+        set south [part_port core_drive $net]
+        set x [lindex [middle $south] 0]
+        v3 $x $track [expr {[lindex $south 1] + 0.8}]
+        via23 $x $track
+        h2 $track $x $east
+        via23 $east $track
+    }
     v3 $en_x $track_den $track_en
     pin EN metal3 [expr {$en_x - 0.25}] [expr {$track_den + 1.0}] [expr {$en_x + 0.25}] [expr {$track_den + 3.0}]
 
     # drive's east ports
-    set drive_vin_y [expr {$drive_y + 33.72}]
-    set drive_nb_y [expr {$drive_y + 41.73}]
-    h2 $drive_vin_y [expr {$col_x + 110.3}] [expr {$vin_x1 + 3.0}]
+    lassign [middle [part_port core_drive VIN]] drive_east drive_vin_y
+    set drive_nb_y [lindex [middle [part_port core_drive NBIAS]] 1]
+    h2 $drive_vin_y $drive_east [expr {$vin_x1 + 3.0}]
     via23 [expr {$vin_x1 + 3.0}] $drive_vin_y
-    via34 [expr {$vin_x1 + 2.5}] [expr {$drive_vin_y - 0.5}] [expr {$vin_x1 + 3.5}] [expr {$drive_vin_y + 0.5}]
-    h2 $drive_nb_y [expr {$col_x + 110.3}] $nbias_x
+    via via3 [expr {$vin_x1 + 3.0}] $drive_vin_y 1.0 1.0
+    h2 $drive_nb_y $drive_east $nbias_x
     via23 $nbias_x $drive_nb_y
     v3 $nbias_x $drive_nb_y $track_nb
     pin NBIAS metal3 [expr {$nbias_x - 0.25}] [expr {$drive_nb_y + 1.0}] [expr {$nbias_x + 0.25}] [expr {$drive_nb_y + 3.0}]
 
     # EA_OUT: amplifier and drive west ports to the C_EA strap
-    set ea_amp_y [expr {$amp_y + 15.24}]
-    set ea_drive_y [expr {$drive_y + 28.12}]
+    set strap_x [lindex [middle [part_port core_caps EA_OUT]] 0]
+    set ea_amp_y [lindex [middle [part_port core_amp OUT]] 1]
+    lassign [middle [part_port core_drive EA_OUT]] west_x ea_drive_y
     v3 $ea_x $ea_drive_y $ea_amp_y
     foreach y [list $ea_amp_y $ea_drive_y] {
-        h2 $y $ea_x [expr {$col_x + 0.5}]
+        h2 $y $ea_x $west_x
         via23 $ea_x $y
-        via34 [expr {$ea_x - 0.5}] [expr {$y - 0.5}] [expr {$ea_x + 0.5}] [expr {$y + 0.5}]
-        rect metal4 388.0 [expr {$y - 0.5}] [expr {$ea_x + 0.5}] [expr {$y + 0.5}]
+        via via3 $ea_x $y 1.0 1.0
+        rect metal4 $strap_x [expr {$y - 0.5}] [expr {$ea_x + 0.5}] [expr {$y + 0.5}]
     }
 
     # amplifier's east ports
-    set inp_y [expr {$amp_y + 39.08}]
-    set inn_y [expr {$amp_y + 39.88}]
-    set amp_vfilt_y [expr {$amp_y + 47.08}]
-    rect metal2 [expr {$col_x + 109.4}] [expr {$inp_y - 0.15}] $pin_x [expr {$inp_y + 0.15}]
-    rect metal2 [expr {$col_x + 109.4}] [expr {$inn_y - 0.15}] $pin_x [expr {$inn_y + 0.15}]
-    pin VREF_SS metal2 [expr {$pin_x - 1.0}] [expr {$inp_y - 0.15}] $pin_x [expr {$inp_y + 0.15}]
-    pin INN metal2 [expr {$pin_x - 1.0}] [expr {$inn_y - 0.15}] $pin_x [expr {$inn_y + 0.15}]
-    h2 $amp_vfilt_y [expr {$col_x + 109.4}] $vfilt_x
+    set inp [part_port core_amp INP]
+    set inn [part_port core_amp INN]
+    set amp_east [lindex [middle $inp] 0]
+    rect metal2 $amp_east [lindex $inp 1] $pin_x [lindex $inp 3]
+    rect metal2 $amp_east [lindex $inn 1] $pin_x [lindex $inn 3]
+    pin VREF_SS metal2 [expr {$pin_x - 1.0}] [lindex $inp 1] $pin_x [lindex $inp 3]
+    pin INN metal2 [expr {$pin_x - 1.0}] [lindex $inn 1] $pin_x [lindex $inn 3]
+    set amp_vfilt_y [lindex [middle [part_port core_amp VFILT]] 1]
+    h2 $amp_vfilt_y $amp_east $vfilt_x
     via23 $vfilt_x $amp_vfilt_y
 
     # filter's east ports
-    set filter_vin_y [expr {$filter_y + 3.0}]
-    set filter_vfilt_y [expr {$filter_y + 4.5}]
-    set filter_vss_y [expr {$filter_y + 97.6}]
+    lassign [middle [part_port core_filter VFILT]] filter_east filter_vfilt_y
     v3 $vfilt_x $amp_vfilt_y $filter_vfilt_y
     via23 $vfilt_x $filter_vfilt_y
-    h2 $filter_vfilt_y [expr {$col_x + 146.6}] $vfilt_x
-    h2 $filter_vin_y [expr {$col_x + 146.6}] [expr {$vin_x1 + 3.0}]
+    h2 $filter_vfilt_y $filter_east $vfilt_x
+    h2 $filter_vin_y $filter_east [expr {$vin_x1 + 3.0}]
     via23 [expr {$vin_x1 + 3.0}] $filter_vin_y
-    via34 [expr {$vin_x1 + 2.5}] [expr {$filter_vin_y - 0.5}] [expr {$vin_x1 + 3.5}] [expr {$filter_vin_y + 0.5}]
-    rect metal3 [expr {$col_x + 146.6}] [expr {$filter_vss_y - 1.0}] $vss_x2 [expr {$filter_vss_y + 1.0}]
+    via via3 [expr {$vin_x1 + 3.0}] $filter_vin_y 1.0 1.0
+    rect metal3 $filter_east [lindex $filter_vss 1] $vss_x2 [lindex $filter_vss 3]
+
+    finish_part
 }
 
 ldo_core
