@@ -43,6 +43,9 @@ XPK OUT enb NBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 p
 * C_EA, dominant pole, 46 stacked MIM pairs (about 163 pF)
 * The kit's nfet shows only its overlap capacitance in ngspice AC, so C_EA is MIM. The drawn array adds
 * about 8 pF of plate fringe to VSS, so two pairs fewer give the 170 pF that the loop was set for.
-XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=46 m=46
-XC2 VSS OUT sky130_fd_pr__cap_mim_m3_2 W=30 L=30 mult=46 m=46
+* XRZ, about 580 Ohm, puts a zero near 1.6 MHz. It takes the 10 mA output pole's phase, so the cold
+* corners keep their margin while the 10 mA crossover rises to 1.3 to 4.7 MHz over temperature.
+XRZ OUT cz VSS sky130_fd_pr__res_high_po_5p73 l=9
+XC1 cz VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=46 m=46
+XC2 VSS cz sky130_fd_pr__cap_mim_m3_2 W=30 L=30 mult=46 m=46
 .ends

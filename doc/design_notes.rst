@@ -175,3 +175,92 @@ Model rejection 2 dB high at 10 mA
   lines, which are pulled to VIN. At 10 mA the amplifier's VFILT path is larger than the feed-through and lags it
   by about 95 degrees, so both small terms move the sum. The model now carries the filter's floor (0.10 through
   the native's drain) and the ladder coupling (36 ns, 218 kHz pole), and agrees within 0.34 dB at every corner.
+
+Loop gain read high by a single injection
+  The loop bench injected one voltage between FB and INN. Near a 2 MHz crossover the ladder's source impedance at
+  FB (about 29 kOhm, less the feed-forward capacitor) is not small against the pair's gate impedance, so the
+  voltage ratio is Tv = T (1 + Zs/Zl) + Zs/Zl, and the margin read 3.7 to 5.0 degrees high at 10 mA and 2.4 to
+  2.8 degrees high at 2 mA. The bench now runs Middlebrook's double injection in one ngspice run. A 1 V sweep
+  through Vinj gives Tv = -v(fb)/v(inn), and a 1 A sweep into FB with Vinj as the ammeter gives
+  Ti = (1 - i(vinj))/i(vinj). The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). We inject the current on the
+  ladder side, so i(vinj) is the amplifier's own current and i(vinj) + 1 never cancels at low frequency. On the
+  extracted core of commit 00d32f5, ff_cold at 10 mA, -40 C and 1.98 V has 34.6 degrees, not 38.3.
+  ``phase_margin_single_deg`` is still printed so that the difference shows in the logs.
+
+Phase margin and noise at the five corners
+  With the five locked corners and their sweeps, the extracted core of commit 00d32f5 missed three rows. The
+  margin fell to 34.6 degrees at ff_cold, 10 mA, -40 C and 1.98 V (double injection), noise rose to 70.3 uV at
+  ss_hot, 125 C, and rejection at 10 kHz fell to 38.6 dB at ss_cold, 10 mA, 1.71 V. The pair and the sink run
+  near weak inversion (gm/Id of 31 and 14 at 2 mA and -40 C, 20 and 10.5 at 125 C), and their currents do not
+  follow temperature, so the 10 mA crossover went from 0.87 MHz at 125 C to 2.26 MHz at -40 C and 1.98 V.
+
+  Attempt 1, a tail that grows with temperature. We put a delta-Vgs reference in the amplifier (a 16/2 um nfet at
+  NBIAS over a res_high_po of l=38, mirrored to the fixed tail) and read its current on the schematic at 2 mA.
+  In moderate inversion, and with the resistor's own rise, it grew only 1.24 times from -40 to 125 C (2.14 to
+  2.65 uA at tt). The passives then work against it, because the locked corners pair cold with low resistance
+  and hot with high resistance. At -40 C the current was 2.46 uA at ss_cold and at 125 C 2.36 uA at ff_hot, so
+  the cold corners got more tail than typical and the hot ones no more. A current referenced to a kit resistor
+  cannot hold gm across these corners, and a current free of the resistor needs a translinear stage that the
+  noise and headroom budgets do not leave room for. The trial was not kept.
+
+  Attempt 2, a zero in the compensation. A resistor in series with C_EA puts a zero at 1/(2 pi R C_EA), which
+  takes the phase of the 10 mA output pole (140 Ohm with about 360 pF, 3.2 MHz) and lets the loop keep its margin
+  where the crossover is widest. On the schematic at -40 C and 1.98 V (single injection, before the bench
+  change):
+
+  ========= ========================= ========================= ===========================
+  R_z       ff_cold PM 2 / 10 mA, deg ss_hot PM 2 / 10 mA, deg  noise at 125 C, uV (ss_hot)
+  ========= ========================= ========================= ===========================
+  none      45.1 / 37.5               47.8 / 42.4               66.5
+  300 Ohm   53.8 / 69.4               56.9 / 75.0               58.6
+  600 Ohm   61.6 / 73.6               65.1 / 79.3               53.0
+  ========= ========================= ========================= ===========================
+
+  Noise falls as well, because the loop keeps gain up to a higher frequency and cuts more of the diode and sink
+  noise. Above 600 Ohm the 10 mA crossover reaches 4.7 MHz at -40 C, about half the PG pole, and the gain margin
+  falls to 11 dB, so we took a res_high_po_5p73 of l=9 (about 580 Ohm, zero near 1.6 MHz). A third fixed tail
+  unit would have added 4.4 dB of rejection at 2 mA and 125 C but cost 4.7 degrees at 2 mA and -40 C, so the
+  fixed tail stays at 4 uA.
+
+  The zero makes the loop gain nearly flat between the zero and the output pole, so the crossover moves further
+  with temperature than before, not less. On the schematic the spread is 2.6 times at 2 mA (219 to 562 kHz)
+  and 4.3 times at 10 mA (1.02 to 4.37 MHz), against the 1.5 times that was aimed at. The rows no longer depend
+  on it: the least margin is 55.8 degrees (2 mA, ff_cold, -40 C, 1.98 V) and the gain margin at least 12.1 dB.
+  The figures on the extracted core are in the CI log's crossover table and in the README.
+
+Rejection at ss_cold with low passives
+  With low resistance and capacitance the filter pole rose from 8.9 kHz to about 12 kHz, VFILT carried -3.1 dB of
+  the input at 10 kHz, and the amplifier's own VFILT path held the 10 mA rejection at 38.4 dB at ss_cold, -40 C
+  and 1.71 V (schematic, with R_z). More filter resistance gave, at that combination:
+
+  ============ ===================== ========================
+  Filter bars  VFILT/VIN at 10 kHz   rejection at 10 mA, dB
+  ============ ===================== ========================
+  4            -3.1 dB               38.4
+  5            -4.0 dB               39.2
+  6            -4.9 dB               40.0
+  8            -6.5 dB               41.5
+  ============ ===================== ========================
+
+  An lvt mirror of 320/8 um instead of 160/4 um, with four bars, gave 39.6 dB, which is not enough and costs four
+  times the mirror's area. The filter now has eight bars (about 1.8 MOhm at tt) on its 20 pF, so its pole is near
+  4.5 kHz at tt and 6 kHz with low passives instead of near 8 kHz. The follower draws no gate current, so the
+  larger resistor moves no operating point, and the filter's start from a cold VIN takes about twice as long.
+
+Filter resistor noise by hand
+  In the kit's ngspice model the body of res_xhigh_po makes no noise, so the noise bench leaves out the filter
+  resistor's thermal noise. We accounted for it with one AC run of the noise bench's circuit outside the
+  project: a 1 A current into the follower gate gives the transimpedance Z(f) to VOUT, and the resistor's noise
+  is the integral of 4kT/R |Z|^2 from 100 Hz to 1 MHz, with R read from a separate copy of the eight bars. At
+  10 mA (schematic, all five corners at -40 and 125 C) R is 1.50 to 2.03 MOhm, the density at VOUT at 100 Hz
+  is 1.1 to 2.2 nV/rtHz, and the integrated figure is 0.10 to 0.18 uV, worst at ss_cold and 125 C. That adds
+  less than 0.001 uV to a 55 uV total in quadrature. The run also shows that the modelled resistance does not
+  change with temperature (1.7678 and 1.7681 MOhm at tt at 125 and -40 C).
+
+Cell outlines at half size
+  The amplifier's and gate drive's outlines came out half size in the GDS (54.95 by 37.945 um against a cell of
+  109.9 by 74.8 um). Magic reads FIXED_BBOX in the current units, lambda by default. The supply filter set its
+  outline under ``snap internal``, which switches the units to internal ones and leaves them there, and the
+  parts drawn after it had their lambda values read as internal units. Every outline is now set through one
+  helper in lambda, and no part changes the snap. The outline is not electrical, so DRC, LVS and extraction
+  were not affected.

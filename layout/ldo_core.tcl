@@ -647,11 +647,11 @@ proc core_caps {} {
     lassign [lindex $out_columns 0] out_first
     pin VOUT m4 [expr {$out_first - $half_w - 3.0}] 0 [expr {$out_last + $half_w + 0.2}] $vout_strap
 
-    # EA_OUT strap
+    # C_EA strap, on cz behind the zero resistor
     lassign [lindex $ea_columns 0] ea_first
     rect m4 [expr {$ea_first - $half_w - 3.0}] $ea_strap_bottom \
         [expr {$ea_last + $half_w + 1.8}] $ea_strap_top
-    pin EA_OUT m4 [expr {$ea_last + $half_w + 1.8}] $array_bottom $cell_right $cell_top
+    pin cz m4 [expr {$ea_last + $half_w + 1.8}] $array_bottom $cell_right $cell_top
 
     finish_part
 }
@@ -661,7 +661,7 @@ proc core_caps {} {
 namespace eval filter {
     # devices
     variable res_length 30
-    variable res_segments 4
+    variable res_segments 8
     variable gate_cap_w 50
     variable gate_cap_l 50
     variable gate_cap_columns 2
@@ -737,7 +737,6 @@ proc core_filter {} {
         [list w $local_cap_w l $local_cap_l wmax $local_cap_w lmax $local_cap_l] $left $cap_bottom]
     lassign $local lx1 ly1 lx2 ly2
     set local_y [lindex [middle $local] 1]
-    set local_cap_x [expr {$lx1 + 0.2 + $local_cap_w / 2.0}]
     set gate [place XCG sky130_fd_pr__cap_mim_m3_1 [list w $gate_cap_w l $gate_cap_l \
         nx $gate_cap_columns ny $gate_cap_rows wmax $gate_cap_w lmax $gate_cap_l] [expr {$lx2 + 3.0}] $cap_bottom]
     lassign $gate gx1 gy1 gx2 gy2
@@ -826,7 +825,7 @@ proc core_filter {} {
     }
 
     # VFILT to the top plate of XCF
-    filter::riser $local_cap_x $vfilt_track [expr {$cap_bottom + 0.5}]
+    filter::riser $vfilt_exit $vfilt_track [expr {$cap_bottom + 0.5}]
 
     # bottom plates on m3
     rect m3 [expr {$gate_x - 0.7}] [expr {$gy1 + 0.6}] [expr {$gate_x + 0.7}] [expr {$gy2 - 0.6}]
@@ -1493,17 +1492,32 @@ proc ldo_core {} {
     v3 $nbias_x $drive_nb_y $track_nb
     pin NBIAS metal3 [expr {$nbias_x - 0.25}] [expr {$drive_nb_y + 1.0}] [expr {$nbias_x + 0.25}] [expr {$drive_nb_y + 3.0}]
 
-    # EA_OUT: amplifier and drive west ports to the C_EA strap
-    set strap_x [lindex [middle [part_port core_caps EA_OUT]] 0]
+    # EA_OUT: amplifier and drive west ports up to the zero resistor
     set ea_amp_y [lindex [middle [part_port core_amp OUT]] 1]
     lassign [middle [part_port core_drive EA_OUT]] west_x ea_drive_y
-    v3 $ea_x $ea_drive_y $ea_amp_y
     foreach y [list $ea_amp_y $ea_drive_y] {
         h2 $y $ea_x $west_x
         via23 $ea_x $y
-        via via3 $ea_x $y 1.0 1.0
-        rect metal4 $strap_x [expr {$y - 0.5}] [expr {$ea_x + 0.5}] [expr {$y + 0.5}]
     }
+
+    # The zero resistor stands in the free channel just above the amplifier's port. EA_OUT then gains
+    # only a few um of metal3, and the wire to the strap is on cz, where C_EA swamps it.
+    # The generator's contact heads are centred 5.5 um above and below its middle.
+    set head_offset 5.5
+    set zero_y [expr {$ea_amp_y + 8.0}]
+    place XRZ sky130_fd_pr__res_high_po_5p73 {l 9 guard 0} $ea_x $zero_y c
+    set ea_head_y [expr {$zero_y - $head_offset}]
+    set cz_head_y [expr {$zero_y + $head_offset}]
+    v3 $ea_x $ea_drive_y $ea_head_y
+    via via1 $ea_x $ea_head_y
+    via23 $ea_x $ea_head_y
+
+    # cz: top head up to metal4 and west to the C_EA strap
+    set strap_x [lindex [middle [part_port core_caps cz]] 0]
+    via via1 $ea_x $cz_head_y
+    via23 $ea_x $cz_head_y
+    via via3 $ea_x $cz_head_y 1.0 1.0
+    rect metal4 $strap_x [expr {$cz_head_y - 0.5}] [expr {$ea_x + 0.5}] [expr {$cz_head_y + 0.5}]
 
     # amplifier's east ports
     set inp [part_port core_amp INP]

@@ -132,6 +132,22 @@ def test_loop_margin_low_margin():
     assert margin == pytest.approx(expected_margin, abs=1.0)
 
 
+@pytest.mark.parametrize("gain, expected", [(4.0, 20 * math.log10(2.0)), (2.0, 20 * math.log10(4.0))])
+def test_gain_margin_three_equal_poles(gain, expected):
+    # K / (1 + s/p)^3 reaches -180 degrees at p sqrt(3), where |T| = K / 8
+    freq = sweep(1e2, 1e8, 200)
+    loop = gain / (1 + 1j * freq / 1e5) ** 3
+    at, margin = measure.gain_margin(freq, loop)
+    assert at == pytest.approx(1e5 * math.sqrt(3), rel=2e-3)
+    assert margin == pytest.approx(expected, abs=0.02)
+
+
+def test_gain_margin_two_poles_never_reach_180():
+    freq = sweep(1e2, 1e8)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(freq, two_pole(freq, 1000, 1e3, 1e6))
+
+
 def test_loop_margin_positive_feedback():
     freq = sweep(1, 100e6)
     with pytest.raises(measure.MeasureError, match="positive feedback"):
@@ -535,6 +551,27 @@ def test_core_noise_without_netlist_fails():
 def test_core_netlist_line_without_model_fails():
     with pytest.raises(measure.MeasureError):
         measure.core_devices(".subckt ldo_core A B\nX0 a b c d nfet w=1\n.ends\n")
+
+
+SCHEMATIC_CORE = """.subckt ldo_supply_filter VIN VSS VFILT
+XF VIN gate VFILT VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.6
+.ends
+.subckt ldo_core VIN VSS VOUT EN NBIAS VREF_SS INN
+Xfilt VIN VSS VFILT ldo_supply_filter
+.ends
+"""
+
+
+def test_schematic_core_groups_by_block_names():
+    noise = ("onoise_total.m.xanalog.xcore.xfilt.xf.msky130_fd_pr__nfet_03v3_nvt = 3e-6\n"
+             "onoise_total.m.xanalog.xcore.xdrive.xd.msky130_fd_pr__pfet_01v8 = 5e-6\n")
+    groups = measure.noise_groups(noise, SCHEMATIC_CORE)
+    assert groups == pytest.approx({"filter": 3e-6, "diode": 5e-6}, rel=1e-9)
+
+
+def test_core_call_of_an_undefined_block_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.core_devices(".subckt ldo_core A B\nXfilt a b ldo_nofilter\n.ends\n")
 
 
 def test_noise_cli_reads_the_extracted_netlist(tmp_path):

@@ -102,6 +102,23 @@ def loop_ratios(fb, inn, current):
     return -fb / inn, (1 - current) / current
 
 
+def gain_margin(freq, gain):
+    """Frequency and gain margin (dB) where the phase of T first falls through -180 degrees after the crossover."""
+    crossover, _ = loop_margin(freq, gain)
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    after = np.nonzero((freq > crossover) & (phase <= -180.0))[0]
+    if len(after) == 0:
+        raise MeasureError("loop gain: the phase never reaches -180 degrees after the crossover")
+    k = after[0]
+    # interpolate in log f between the points either side of -180 degrees
+    lf = np.log10(freq[k - 1:k + 1])
+    at = lf[0] + (-180.0 - phase[k - 1]) * (lf[1] - lf[0]) / (phase[k] - phase[k - 1])
+    magnitude = np.interp(at, lf, np.log10(np.abs(gain[k - 1:k + 1])))
+    return 10 ** at, -20.0 * magnitude
+
+
 def pole_3db(freq, response):
     """First frequency where |response| falls 3 dB below its lowest-frequency value."""
     freq = np.asarray(freq, dtype=float)
@@ -180,7 +197,10 @@ def core_devices(netlist):
     """Terminal nets and model of each device of the extracted ldo_core, by lower-case instance name."""
     devices = {}
     inside = False
-    for line in re.sub(r"\n\+", " ", netlist).splitlines():
+    lines = re.sub(r"\n\+", " ", netlist).splitlines()
+    subcircuits = {words[1] for words in (line.lower().split() for line in lines)
+                   if len(words) > 1 and words[0] == ".subckt"}
+    for line in lines:
         words = line.lower().split()
         if not words:
             continue
@@ -190,6 +210,9 @@ def core_devices(netlist):
             inside = False
         elif inside and words[0].startswith("x"):
             model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
+            # a schematic core calls its blocks, whose devices keep their block names
+            if model is None and words[-1] in subcircuits:
+                continue
             if model is None:
                 raise MeasureError(f"noise: no model on {line.strip()}")
             devices[words[0]] = (words[1:words.index(model)], model.removeprefix("sky130_fd_pr__"))
@@ -265,6 +288,11 @@ def main(argv):
             print(f"crossover_khz = {crossover / 1e3:.4g}")
             print(f"phase_margin_deg = {margin:.4g}")
             print(f"phase_margin_single_deg = {single:.4g}")
+            try:
+                _, margin_db = gain_margin(freq, double_injection(voltage_ratio, current_ratio))
+                print(f"gain_margin_db = {margin_db:.4g}")
+            except MeasureError:
+                print("measure.py: no -180 degree point in the sweep, so no gain margin", file=sys.stderr)
             print(f"pg_pole_mhz = {pole_3db(freq, pg / ea) / 1e6:.4g}")
         elif argv[1] == "noise":
             path = folder / "noise.txt"
