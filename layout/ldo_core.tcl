@@ -1142,10 +1142,10 @@ proc core_amp {} {
     part core_amp
     amp::reset
 
-    # Bias array
+    # Bias array, with the tail's half unit at the end of the tail group
     set units [lrepeat [expr {$xtm_w / $unit_w}] M]
     set flank {}
-    foreach {kind count} [list D [expr {$xtd_w / $unit_w}] T $tail_units S $track_units] {
+    foreach {kind count} [list D [expr {$xtd_w / $unit_w}] T $tail_units H 1 S $track_units] {
         set flank [concat $flank [lrepeat $count $kind]]
     }
     set side 0
@@ -1164,6 +1164,7 @@ proc core_amp {} {
             M {lappend row [list xtm_$k $nfet $unit_w $unit_l 1 NTRACK {VSS tail_on}]}
             D {lappend row [list xtd_$k $nfet $unit_w $unit_l 1 NTRACK {VSS NTRACK}]}
             T {lappend row [list xt_$k $nfet $unit_w $unit_l 1 NBIAS {VSS tail_on}]}
+            H {lappend row [list xt_$k $nfet [expr {$unit_w / 2.0}] $unit_l 1 NBIAS {VSS tail_on}]}
             S {lappend row [list xs_$k $nfet $unit_w $unit_l 1 NBIAS {VSS NTRACK}]}
         }
         incr k
@@ -1502,10 +1503,11 @@ proc ldo_core {} {
 
     # The zero resistor stands in the free channel just above the amplifier's port. EA_OUT then gains
     # only a few um of metal3, and the wire to the strap is on cz, where C_EA swamps it.
-    # The generator's contact heads are centred 5.5 um above and below its middle.
-    set head_offset 5.5
-    set zero_y [expr {$ea_amp_y + 8.0}]
-    place XRZ sky130_fd_pr__res_high_po_5p73 {l 9 guard 0} $ea_x $zero_y c
+    # The generator's contact heads are centred 1 um beyond the ends of the body.
+    set zero_l 10
+    set head_offset [expr {$zero_l / 2.0 + 1.0}]
+    set zero_y [expr {$ea_amp_y + 2.5 + $head_offset}]
+    place XRZ sky130_fd_pr__res_high_po_5p73 [list l $zero_l guard 0] $ea_x $zero_y c
     set ea_head_y [expr {$zero_y - $head_offset}]
     set cz_head_y [expr {$zero_y + $head_offset}]
     v3 $ea_x $ea_drive_y $ea_head_y
