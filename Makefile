@@ -12,7 +12,7 @@ SHELL     := /bin/bash
 TRIM_STEPS := 1.3980,1.39825,1.3985,1.39875,1.3990,1.39925,1.3995,1.39975,1.4000,1.40025,1.4005,1.40075,1.4010
 TRIM_ENDS  := 1.3400,1.4620
 
-.PHONY: all trim rtl logic-smoke logic-bench logic-flow unit test trim-steps crossings model-params model-records vin-ramp plots datasheet-table layout clean
+.PHONY: all trim rtl logic-smoke logic-bench logic-flow unit test trim-steps crossings model-params model-records vin-ramp load-slew plots datasheet-table layout clean
 
 all: trim
 
@@ -85,25 +85,35 @@ model-params: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	cp build/signoff/ldo.sim.model/spec/model/tt/ldo_params.txt model/params_tt.txt
 
-# model against transistors at tt: rejection from 100 Hz to 100 MHz and the output over the codes
+# model against transistors at tt: rejection from 100 Hz to 125 MHz and the output over the codes
 model-records: rtl layout
 	mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) model_records --corner tt --out build/records/model 2>&1 | tee build/records/model.log
 
-# records too long for CI, at the three sign-off corners: VIN ramps under EN high, and the datasheet's curves
+# records too long for CI: VIN ramps under EN high and the datasheet's curves at three corners, load steps at all five
 RECORDS := records/records.toml
-SIGNOFF_CORNERS := tt,ss_cold,ff_hot
+SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+PLOT_CORNERS := tt,ss_cold,ff_hot
+LOAD_EDGES := 3u,10u,30u,100u,300u
 PLOT_PYTHON := build/plot-venv/bin/python
 
 vin-ramp: rtl layout
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) vin_ramp --corner $(SIGNOFF_CORNERS) --at ramp=30u,300u,1m --at iload=2m,10m \
+	$(SIGNOFF) sim $(RECORDS) vin_ramp --corner $(PLOT_CORNERS) --at ramp=30u,300u,1m --at iload=2m,10m \
 	  --out build/records/vin_ramp 2>&1 | tee build/records/vin_ramp.log
+
+# 2 to 10 mA load steps over a range of edge times, for the datasheet's load-slew rule, then 0.5 mA steps at tt
+load-slew: rtl layout
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) load_step --corner $(SIGNOFF_CORNERS) --at edge=$(LOAD_EDGES) \
+	  --out build/records/load_slew 2>&1 | tee build/records/load_slew.log
+	$(SIGNOFF) sim $(RECORDS) load_step --corner tt --at istep=0.5m --at edge=1u,10u \
+	  --out build/records/load_small 2>&1 | tee build/records/load_small.log
 
 plots: rtl layout $(PLOT_PYTHON)
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) curves load_step --corner $(SIGNOFF_CORNERS) --out build/records/curves 2>&1 | tee build/records/curves.log
-	$(SIGNOFF) sim $(RECORDS) startup --corner $(SIGNOFF_CORNERS) --out build/records/startup 2>&1 | tee build/records/startup.log
+	$(SIGNOFF) sim $(RECORDS) curves load_step --corner $(PLOT_CORNERS) --out build/records/curves 2>&1 | tee build/records/curves.log
+	$(SIGNOFF) sim $(RECORDS) startup --corner $(PLOT_CORNERS) --out build/records/startup 2>&1 | tee build/records/startup.log
 	$(PLOT_PYTHON) tools/plot_curves.py
 
 $(PLOT_PYTHON):

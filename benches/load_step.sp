@@ -1,16 +1,16 @@
-load step from 2 to 10 mA and back, code 16 forced
+load step from 2 mA by istep (8 mA unless set) and back, code 16 forced
 .include design/ldo_analog.spice
 .include benches/bench_code.spice
 .include benches/fixture.spice
 .include benches/forced.spice
 Ven en_src 0 dc {vdd}
 Ren en_src en 1k
-.param iload=2m edge=100n
+.param iload=2m edge=100n istep=8m
 
-* The extra 8 mA is a conductance that ramps over the edge time, so the clock-tree load stays resistive.
+* The extra current is a conductance that ramps over the edge time, so the clock-tree load stays resistive.
 * It rises at 20 us, holds for 60 us, falls, and the run ends 60 us later.
 Vstep step 0 pwl(0 0 20u 0 {20u+edge} 1 {80u+edge} 1 {80u+2*edge} 0)
-Bstep vout 0 i = v(vout)*v(step)*(1/140 - 1/700)
+Bstep vout 0 i = v(vout)*v(step)*{istep/1.4}
 Vpar_edge par_edge 0 dc {edge}
 
 .control

@@ -2,10 +2,11 @@
 
 // Real-number model of the regulator for logic benches and supply-rejection checks.
 // The loop is a small state space integrated with a fixed forward-Euler step: the supply filter's gate node,
-// the reference after its soft start, EA_OUT on C_EA, the pass current behind the PG pole, VOUT on the output
-// capacitance, and a high-pass state for VIN's coupling into FB. Its values are extracted from block simulations
-// at one corner (tools/model_bench.py) and read from the file named by +ldo_params; between the 2 and 10 mA
-// extraction points they are interpolated linearly in the load current. The comparator decides on cmp_clk.
+// the reference after its soft start, C_EA behind its zero resistor, the pass current behind the PG pole, the
+// VIN and VOUT that PG has settled to, VOUT on the output capacitance, and a high-pass state for VIN's coupling
+// into FB. Its values are extracted from block simulations at one corner (tools/model_bench.py) and read from
+// the file named by +ldo_params; between the 2 and 10 mA extraction points they are interpolated linearly in
+// the load current. The comparator decides on cmp_clk.
 
 module ldo_model #(
     parameter real STEP_NS = 1.0
@@ -35,12 +36,13 @@ module ldo_model #(
     localparam real DISCHARGE_TAU = 1e-6;
     localparam real CURRENT_LIMIT = 15e-3;
 
-    localparam int PARAM_COUNT = 32;
+    localparam int PARAM_COUNT = 38;
 
     // extracted parameters
     real vin_nominal_v;
     real filter_pole_hz, filter_gain, filter_floor;
     real ea_cap_2ma_f, ea_cap_10ma_f;
+    real ea_zero_ohm;
     real ea_gm_2ma_s, ea_gm_10ma_s;
     real ea_ro_2ma_ohm, ea_ro_10ma_ohm;
     real ea_vfilt_gm_2ma_s, ea_vfilt_gm_10ma_s;
@@ -50,9 +52,11 @@ module ldo_model #(
     real drive_gm_2ma_s, drive_gm_10ma_s;
     real drive_vin_gm_2ma_s, drive_vin_gm_10ma_s;
     real pg_pole_2ma_hz, pg_pole_10ma_hz;
+    real pg_vin_gm_2ma_s, pg_vin_gm_10ma_s;
+    real pg_vout_gm_2ma_s, pg_vout_gm_10ma_s;
     real pass_gds_2ma_s, pass_gds_10ma_s;
     real vout_2ma_v, vout_10ma_v;
-    real out_cap_f;
+    real out_cap_f, vin_out_cap_f;
     real ladder_vin_tau_s, ladder_vin_pole_hz;
     real cmp_trip_v;
     real ladder_ratio [0:31][0:1];
@@ -64,9 +68,17 @@ module ldo_model #(
     real gate_v;
     real ladder_v;
     real ref_v;
-    real ea_v;
+    real ea_cap_v;
     real pass_i;
+    real pg_vin_v;
+    real pg_vout_v;
     real out_v;
+
+    // EA_OUT, from C_EA and the amplifier current through the zero resistor
+    real ea_v;
+
+    // VIN one step back, for its capacitive coupling into VOUT
+    real vin_before;
 
     bit loaded = 0;
     bit started = 0;
@@ -112,6 +124,12 @@ module ldo_model #(
         else if (name == "ea_cap_10ma_f") begin ea_cap_10ma_f = value; seen[29] = 1; end
         else if (name == "ea_vin_gm_2ma_s") begin ea_vin_gm_2ma_s = value; seen[30] = 1; end
         else if (name == "ea_vin_gm_10ma_s") begin ea_vin_gm_10ma_s = value; seen[31] = 1; end
+        else if (name == "ea_zero_ohm") begin ea_zero_ohm = value; seen[32] = 1; end
+        else if (name == "pg_vin_gm_2ma_s") begin pg_vin_gm_2ma_s = value; seen[33] = 1; end
+        else if (name == "pg_vin_gm_10ma_s") begin pg_vin_gm_10ma_s = value; seen[34] = 1; end
+        else if (name == "pg_vout_gm_2ma_s") begin pg_vout_gm_2ma_s = value; seen[35] = 1; end
+        else if (name == "pg_vout_gm_10ma_s") begin pg_vout_gm_10ma_s = value; seen[36] = 1; end
+        else if (name == "vin_out_cap_f") begin vin_out_cap_f = value; seen[37] = 1; end
         else begin
             // ladder taps are named ladder_cNN_hH
             if (name.len() == 13 && name.substr(0, 7) == "ladder_c" && name.substr(11, 11) == "h") begin
@@ -221,7 +239,8 @@ module ldo_model #(
 
     // small-signal values at the present load, refreshed only when the load changes
     real cached_load = -1.0;
-    real gm, go, gvf, gvi, ea_cap, offset, ea_op, gd, gvin, pg_pole, gds, vout_op, load_r, ea_off;
+    real gm, go, gvf, gvi, ea_cap, offset, ea_op, gd, gvin, pg_pole, pg_vin_gm, pg_vout_gm, gds, vout_op, load_r;
+    real ea_off;
 
     task automatic refresh();
         cached_load = iload;
@@ -235,6 +254,8 @@ module ldo_model #(
         gd = at_load(drive_gm_2ma_s, drive_gm_10ma_s);
         gvin = at_load(drive_vin_gm_2ma_s, drive_vin_gm_10ma_s);
         pg_pole = at_load(pg_pole_2ma_hz, pg_pole_10ma_hz);
+        pg_vin_gm = at_load(pg_vin_gm_2ma_s, pg_vin_gm_10ma_s);
+        pg_vout_gm = at_load(pg_vout_gm_2ma_s, pg_vout_gm_10ma_s);
         gds = at_load(pass_gds_2ma_s, pass_gds_10ma_s);
         vout_op = at_load(vout_2ma_v, vout_10ma_v);
         load_r = load_resistance();
@@ -259,6 +280,8 @@ module ldo_model #(
             started = 1;
             gate_v = vin;
             ladder_v = vin;
+            pg_vin_v = vin;
+            vin_before = vin;
             if (en === 1'b1) begin
                 ref_v = vref;
                 out_v = static_vout(code, half);
@@ -271,6 +294,8 @@ module ldo_model #(
                 pass_i = 0.0;
                 ea_v = ea_off;
             end
+            ea_cap_v = ea_v;
+            pg_vout_v = out_v;
         end
 
         // supply filter
@@ -285,11 +310,14 @@ module ldo_model #(
             // reference soft start
             ref_v += dt / SOFT_START_TAU * (vref - ref_v);
 
-            // error amplifier into C_EA
+            // error amplifier into C_EA through the zero resistor, with ro across both
             fb = ladder_ratio[code][half === 1'b1] * out_v + coupled;
-            ea_current = gm * (ref_v - fb - offset) - go * (ea_v - ea_op) + gvf * filter_out
-                         + gvi * (vin - vin_nominal_v);
-            ea_v += dt * ea_current / ea_cap;
+            ea_current = (gm * (ref_v - fb - offset) - go * (ea_cap_v - ea_op) + gvf * filter_out
+                          + gvi * (vin - vin_nominal_v)) / (1.0 + go * ea_zero_ohm);
+            ea_v = ea_cap_v + ea_zero_ohm * ea_current;
+            ea_cap_v += dt * ea_current / ea_cap;
+            if (ea_cap_v < 0.0) ea_cap_v = 0.0;
+            if (ea_cap_v > vin) ea_cap_v = vin;
             if (ea_v < 0.0) ea_v = 0.0;
             if (ea_v > vin) ea_v = vin;
 
@@ -299,14 +327,23 @@ module ldo_model #(
         end else begin
             ref_v += dt / DISCHARGE_TAU * (0.0 - ref_v);
             ea_v = ea_off;
+            ea_cap_v = ea_off;
             pass_i += dt * 2.0 * PI * pg_pole * (0.0 - pass_i);
         end
 
+        // PG's tracking
+        // The diode holds the pass Vsg only below the PG pole. Above it PG follows VIN and VOUT by capacitive
+        // division alone, and the part it misses reaches the pass device as Vsg.
+        pg_vin_v += dt * 2.0 * PI * pg_pole * (vin - pg_vin_v);
+        pg_vout_v += dt * 2.0 * PI * pg_pole * (out_v - pg_vout_v);
+
         // pass device and output node
-        out_current = pass_i + gvin * (vin - vin_nominal_v) - gds * (out_v - vout_op);
+        out_current = pass_i + gvin * (vin - vin_nominal_v) + pg_vin_gm * (vin - pg_vin_v)
+                      - gds * (out_v - vout_op) - pg_vout_gm * (out_v - pg_vout_v);
         if (en !== 1'b1 || out_current < 0.0) out_current = 0.0;
         if (out_current > CURRENT_LIMIT) out_current = CURRENT_LIMIT;
-        out_v += dt * (out_current - out_v / load_r) / (out_cap_f + LOAD_CAP);
+        out_v += (dt * (out_current - out_v / load_r) + vin_out_cap_f * (vin - vin_before)) / (out_cap_f + LOAD_CAP);
+        vin_before = vin;
         vout = out_v;
     endtask
 

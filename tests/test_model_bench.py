@@ -95,26 +95,32 @@ def test_read_wrdata_wrong_columns_fails():
         bench.read_wrdata("100 1 2 100 3\n200 5 6 200 7\n", 2)
 
 
-def write_core(folder, tag, load, pole=9e3, gm=50e-6, ro=1.5e6, cap=170e-12, drive=0.02, out_gds=6e-4,
-               out_cap=360e-12):
+def write_core(folder, tag, load, pole=9e3, gm=50e-6, ro=1.5e6, cap=170e-12, zero=580.0, drive=0.02,
+               pg_pole=4e6, track=1.4e-3, vin_out_cap=2.5e-12, out_gds=6e-4, pull=1.6e-3, out_cap=300e-12):
     """Synthetic AC files of a core with known small-signal values."""
-    frequencies = [100 * 10 ** (k / 20) for k in range(121)]
+    frequencies = [100 * 10 ** (k / 20) for k in range(141)]
 
     def line(f, *values):
         return " ".join(f"{f:.9e} {v.real:.12e} {v.imag:.12e}" for v in values) + "\n"
 
+    def above_pg(f):
+        return 1j * f / pg_pole / (1 + 1j * f / pg_pole)
+
     with open(folder / f"core_supply_{tag}.dat", "w") as out:
         for f in frequencies:
-            out.write(line(f, 1, 0.9 / (1 + 1j * f / pole), 5e-7 * 0.9 / (1 + 1j * f / pole), 7e-4))
+            out.write(line(f, 1, 0.9 / (1 + 1j * f / pole), 5e-7 * 0.9 / (1 + 1j * f / pole),
+                           7e-4 + track * above_pg(f) + 2j * math.pi * f * vin_out_cap))
     with open(folder / f"core_input_{tag}.dat", "w") as out:
         for f in frequencies:
             out.write(line(f, 1, -gm, -2j * math.pi * f * 1.5e-12))
     with open(folder / f"core_ea_{tag}.dat", "w") as out:
         for f in frequencies:
-            out.write(line(f, 1, -(1 / ro + 2j * math.pi * f * cap), drive / (1 + 1j * f / 4e6)))
+            out.write(line(f, 1, -(1 / ro + 1 / (zero + 1 / (2j * math.pi * f * cap))),
+                           drive / (1 + 1j * f / pg_pole)))
     with open(folder / f"core_out_{tag}.dat", "w") as out:
         for f in frequencies:
-            out.write(line(f, 1, -(load / 1.4 + out_gds + 2j * math.pi * f * (out_cap + 50e-12))))
+            out.write(line(f, 1, -(load / 1.4 + out_gds + pull * above_pg(f)
+                                   + 2j * math.pi * f * (out_cap + 50e-12))))
 
 
 def test_core_parameters_known_answers(tmp_path):
@@ -129,12 +135,27 @@ def test_core_parameters_known_answers(tmp_path):
     assert values["ea_vfilt_gm_2ma_s"] == pytest.approx(5e-7, rel=1e-3)
     assert values["ea_vin_gm_2ma_s"] == pytest.approx(0.0, abs=1e-9)
     assert values["drive_gm_2ma_s"] == pytest.approx(0.02, rel=1e-3)
-    assert values["drive_vin_gm_2ma_s"] == pytest.approx(7e-4, rel=1e-6)
+    assert values["drive_vin_gm_2ma_s"] == pytest.approx(7e-4, rel=1e-4)
     assert values["pg_pole_2ma_hz"] == pytest.approx(4e6, rel=0.01)
     assert values["pass_gds_2ma_s"] == pytest.approx(6e-4, rel=1e-3)
     assert values["pass_gds_2ma_s"] != pytest.approx(6e-4 + 2e-3 / 1.4, rel=0.1)
-    assert values["out_cap_f"] == pytest.approx(360e-12, rel=1e-3)
+    assert values["out_cap_f"] == pytest.approx(300e-12, rel=1e-3)
     assert values["ea_input_cap_2ma_f"] == pytest.approx(1.5e-12, rel=1e-3)
+    assert values["ea_zero_2ma_ohm"] == pytest.approx(580.0, rel=1e-3)
+    assert values["pg_vin_gm_2ma_s"] == pytest.approx(1.4e-3, rel=0.01)
+    assert values["vin_out_cap_f"] == pytest.approx(2.5e-12, rel=0.02)
+    assert values["pg_vout_gm_2ma_s"] == pytest.approx(1.6e-3, rel=0.01)
+
+
+def test_core_parameters_tell_the_paths_apart(tmp_path):
+    write_core(tmp_path, "10ma", 10e-3, zero=1160.0, track=3.6e-3, vin_out_cap=5e-12, pull=-4.4e-3)
+    values = bench.core_parameters(tmp_path, "10ma", 10e-3)
+    assert values["ea_zero_10ma_ohm"] == pytest.approx(1160.0, rel=1e-3)
+    assert values["ea_ro_10ma_ohm"] == pytest.approx(1.5e6, rel=1e-3)
+    assert values["pg_vin_gm_10ma_s"] == pytest.approx(3.6e-3, rel=0.01)
+    assert values["vin_out_cap_f"] == pytest.approx(5e-12, rel=0.02)
+    assert values["pg_vout_gm_10ma_s"] == pytest.approx(-4.4e-3, rel=0.01)
+    assert values["out_cap_f"] == pytest.approx(300e-12, rel=1e-3)
 
 
 def test_core_parameters_missing_file_fails(tmp_path):
@@ -142,6 +163,43 @@ def test_core_parameters_missing_file_fails(tmp_path):
     (tmp_path / "core_out_2ma.dat").unlink()
     with pytest.raises(OSError):
         bench.core_parameters(tmp_path, "2ma", 2e-3)
+
+
+def test_pole_shape_known_answer():
+    assert bench.pole_shape(1.0) == pytest.approx(0.5 + 0.5j)
+    assert bench.pole_shape(3.0) == pytest.approx(0.9 + 0.3j)
+    with pytest.raises(bench.ModelError):
+        bench.pole_shape(0.0)
+    with pytest.raises(bench.ModelError):
+        bench.pole_shape(float("nan"))
+
+
+def test_above_pole_fit_known_answer_and_order():
+    omega = 2 * math.pi * 1e8
+    point = 7e-4 + 1.4e-3 * bench.pole_shape(25.0) + 1j * omega * 2.5e-12
+    assert bench.above_pole_fit(point, 7e-4, 25.0, omega) == (pytest.approx(1.4e-3), pytest.approx(2.5e-12))
+    point = 7e-4 - 2.5e-3 * bench.pole_shape(25.0) + 1j * omega * 1.4e-12
+    assert bench.above_pole_fit(point, 7e-4, 25.0, omega) == (pytest.approx(-2.5e-3), pytest.approx(1.4e-12))
+    with pytest.raises(bench.ModelError):
+        bench.above_pole_fit(point, 7e-4, -25.0, omega)
+    with pytest.raises(bench.ModelError):
+        bench.above_pole_fit(point, 7e-4, 25.0, 0.0)
+
+
+def test_series_resistance_known_answer():
+    omega = 2 * math.pi * 1e6
+    point = 1e-6 + 1 / (580.0 + 1 / (1j * omega * 170e-12))
+    assert bench.series_resistance(point, 1e-6) == pytest.approx(580.0, rel=1e-9)
+    assert bench.series_resistance(point, 1e-6) != pytest.approx(1 / point.real, rel=0.1)
+
+
+def test_series_resistance_without_a_resistor_fails():
+    with pytest.raises(bench.ModelError):
+        bench.series_resistance(1e-6 + 1j * 1e-3, 1e-6)
+    with pytest.raises(bench.ModelError):
+        bench.series_resistance(1e-6 - 1e-3 + 1e-3j, 1e-6)
+    with pytest.raises(bench.ModelError):
+        bench.series_resistance(1e-6 + 0j, 1e-6)
 
 
 def test_filter_fit_known_answer():
@@ -310,6 +368,15 @@ def test_deck_text_makes_includes_absolute():
     assert lines[4] == ".include /abs/x.sp"
 
 
+def test_netlist_kind():
+    extracted = "* The cells of bench model\n* ldo_bias\n.subckt ldo_bias A\n.ends\n* ldo_core, extracted by Magic\n"
+    schematic = "* The cells of bench model\n* ldo_core\n.subckt ldo_core A\n.ends\n"
+    assert bench.netlist_kind(extracted) == "schematic blocks with the extracted ldo_core"
+    assert bench.netlist_kind(schematic) == "schematic blocks, ldo_core as its schematic"
+    with pytest.raises(bench.ModelError):
+        bench.netlist_kind("* The cells of bench model\n* ldo_bias\n")
+
+
 def test_corner_vdd(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=1.71\n")
@@ -382,13 +449,16 @@ def test_model_static_known_answer(static_program, tmp_path):
     assert float(lines["static_half"]) < float(lines["static"])
 
 
-@pytest.mark.parametrize("mutation", ["unknown", "missing", "garbled", "bad_tap"])
+@pytest.mark.parametrize("mutation", ["unknown", "missing", "missing_zero", "missing_tracking", "missing_pull",
+                                      "missing_cap", "garbled", "bad_tap"])
 def test_model_refuses_bad_parameter_files(static_program, tmp_path, mutation):
     lines = [f"{k} {v:.12g}" for k, v in example_parameters().items()]
+    gone = {"missing": "ea_gm_10ma_s", "missing_zero": "ea_zero_ohm", "missing_tracking": "pg_vin_gm_10ma_s",
+            "missing_pull": "pg_vout_gm_2ma_s", "missing_cap": "vin_out_cap_f"}
     if mutation == "unknown":
         lines.append("nokit_gain 1.0")
-    elif mutation == "missing":
-        lines = [line for line in lines if not line.startswith("ea_gm_10ma_s ")]
+    elif mutation in gone:
+        lines = [line for line in lines if not line.startswith(gone[mutation] + " ")]
     elif mutation == "garbled":
         lines[3] = lines[3] + " 7"
     else:
@@ -396,6 +466,36 @@ def test_model_refuses_bad_parameter_files(static_program, tmp_path, mutation):
     done = run_static(static_program, tmp_path, "\n".join(lines))
     assert done.returncode != 0
     assert "FATAL" in done.stdout + done.stderr
+
+
+def expected_rejection(values, frequency):
+    """VIN/VOUT of the model's small-signal equations at 2 mA, solved in the frequency domain."""
+    s = 2j * math.pi * frequency
+    pg_pole = 2 * math.pi * values["pg_pole_2ma_hz"]
+    above_pg = s / pg_pole / (1 + s / pg_pole)
+    coupling = values["ladder_vin_tau_s"] * s / (1 + s / (2 * math.pi * values["ladder_vin_pole_hz"]))
+    ea_impedance = 1 / (1 / values["ea_ro_2ma_ohm"] + 1 / (values["ea_zero_ohm"] + 1 / (s * values["ea_cap_2ma_f"])))
+    forward = values["drive_gm_2ma_s"] / (1 + s / pg_pole) * ea_impedance * values["ea_gm_2ma_s"]
+    supply = (values["drive_vin_gm_2ma_s"] + values["pg_vin_gm_2ma_s"] * above_pg + s * values["vin_out_cap_f"]
+              - forward * coupling)
+    output = (2e-3 / 1.4 + values["pass_gds_2ma_s"] + values["pg_vout_gm_2ma_s"] * above_pg
+              + s * (values["out_cap_f"] + 50e-12) + forward * values["ladder_c16_h0"])
+    return 20 * math.log10(abs(output / supply))
+
+
+def test_model_rejection_known_answer(tmp_path):
+    # at 5 MHz each of the four paths above the PG pole moves the answer by 0.5 dB or more when doubled, halved
+    # or reversed
+    values = example_parameters(ea_gm_2ma_s=2e-4, ea_gm_10ma_s=2e-4, ea_zero_ohm=2000.0, drive_vin_gm_2ma_s=1e-3,
+                                drive_vin_gm_10ma_s=1e-3, pg_vin_gm_2ma_s=2e-3, pg_vin_gm_10ma_s=2e-3,
+                                pg_vout_gm_2ma_s=3e-3, pg_vout_gm_10ma_s=3e-3, pass_gds_2ma_s=5e-4,
+                                pass_gds_10ma_s=5e-4, vin_out_cap_f=20e-12)
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(f"{k} {v:.12g}" for k, v in values.items()))
+    program = bench.compile_model(tmp_path, 0.1)
+    rejection = bench.model_rejection(tmp_path, program, path, 1.8, 2e-3, 5e6, "5m", settle=100, periods=4)
+    assert rejection == pytest.approx(expected_rejection(values, 5e6), abs=0.15)
+    assert rejection != pytest.approx(expected_rejection(dict(values, pg_vin_gm_2ma_s=-2e-3), 5e6), abs=0.5)
 
 
 def test_model_refuses_missing_file(static_program, tmp_path):

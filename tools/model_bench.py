@@ -16,20 +16,23 @@ ROOT = Path(__file__).resolve().parent.parent
 LOADS = {"2ma": 2e-3, "10ma": 10e-3}
 LOAD_CAP = 50e-12
 FIT_FREQUENCY = 1e4
+ZERO_FREQUENCY = 1e7
+HIGH_FREQUENCY = 1e8
 LOAD_VOLTAGE = 1.4
 REGULATED = 0.05
 RIPPLE = 0.01
 SAMPLES_PER_PERIOD = 200
 
 NAMED_PARAMETERS = [
-    "vin_nominal_v", "filter_pole_hz", "filter_gain", "filter_floor", "ea_cap_2ma_f", "ea_cap_10ma_f",
+    "vin_nominal_v", "filter_pole_hz", "filter_gain", "filter_floor", "ea_cap_2ma_f", "ea_cap_10ma_f", "ea_zero_ohm",
     "ea_gm_2ma_s", "ea_gm_10ma_s", "ea_ro_2ma_ohm", "ea_ro_10ma_ohm",
     "ea_vfilt_gm_2ma_s", "ea_vfilt_gm_10ma_s", "ea_vin_gm_2ma_s", "ea_vin_gm_10ma_s",
     "ea_offset_2ma_v", "ea_offset_10ma_v",
     "ea_out_2ma_v", "ea_out_10ma_v", "drive_gm_2ma_s", "drive_gm_10ma_s",
     "drive_vin_gm_2ma_s", "drive_vin_gm_10ma_s", "pg_pole_2ma_hz", "pg_pole_10ma_hz",
+    "pg_vin_gm_2ma_s", "pg_vin_gm_10ma_s", "pg_vout_gm_2ma_s", "pg_vout_gm_10ma_s",
     "pass_gds_2ma_s", "pass_gds_10ma_s", "vout_2ma_v", "vout_10ma_v",
-    "out_cap_f", "ladder_vin_tau_s", "ladder_vin_pole_hz", "cmp_trip_v",
+    "out_cap_f", "vin_out_cap_f", "ladder_vin_tau_s", "ladder_vin_pole_hz", "cmp_trip_v",
 ]
 LADDER_PARAMETERS = [f"ladder_c{code:02d}_h{half}" for code in range(32) for half in (0, 1)]
 PARAMETERS = NAMED_PARAMETERS + LADDER_PARAMETERS
@@ -192,14 +195,56 @@ def split_supply(current, vfilt, vin):
     return a, b
 
 
+def pole_shape(ratio):
+    """jx/(1 + jx), the part of a single pole's input that the pole has not caught up with, at x = f/f_pole."""
+    if not ratio > 0:
+        raise ModelError(f"pole shape: frequency ratio {ratio:g} is not positive")
+    return 1j * ratio / (1 + 1j * ratio)
+
+
+def above_pole_fit(admittance, flat, ratio, omega):
+    """Conductance g and capacitance c of Y = flat + g jx/(1 + jx) + j omega c through one complex point, where x
+    is the point's frequency over the pole's."""
+    shape = pole_shape(ratio)
+    if not omega > 0:
+        raise ModelError(f"above-pole fit: angular frequency {omega:g} is not positive")
+    conductance = (admittance.real - flat) / shape.real
+    return conductance, (admittance.imag - conductance * shape.imag) / omega
+
+
+def series_resistance(admittance, conductance):
+    """R of a series RC beside a conductance, from Y = conductance + 1/(R + 1/(j omega C)) at one point."""
+    branch = admittance - conductance
+    if abs(branch) == 0 or not (1 / branch).real > 0:
+        raise ModelError(f"zero resistor: branch admittance {branch:.4g} has no positive series resistance")
+    return (1 / branch).real
+
+
 def core_parameters(folder, tag, load):
-    """Small-signal values of one load from the opened-loop core deck's AC files, taken at 10 kHz."""
+    """Small-signal values of one load from the opened-loop core deck's AC files, taken at 10 kHz; the zero
+    resistor is read at 10 MHz and the paths above the PG pole at 100 MHz."""
     def rows(name, columns):
         data = read_wrdata((folder / f"core_{name}_{tag}.dat").read_text(), columns)
         return [row[0] for row in data], [row[1] for row in data]
 
     omega = 2 * math.pi * FIT_FREQUENCY
+    high_omega = 2 * math.pi * HIGH_FREQUENCY
     values = {}
+
+    # EA_OUT driven: amplifier output admittance, zero resistor and the drive with its PG pole
+    frequencies, (ea_out, ea_current, out_current) = transpose(*rows("ea", 3))
+    ea_admittance = [-i / v for i, v in zip(ea_current, ea_out)]
+    admittance = at_frequency(frequencies, ea_admittance, FIT_FREQUENCY)
+    cap = values[f"ea_cap_{tag}_f"] = admittance.imag / omega
+    zero = values[f"ea_zero_{tag}_ohm"] = series_resistance(
+        at_frequency(frequencies, ea_admittance, ZERO_FREQUENCY), admittance.real)
+    # The zero resistor's own loss at 10 kHz is about a tenth of 1/ro at 2 mA, so it is taken out of ro.
+    values[f"ea_ro_{tag}_ohm"] = 1.0 / (admittance.real - (1 / (zero + 1 / (1j * omega * cap))).real)
+    drive = [i / v for i, v in zip(out_current, ea_out)]
+    values[f"drive_gm_{tag}_s"] = at_frequency(frequencies, drive, FIT_FREQUENCY).real
+    pole = values[f"pg_pole_{tag}_hz"] = pole_frequency(frequencies, drive)
+
+    # supply: filter, the amplifier's supply currents, the drive's feed-through and PG's tracking
     frequencies, (vin, vfilt, ea_current, out_current) = transpose(*rows("supply", 4))
     filter_response = [filt / supply for filt, supply in zip(vfilt, vin)]
     values["filter_gain"] = abs(filter_response[0])
@@ -208,27 +253,27 @@ def core_parameters(folder, tag, load):
     values["filter_pole_hz"] = FIT_FREQUENCY / ratio
     values[f"ea_vfilt_gm_{tag}_s"], values[f"ea_vin_gm_{tag}_s"] = split_supply(
         *(at_frequency(frequencies, column, FIT_FREQUENCY) for column in (ea_current, vfilt, vin)))
-    values[f"drive_vin_gm_{tag}_s"] = at_frequency(
-        frequencies, [i / v for i, v in zip(out_current, vin)], FIT_FREQUENCY).real
+    supply_admittance = [i / v for i, v in zip(out_current, vin)]
+    feed = values[f"drive_vin_gm_{tag}_s"] = at_frequency(frequencies, supply_admittance, FIT_FREQUENCY).real
+    values[f"pg_vin_gm_{tag}_s"], values["vin_out_cap_f"] = above_pole_fit(
+        at_frequency(frequencies, supply_admittance, HIGH_FREQUENCY), feed, HIGH_FREQUENCY / pole, high_omega)
 
+    # amplifier input
     frequencies, (inn, ea_current, inn_current) = transpose(*rows("input", 3))
     values[f"ea_gm_{tag}_s"] = -at_frequency(
         frequencies, [i / v for i, v in zip(ea_current, inn)], FIT_FREQUENCY).real
     input_admittance = at_frequency(frequencies, [-i / v for i, v in zip(inn_current, inn)], FIT_FREQUENCY)
     values[f"ea_input_cap_{tag}_f"] = input_admittance.imag / omega
 
-    frequencies, (ea_out, ea_current, out_current) = transpose(*rows("ea", 3))
-    admittance = at_frequency(frequencies, [-i / v for i, v in zip(ea_current, ea_out)], FIT_FREQUENCY)
-    values[f"ea_ro_{tag}_ohm"] = 1.0 / admittance.real
-    values[f"ea_cap_{tag}_f"] = admittance.imag / omega
-    drive = [i / v for i, v in zip(out_current, ea_out)]
-    values[f"drive_gm_{tag}_s"] = at_frequency(frequencies, drive, FIT_FREQUENCY).real
-    values[f"pg_pole_{tag}_hz"] = pole_frequency(frequencies, drive)
-
+    # VOUT driven: gds, PG's pull through Cgd above its pole, and the capacitance left once PG has let go
     frequencies, (vout, out_current) = transpose(*rows("out", 2))
     admittance = [-i / v for i, v in zip(out_current, vout)]
-    values[f"pass_gds_{tag}_s"] = at_frequency(frequencies, admittance, FIT_FREQUENCY).real - load / LOAD_VOLTAGE
-    values["out_cap_f"] = at_frequency(frequencies, admittance, 1e5).imag / (2 * math.pi * 1e5) - LOAD_CAP
+    flat = at_frequency(frequencies, admittance, FIT_FREQUENCY).real
+    values[f"pass_gds_{tag}_s"] = flat - load / LOAD_VOLTAGE
+    pull = values[f"pg_vout_gm_{tag}_s"] = above_pole_fit(
+        at_frequency(frequencies, admittance, HIGH_FREQUENCY), flat, HIGH_FREQUENCY / pole, high_omega)[0]
+    values["out_cap_f"] = ((at_frequency(frequencies, admittance, 1e5).imag - pull * pole_shape(1e5 / pole).imag)
+                           / (2 * math.pi * 1e5) - LOAD_CAP)
     return values
 
 
@@ -361,6 +406,8 @@ def extract(folder, header, netlist, vdd):
         values.update(extracted)
         values[f"pass_gm_{tag}_s"], values[f"pass_gds_op_{tag}_s"] = require(
             core, [f"pass_gm_{tag}_s", f"pass_gds_op_{tag}_s"], "core")
+    # the zero resistor is read at 2 mA, where the amplifier's tail does not follow EA_OUT through the replica
+    values["ea_zero_ohm"] = values["ea_zero_2ma_ohm"]
 
     # the coupling copy of the ladder carries the amplifier's input capacitance on FB
     fb_load = f".param fb_load={values['ea_input_cap_10ma_f']:.6e}\n"
@@ -394,6 +441,15 @@ def transistor_rejection(folder, header, netlist):
     return reference
 
 
+def netlist_kind(text):
+    """How signoff's netlist gives ldo_core, for the parameter file's first lines."""
+    if re.search(r"(?m)^\* ldo_core, extracted by Magic$", text):
+        return "schematic blocks with the extracted ldo_core"
+    if re.search(r"(?m)^\* ldo_core$", text):
+        return "schematic blocks, ldo_core as its schematic"
+    raise ModelError("netlist: no ldo_core")
+
+
 def corner_vdd(header):
     found = re.findall(r"(?m)^\.param vdd=(\S+)$", Path(header).read_text())
     if len(found) != 1:
@@ -414,7 +470,7 @@ def main():
         parameters = folder / "ldo_params.txt"
         write_parameters(parameters, values,
                          "generated by tools/model_bench.py (make model-params copies the tt run); do not edit\n"
-                         f"corner {corner}, VIN {vdd:g} V, schematic blocks with the extracted ldo_core")
+                         f"corner {corner}, VIN {vdd:g} V, {netlist_kind(Path(netlist).read_text())}")
         read_parameters(parameters.read_text())
 
         program = compile_model(folder)
@@ -428,8 +484,9 @@ def main():
         for tag in LOADS:
             print(f"model_psrr_10k_{tag}_db = {model[tag]:.4g}")
             print(f"transistor_psrr_10k_{tag}_db = {transistor[tag]:.4g}")
-        for name in NAMED_PARAMETERS + [f"{kind}_{tag}_{unit}" for kind, unit in (("pass_gm", "s"), ("ea_input_cap", "f"))
-                                        for tag in LOADS]:
+        kinds = (("pass_gm", "s"), ("ea_input_cap", "f"), ("ea_zero", "ohm"))
+        references = [f"{kind}_{tag}_{unit}" for kind, unit in kinds for tag in LOADS]
+        for name in NAMED_PARAMETERS + references:
             print(f"{name} = {values[name]:.6g}")
         print(f"ladder_step_16_v = {1.0 / values['ladder_c17_h0'] - 1.0 / values['ladder_c16_h0']:.6g}")
     except (ModelError, SpiceError, OSError) as error:

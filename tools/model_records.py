@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model records outside CI: rejection from 100 Hz to 100 MHz against the transistors, and the output over every
+"""Model records outside CI: rejection from 100 Hz to 125 MHz against the transistors, and the output over every
 code and half step against the transistors at a few codes. Run as a command bench at one corner."""
 import re
 import subprocess
@@ -18,6 +18,7 @@ FREQUENCIES = [
     ("1m", 1e6, 0.5, 100, 4),
     ("10m", 1e7, 0.1, 200, 4),
     ("100m", 1e8, 0.01, 1000, 4),
+    ("125m", 1.25e8, 0.008, 1250, 4),
 ]
 CODE_LOAD = 5e-3
 REFERENCE_CODES = (0, 8, 16, 24, 31)

@@ -61,25 +61,25 @@ foreach ma 2 10
 
   * supply: filter, the amplifier's own VFILT path, and the drive's feed-through
   alter vsup ac = 1
-  ac dec 20 100 100meg
+  ac dec 20 100 200meg
   wrdata core_supply_{$ma}ma.dat v(vin) v(vfilt) i(vea) i(vvo)
   alter vsup ac = 0
 
   * amplifier input
   alter vinn ac = 1
-  ac dec 20 100 100meg
+  ac dec 20 100 200meg
   wrdata core_input_{$ma}ma.dat v(inn) i(vea) i(vinn)
   alter vinn ac = 0
 
   * EA_OUT driven: amplifier output admittance and the drive's transconductance
   alter vea ac = 1
-  ac dec 20 100 100meg
+  ac dec 20 100 200meg
   wrdata core_ea_{$ma}ma.dat v(ea_out) i(vea) i(vvo)
   alter vea ac = 0
 
   * VOUT driven: output admittance
   alter vvo ac = 1
-  ac dec 20 100 100meg
+  ac dec 20 100 200meg
   wrdata core_out_{$ma}ma.dat v(vout) i(vvo)
   alter vvo ac = 0
 end

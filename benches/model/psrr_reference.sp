@@ -23,6 +23,7 @@ foreach ma 2 10
   meas ac transistor_psrr_1m_{$ma}ma_db find rejection at=1e6
   meas ac transistor_psrr_10m_{$ma}ma_db find rejection at=10e6
   meas ac transistor_psrr_100m_{$ma}ma_db find rejection at=100e6
+  meas ac transistor_psrr_125m_{$ma}ma_db find rejection at=125e6
   alter vsup ac = 0
 end
 .endc
