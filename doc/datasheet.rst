@@ -6,7 +6,7 @@ core supply. It takes 1.71 to 1.98 V at -40 to 125 C and delivers 2 to 10 mA. Af
 output stays within 1.5% of 1.400 V over that whole range.
 
 The error amplifier runs from its own filtered supply (VFILT), the source of a native follower whose gate sits on
-a 1 MOhm, 20 pF RC from VIN. The pass device is a 200:1 mirror of a diode-connected PMOS on VIN, so supply ripple
+a 1.8 MOhm, 20 pF RC from VIN. The pass device is a 200:1 mirror of a diode-connected PMOS on VIN, so supply ripple
 moves the pass gate together with its source. A 5-bit resistor ladder with half-step taps sets the output in
 steps of about 2.6 mV, and a successive-approximation search with a preamplified StrongARM comparator finds the
 code on the tester. The macro contains no fuses. The SoC stores the code and applies it on the code pins.
@@ -332,4 +332,4 @@ Model
 A real-number SystemVerilog model (model/ldo_model.sv) covers the output level, the trim and the supply rejection
 against frequency. Its parameters are extracted from block simulations at each corner, and it is held to the
 transistors on rejection at 10 kHz by the model row above. doc/model.rst describes it and records its comparison
-with the transistors from 100 Hz to 100 MHz.
+with the transistors from 100 Hz to 125 MHz.

@@ -218,15 +218,30 @@ Phase margin and noise at the five corners
 
   Noise falls as well, because the loop keeps gain up to a higher frequency and cuts more of the diode and sink
   noise. Above 600 Ohm the 10 mA crossover reaches 4.7 MHz at -40 C, about half the PG pole, and the gain margin
-  falls to 11 dB, so we took a res_high_po_5p73 of l=9 (about 580 Ohm, zero near 1.6 MHz). A third fixed tail
-  unit would have added 4.4 dB of rejection at 2 mA and 125 C but cost 4.7 degrees at 2 mA and -40 C, so the
-  fixed tail stays at 4 uA.
+  falls to 11 dB. With a res_high_po_5p73 of l=9 (about 580 Ohm) the extracted core left only 0.8 dB of
+  10 kHz rejection at 2 mA (36.8 dB at ff_hot, 125 C, 1.71 V), where the loop gain is least, so we traded some of
+  the 2 mA margin for loop gain. On the schematic at -40 C and 1.98 V (2 mA margin at ff_cold, 10 mA margin at
+  ss_hot) and at 125 C and 1.71 V (2 mA rejection at ff_hot):
+
+  ================== ======== ================ ================= ====================
+  extra tail         R_z      PM 2 mA, deg     PM 10 mA, deg     rejection 2 mA, dB
+  ================== ======== ================ ================= ====================
+  none               l=9      55.8             65.7              37.2
+  W 1 um             l=9      52.3             65.2              39.7
+  W 1 um             l=11     54.9             58.3              39.7
+  W 2 um             l=11     51.9             57.5              41.6
+  W 2 um             l=13     54.6             50.8              41.6
+  ================== ======== ================ ================= ====================
+
+  We took half a bias unit (W 1 um) in the fixed tail, about 5 uA in all, and R_z of l=10 (about 640 Ohm, zero
+  near 1.5 MHz). On the extracted core at commit e91b621 the least margin is 53.4 degrees, the 2 mA rejection
+  39.3 dB, the 10 mA rejection 41.7 dB and the worst noise 53.4 uV.
 
   The zero makes the loop gain nearly flat between the zero and the output pole, so the crossover moves further
-  with temperature than before, not less. On the schematic the spread is 2.6 times at 2 mA (219 to 562 kHz)
-  and 4.3 times at 10 mA (1.02 to 4.37 MHz), against the 1.5 times that was aimed at. The rows no longer depend
-  on it: the least margin is 55.8 degrees (2 mA, ff_cold, -40 C, 1.98 V) and the gain margin at least 12.1 dB.
-  The figures on the extracted core are in the CI log's crossover table and in the README.
+  with temperature than before, not less. With l=9 and no extra tail the schematic spread was 2.6 times at 2 mA
+  (219 to 562 kHz) and 4.3 times at 10 mA (1.02 to 4.37 MHz), against the 1.5 times that was aimed at, which the
+  design does not meet. The rows no longer depend on it, because the margin at the wide end is set by the zero
+  and not by the crossover. The figures of the final run are in the CI log's crossover table and in the README.
 
 Rejection at ss_cold with low passives
   With low resistance and capacitance the filter pole rose from 8.9 kHz to about 12 kHz, VFILT carried -3.1 dB of

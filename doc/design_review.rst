@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner
 (headroom, stability, supply rejection, noise, trim sequence and CPU time). A second reading of the plan and the
-specification followed, with three more cases (T1 to T3). A review of the first complete circuit added R1 to R4.
+specification followed, with three more cases (T1 to T3). A review of the first complete circuit added R1 to R4,
+and a review of the landed work with the model, the trim logic and the drawn core added R5 to R13.
 Each finding below was checked against the plan's own numbers, and no limit was eased. The "Covered by" column
 names the bench, make target or run that shows the case; the figures are in the README's results table.
 
@@ -37,7 +38,8 @@ names the bench, make target or run that shows the case; the figures are in the 
      - At 10 mA the diode and sink noise mirrored 200 times gives 63 to 82 uV with a fixed tail.
      - serious
      - Load-following tail, large-area sink, filtered limiter bias, wide tap gates. The 200:1 ratio stays. With
-       R1 and R2 the row is met at the three sign-off corners on the extracted core, not at every crossing.
+       R1 and R2 the row was met at the three first sign-off corners but not at 125 C with other passives. The
+       zero resistor of R6 meets it at the five corners with their sweeps.
      - ``noise`` bench at every corner, printing the diode, sink, pass, amplifier, ladder and bias groups.
    * - DR4
      - At ss_cold and 2 mA gm rises as 1/T, the crossover grows 1.3 to 1.5 times and a pass device at L 0.5 um
@@ -45,8 +47,8 @@ names the bench, make target or run that shows the case; the figures are in the 
      - serious
      - Pass L 0.35 um; feed-forward zero on the ladder. At ss_cold and 2 mA the crossover is 384 kHz and the PG
        pole 3.1 MHz (extracted core).
-     - ``loop`` bench at ss_cold (PG pole printed); ``make crossings`` (doc/crossings.rst). At ff, -40 C and
-       1.98 V the margin is 39.3 degrees at 10 mA, which stands in signoff/pending.
+     - ``loop`` bench at every corner and sweep (PG pole printed). The case at ff, -40 C and 1.98 V that the
+       first crossings run found is now the ff_cold corner (R6).
    * - DR5
      - Keeping the bit while VOUT is below VTARGET truncates, so the trim error reaches a whole 3 mV step; with
        the usual tap order the search also runs the wrong way.
@@ -129,6 +131,66 @@ names the bench, make target or run that shows the case; the figures are in the 
      - The ripple deck sets the supply's DC and sine offset to 1.8 V and prints the mean input over the window
        (vin_avg, 1.795 V after the 0.5 Ohm source at 10 mA).
      - ``ripple`` bench at every corner.
+   * - R5
+     - ``make``, the README's main command, fails on a fresh clone with "layout of ldo_core: there is no file
+       build/layout/ldo_core.gds", because the trim bench simulates the drawn core.
+     - serious
+     - ``trim`` and every make target that simulates the core depend on ``layout``.
+     - ``make`` in a fresh clone with an empty HOME, which draws the core and prints the trim at tt.
+   * - R6
+     - The three sign-off corners hid the worst corner of phase margin (ff, -40 C, 1.98 V), noise (125 C) and
+       rejection (ss, -40 C, 1.71 V, low passives).
+     - serious
+     - The lock has five corners, and the short benches sweep -40 and 125 C and 1.71 and 1.98 V at each. A zero
+       resistor in series with C_EA, half a bias unit more in the fixed tail and an eight-bar supply filter meet
+       the rows there (design notes, "Phase margin and noise at the five corners").
+     - The five corners with their sweeps in ``signoff run signoff/ldo.toml`` and ``signoff/ldo_core.toml``.
+   * - R7
+     - The load-step note blames slewing, but the dip is mostly linear: the output pole at 2 mA (700 Ohm with
+       350 pF) caps the crossover near 0.4 MHz, and a 0.5 mA step scaled by 16 gives most of the 8 mA dip.
+     - moderate
+     - The note is corrected and the datasheet states the load slew that keeps VOUT within 1% and within 5% at
+       every corner.
+     - ``make load-slew``: 2 to 10 mA steps with 3 to 300 us edges at the five corners, and 0.5 mA steps at tt.
+   * - R8
+     - The comparator's latch nodes carry 1 pF of MIM each so that the simulator's time step can follow them.
+     - moderate
+     - See the comparator row of the design notes.
+     - ``trim`` and ``accuracy`` benches, and the planted comparator fault.
+   * - R9
+     - layout/ldo_core.tcl defines its geometry helpers three times, and the top-level wiring uses the parts'
+       port offsets as numbers.
+     - minor
+     - One set of helpers. Ports are recorded by ``pin`` and read by ``part_port``. The parts came out identical
+       to the earlier GDS except for their outlines, and the extracted capacitance of VOUT, PG, EA_OUT, VFILT,
+       NTRACK and INN was unchanged to 1 aF.
+     - ``signoff run signoff/ldo_core.toml`` (DRC, LVS, extraction, the planted NBIAS via fault).
+   * - R10
+     - The model is 6 to 15 dB optimistic at 10 and 100 MHz, while the ripple row is at 125 MHz.
+     - moderate
+     - The model carries the PG node's capacitive tracking of VIN, the pull from VOUT through the pass Cgd, the
+       VIN-to-VOUT capacitance and the zero resistor in series with C_EA, each extracted by the model bench. On
+       schematic blocks at tt it agrees within 1.8 dB from 100 Hz to 125 MHz.
+     - ``make model-records`` (doc/model.rst), and the ``model`` bench at every corner for the 10 kHz row.
+   * - R11
+     - The model clears cmp_out while cmp_en is low, where its interface says that the output is held.
+     - minor
+     - The transistor comparator's latch is cleared while disabled, so the model is right and its interface
+       table now says that the output is low while cmp_en is low.
+     - doc/model.rst port table; the logic bench runs the model.
+   * - R12
+     - In the kit's ngspice model the body of res_xhigh_po makes no noise, so the noise bench leaves out the
+       filter resistor's thermal noise.
+     - minor
+     - Accounted for by hand from the gate-to-output transimpedance: 0.10 to 0.18 uV at 10 mA over the five
+       corners at both temperatures, against a total near 55 uV (design notes, "Filter resistor noise by hand").
+     - One AC run of the noise bench's circuit outside the project, described in the design notes.
+   * - R13
+     - The loop bench's single voltage injection between FB and INN reads the phase margin 2.3 to 3.9 degrees
+       high, because the ladder's source impedance at FB is not small against the pair's gate impedance.
+     - serious
+     - Middlebrook's double injection in one ngspice run. The single-injection margin is still printed.
+     - ``loop`` bench; tests/test_measure.py recovers a known loop through a known source-to-load ratio.
 
 Trim steps at tt
 ----------------

@@ -2,7 +2,7 @@
 
 This is a linear regulator hard macro on SKY130 that gives a PLL and its clock tree a quiet 1.40 V rail from the
 noisy 1.8 V core supply (1.71 to 1.98 V, 2 to 10 mA, -40 to 125 C). Its error amplifier does not run from the
-input: it runs from VFILT, the source of a native nfet_03v3_nvt follower whose gate sits on a 1 MOhm, 20 pF RC
+input: it runs from VFILT, the source of a native nfet_03v3_nvt follower whose gate sits on a 1.8 MOhm, 20 pF RC
 taken from VIN. The amplifier drives an NMOS sink into a diode-connected PMOS on VIN, and the pass device mirrors
 that diode 200:1, so supply noise moves the pass gate together with its source. A 5-bit ladder with half-step
 taps, a preamplified StrongARM comparator and a SystemVerilog successive-approximation search trim the output to
@@ -11,10 +11,10 @@ a tester-applied 1.400 V at 27 C, 1.8 V and 5 mA.
 ## Block diagram
 
 ```
-VIN ─┬─ RC 1 MOhm / 20 pF ── native follower ── VFILT ── error amplifier supply
+VIN ─┬─ RC 1.8 MOhm / 20 pF ── native follower ── VFILT ── error amplifier supply
      ├─ diode PMOS ── PG ── pass (200 units) ── VOUT ──┬── 300 pF MIM
      │       │   └─ replica ── NTRACK (load-following amplifier tail)   ├── ladder ── FB ── amplifier (-)
-     │      sink NMOS ── EA_OUT ── error amplifier, C_EA 163 pF        └── comparator (-)
+     │      sink NMOS ── EA_OUT ── error amplifier, 640 Ohm + C_EA 163 pF  └── comparator (-)
      ├─ bias cell: IBIAS ── NBIAS; VREF ── soft start 150 kOhm / 100 pF ── VREF_SS ── amplifier (+)
      └─ comparator: VTARGET (+), VOUT (-), strobe and enable from the trim logic
 trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0] cmp ── sel[31:0] half cmp_en cmp_clk
@@ -23,8 +23,8 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 | Block | File | Contents |
 |---|---|---|
 | ldo_bias | cells/ldo_bias.spice | bench-current diode (NBIAS), gated comparator bias, soft start on the reference |
-| ldo_supply_filter | cells/ldo_supply_filter.spice | res_xhigh_po and cap_mim_m3_1 RC (pole near 7 kHz), native follower |
-| ldo_error_amp | cells/ldo_error_amp.spice | NMOS-input current-mirror OTA, lvt mirror, fixed and load-following tail, C_EA |
+| ldo_supply_filter | cells/ldo_supply_filter.spice | res_xhigh_po and cap_mim_m3_1 RC (pole near 4.5 kHz), native follower |
+| ldo_error_amp | cells/ldo_error_amp.spice | NMOS-input current-mirror OTA, lvt mirror, fixed and load-following tail, C_EA behind a zero resistor |
 | ldo_gate_drive | cells/ldo_gate_drive.spice | sink, diode, filtered current limit, enable, tracking replica |
 | ldo_pass | cells/ldo_pass.spice | 200 units of pfet_01v8, W 22.5 um, L 0.35 um |
 | ldo_output_cap | cells/ldo_output_cap.spice | 300 pF of stacked MIM |
@@ -89,11 +89,12 @@ Other targets, none of them in CI:
 | `make logic-bench` | the trim-logic testbench around the model and the reset test, as the `logic` bench runs them |
 | `make logic-flow` | the trim logic through the stock OpenROAD flow into build/flow |
 | `make model-params` | runs the `model` bench at tt and copies its parameters to model/params_tt.txt (generated) |
-| `make model-records` | model against transistors at tt from 100 Hz to 100 MHz and over the codes, recorded in doc/model.rst |
+| `make model-records` | model against transistors at tt from 100 Hz to 125 MHz and over the codes, recorded in doc/model.rst |
 | `make vin-ramp` | VIN ramps of 30 us, 300 us and 1 ms under EN high at three corners, recorded in the datasheet |
 | `make plots` | the datasheet's typical curves, drawn into doc/datasheet/ by tools/plot_curves.py |
 | `make datasheet-table RUN=...` | the datasheet's electrical table from the last whole sign-off run |
-| `make crossings` | the loop, psrr, noise, iq, startup and trim benches at the crossings that the three sign-off corners leave out (crossings/crossings.toml), recorded in doc/crossings.rst |
+| `make crossings` | the loop, psrr, noise, iq, startup and trim benches at what the five sign-off corners and their sweeps leave out: sf and fs at both temperatures and supplies, and ss and ff with typical passives at 27 C (crossings/crossings.toml), recorded in doc/crossings.rst |
+| `make load-slew` | 2 to 10 mA load steps with 3 to 300 us edges at the five corners, and 0.5 mA steps at tt, for the datasheet's load-slew rule |
 
 The record benches (curves, load steps, VIN ramps, model records) are configured in records/records.toml, which
 includes signoff/ldo.toml.
@@ -168,11 +169,11 @@ are in doc/design_review.rst.
 model/ldo_model.sv is a real-number SystemVerilog model of the regulator for Icarus. It gives the output level
 from the reference and the ladder ratio of the selected code and half step, with the loop's finite gain, the
 comparator with its decision level and strobe, and the supply rejection against frequency from a small state
-space (filter gate, soft start, EA_OUT on C_EA, the pass current behind the PG pole, VOUT, and VIN's coupling
-into FB). Its parameters are extracted at each corner from block simulations by the `model` bench
+space (filter gate, soft start, C_EA behind its zero resistor, the pass current behind the PG pole, the PG
+node's tracking of VIN and VOUT, VOUT with its direct coupling from VIN, and VIN's coupling into FB). Its parameters are extracted at each corner from block simulations by the `model` bench
 (tools/model_bench.py, decks in benches/model/), which then runs the model and the whole regulator on
 transistors at 10 kHz and prints both rejections and their difference. doc/model.rst lists the equations, the
-extracted values and the records from 100 Hz to 100 MHz.
+extracted values and the records from 100 Hz to 125 MHz.
 
 ## Trim logic
 
