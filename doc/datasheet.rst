@@ -139,13 +139,15 @@ Rules for use
 - The loop is designed for the load it feeds: a clock tree that draws its current as a resistor at 1.40 V, with
   up to 50 pF of decoupling. A constant-current load has a far higher output resistance, moves the output pole
   down, and is not supported.
-- The load must change slowly. Between 2 and 10 mA, a ramp over 200 us (0.04 mA/us) keeps VOUT within 1% (dip
-  at most 1.9 mV, rise at most 12.2 mV over the three corners), and a ramp over 100 us within 1.8% (dip 10.6 mV,
-  rise 24.7 mV). Over 50 us the rise reaches 51 mV, over 10 us the dip 206 mV (tt), and with a 100 ns edge the
-  output falls to 0.38 V (see the load-step curve). At 2 mA the amplifier's 4 uA tail slews its 168 pF
-  compensation capacitor at about 0.024 V/us, so a faster load change is carried by the output capacitor alone.
-  These figures come from benches/load_step.sp in records/records.toml, run on the tree of commit c2d0667 with
-  the extracted core.
+- The load must change slowly. Between 2 and 10 mA, a ramp over 300 us (0.027 mA/us) keeps VOUT within 1% at
+  every corner (dip at most 0.65 mV, rise at most 8.9 mV), and a ramp over 100 us within 5% (dip at most
+  13.6 mV, rise at most 26.9 mV, 1.9%). Over 30 us the rise reaches 88.9 mV (6.3%) and over 10 us the dip
+  227 mV, both at ss_hot. With a 100 ns edge the output fell to 0.38 V at tt in an earlier run (commit c2d0667),
+  which was not repeated. The hot corners are the worst,
+  because the loop's bandwidth at 2 mA is least there. The dip is set by that bandwidth and not by slewing: a
+  0.5 mA step at tt with 10 us edges dips 8.4 mV. These figures come from ``make load-slew``
+  (benches/load_step.sp in records/records.toml, edges of 3 to 300 us at the five corners) run on the circuit and
+  layout of commit e91b621 with the extracted core.
 - The gate drive limits the sink current, which limits the output into a 1 Ohm short to 16.2 to 17.3 mA over
   the three corners (16.7 mA at tt, from the curves run below). The limit protects the pass device against a
   fault and is not a second operating point.

@@ -156,12 +156,14 @@ Extracted devices counted as other noise
 
 Output collapses on a fast load step
   A step from 2 to 10 mA with a 100 ns edge (benches/load_step.sp, extracted core, tt) pulled VOUT down to 0.38 V
-  and the return step pushed it up by 370 mV. With a 10 us edge the dip was still 206 mV. At 2 mA the amplifier's
-  tail is its fixed 4 uA, so EA_OUT slews C_EA (168 pF) at about 0.024 V/us, and the sink needs several
-  microseconds to follow the load while the output capacitor alone carries the step. The load-following tail
-  only grows once the load has risen. No fix was made within the specified topology, since a faster EA_OUT costs
-  either phase margin at 2 mA or noise at 10 mA. The datasheet states the load slew that the regulator supports:
-  a ramp from 2 to 10 mA over 200 us keeps VOUT within 1% at the three sign-off corners.
+  and the return step pushed it up by 370 mV. We first put this down to slewing of EA_OUT on C_EA with the fixed
+  tail, but the dip is mostly linear. At tt on the extracted core of commit e91b621 a 0.5 mA step from 2 mA dips
+  8.4 mV with 10 us edges and 87 mV with 1 us edges, and 16 times the first is 134 mV of the 146 mV that the
+  8 mA step with 10 us edges gives. At 2 mA the output pole (700 Ohm with 350 pF, 0.65 MHz) holds the crossover
+  near 0.4 MHz, and that bandwidth sets the dip, which no slew boost on EA_OUT would change. No fix was made
+  within the specified topology and its 300 pF. The datasheet states the load slew that the regulator supports,
+  from ``make load-slew`` at the five corners: a ramp from 2 to 10 mA and back over 300 us keeps VOUT within 1%,
+  and one over 100 us within 5%.
 
 Comparator level out of the model bench's reach
   With the planted comparator fault (one preamplifier load 105 um instead of 150 um) the model bench stopped with
