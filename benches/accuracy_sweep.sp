@@ -6,6 +6,10 @@ output over line, load and temperature at one forced code
 Ven en_src 0 dc {vdd}
 Ren en_src en 1k
 
+* Most operating points here fail Newton from the initial guess and fall back to gmin stepping, so the
+* direct attempt, 100 iterations each time it fails, is skipped.
+.option noopiter
+
 .control
 option temp = 27.0
 alter vsup dc = 1.8

@@ -33,8 +33,9 @@ XL5 o1 o2 VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XL6 o2 o1 VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch load, 1 pF a side
-* Regeneration is slowed to a few ns so that the simulator's time step can follow it; with a
-* 10 ps time constant a 20 ns step damps the latch and it stays balanced for the whole strobe.
+* It holds off regeneration for 10 to 20 ns, until the preamplifier outputs have recovered from the
+* strobe's kick (5.5 ns time constant). The kick also reaches VTARGET through the tester's 1 kOhm, and at
+* 200 fF it reads as 0.13 to 0.21 mV of offset; 1 pF leaves 0.01 to 0.04 mV and decides within 50 ns.
 XCO1 o1 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 mult=1 m=1
 XCO2 o2 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 mult=1 m=1
 

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -76,9 +77,17 @@ def test_trimmed_code_needs_done_before_the_window():
     base = {"code": 12.0, "error_mv": 0.25, "vout_mid": 1.41}
     with pytest.raises(accuracy.AccuracyError):
         accuracy.trimmed_code(base)
-    for late in (130.5, 220.0, -120.5):
+    for late in (122.5, 130.5, 220.0, -120.5):
         with pytest.raises(accuracy.AccuracyError):
             accuracy.trimmed_code({**base, "done_us": late})
+
+
+def test_done_limit_matches_the_trim_deck():
+    deck = (SCRIPT.parent.parent / "benches" / "trim.sp").read_text()
+    limits = re.findall(r"(?m)^if done_us < (\S+)$", deck)
+    read_from = re.findall(r"(?m)^meas tran vout_trimmed avg v\(vout\) from=(\S+)u", deck)
+    assert limits == [f"{accuracy.DONE_BY_US:g}"]
+    assert len(read_from) == 1 and accuracy.DONE_BY_US < float(read_from[0])
 
 
 def test_trimmed_code_rejects_a_garbled_code():

@@ -16,7 +16,7 @@ TARGET = 1.400
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 CHECK_LIMIT = 0.5e-3
-DONE_BY_US = 130.0  # the trim deck reads the code and output from 135 us
+DONE_BY_US = 122.0  # the trim deck reads the code and output from 127 us
 ROOT = Path(__file__).resolve().parent.parent
 
 
