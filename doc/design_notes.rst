@@ -55,10 +55,11 @@ Comparator decisions biased by the latch state
   latch outputs now drive inverters into a NOR SR latch.
 
 Comparator held balanced by the simulator
-  After that change the StrongARM stayed at its balanced point for the whole strobe. Its regeneration time
-  constant was about 10 ps, and a 20 ns time step damps that growth numerically. One pF of MIM on each latch
-  output slows regeneration to a few ns, which the strobe easily allows, and the trim bench resolves at its
-  normal step.
+  After that change the StrongARM stayed at its balanced point for the whole strobe, and 1 pF of MIM was put on
+  each latch output so that the time step could follow it. That reason did not hold up later. The strobe's
+  edges restart the step near 1 ps, and from 50 fF up a comparator deck with a 100 ns maximum step finds the same
+  decision level as one held to 5 ps over every strobe. See "Comparator latch load" for the reason the load
+  stays.
 
 Soft-start capacitor
   The first startup run settled in 16 us, much faster than the 15 us time constant allows. The capacitor had
@@ -103,13 +104,13 @@ Noise row, second attempt
   which nearly doubles the 10 mA crossover, and the tap gates are lvt at L 0.35 um (4 and 8 um). With the ladder
   recentred (see below) the schematic gives:
 
-  ======== ========== ====================== ====================== ==================
-  corner   noise, uV  PSRR 10 kHz 2/10 mA, dB PSRR 1 MHz 10 mA, dB  PM 2/10 mA, deg
-  ======== ========== ====================== ====================== ==================
-  tt       47.0       43.0 / 41.6            12.9                   58.4 / 56.1
-  ss_cold  41.7       44.7 / 40.6            11.8                   54.4 / 54.9
-  ff_hot   58.5       38.9 / 41.7            13.2                   63.9 / 60.4
-  ======== ========== ====================== ====================== ==================
+  ======== ========== ======================== ====================== ==================
+  corner   noise, uV  PSRR 10 kHz 2/10 mA, dB  PSRR 1 MHz 10 mA, dB   PM 2/10 mA, deg
+  ======== ========== ======================== ====================== ==================
+  tt       47.0       43.0 / 41.6              12.9                   58.4 / 56.1
+  ss_cold  41.7       44.7 / 40.6              11.8                   54.4 / 54.9
+  ff_hot   58.5       38.9 / 41.7              13.2                   63.9 / 60.4
+  ======== ========== ======================== ====================== ==================
 
   An XTM of 10 um gave 52.5 uV at ff_hot but 50.4 degrees at 10 mA and 39.7 dB at ss_cold, so 8 um stays. At
   ff_hot the diode still gives 36 uV and the sink 23 uV, so the row holds there with 1.5 uV to spare.
@@ -268,7 +269,7 @@ Filter resistor noise by hand
   In the kit's ngspice model the body of res_xhigh_po makes no noise, so the noise bench leaves out the filter
   resistor's thermal noise. We accounted for it with one AC run of the noise bench's circuit outside the
   project: a 1 A current into the follower gate gives the transimpedance Z(f) to VOUT, and the resistor's noise
-  is the integral of 4kT/R |Z|^2 from 100 Hz to 1 MHz, with R read from a separate copy of the eight bars. At
+  is the integral of 4kT/R times the squared magnitude of Z from 100 Hz to 1 MHz, with R read from a separate copy of the eight bars. At
   10 mA (schematic, all five corners at -40 and 125 C) R is 1.50 to 2.03 MOhm, the density at VOUT at 100 Hz
   is 1.1 to 2.2 nV/rtHz, and the integrated figure is 0.10 to 0.18 uV, worst at ss_cold and 125 C. That adds
   less than 0.001 uV to a 55 uV total in quadrature. The run also shows that the modelled resistance does not
@@ -281,3 +282,35 @@ Cell outlines at half size
   parts drawn after it had their lambda values read as internal units. Every outline is now set through one
   helper in lambda, and no part changes the snap. The outline is not electrical, so DRC, LVS and extraction
   were not affected.
+
+Comparator latch load
+  The latch load matters for kickback. Each strobe pulls the preamplifier outputs down by about 180 mV, and they
+  recover with a 5.5 ns time constant. The kick reaches VTARGET through the tester's 1 kOhm but not the low
+  impedance of VOUT, so a latch that regenerates during it decides on a false input. On the schematic comparator
+  and bias cell alone (decision level from a ramp at 0.025 mV resolution, scratch decks outside the project):
+
+  =========== ==================================== ==================================================
+  load a side offset at tt / ss_cold / ff_hot, mV    slowest decision at 12 uV, tt / ss_cold / ff_hot
+  =========== ==================================== ==================================================
+  none        -0.38                                0.9 ns (tt)
+  100 fF      0.18                                 5.6 ns (tt)
+  200 fF      0.13 / 0.16 / 0.21                   10 / 12 / 13 ns
+  500 fF      0.06 / 0.085 / 0.085                 20 / 27 / 32 ns
+  1 pF        0.012 / 0.036 / 0.012                37 / 47 / 46 ns
+  =========== ==================================== ==================================================
+
+  With VTARGET fed through 1 Ohm every load reads zero, which confirms the path. We kept 1 pF, because its
+  slowest decision still uses less than a tenth of the 500 ns strobe. The trim at tt gave the same five
+  decisions, code 16 and 0.015 mV with the step held to 10 ps for the first 6 ns and 50 ps for the next 80 ns of
+  every strobe, so the benches need no step bound.
+
+Trim bench time
+  The trim transient (145 us at a 20 ns step) took about 115 s, four fifths of every accuracy sample. Most of its
+  14,600 time points came from the tester clock. Each corner of the 2 ns pulse, with 5 fF on the net behind
+  100 Ohm, restarted the step near 1 ps. The clock keeps its 2 ns edges but loses the pin capacitor, whose
+  sub-ps time constant changes no edge. The deck runs to 132 us with a 100 ns maximum step, uses KLU and saves
+  only the measured nets, and it reads the code and output from 127 us, so done must rise by 122 us. The sweep
+  skips the direct Newton attempt, which failed at most of its points and fell back to gmin stepping. A trim
+  at tt takes about 85 s instead of 119 s. A 1 MHz sine in place of the pulse took 35 s, but a tester clock
+  has edges, so the pulse stays. Codes, the trimmed and untrimmed figures and the code-16 check are unchanged at
+  tt, ss_cold and ff_hot, and the trim error moves by at most 2 uV.

@@ -155,8 +155,12 @@ names the bench, make target or run that shows the case; the figures are in the 
    * - R8
      - The comparator's latch nodes carry 1 pF of MIM each so that the simulator's time step can follow them.
      - moderate
-     - See the comparator row of the design notes.
-     - ``trim`` and ``accuracy`` benches, and the planted comparator fault.
+     - The load is sized for kickback. It holds off regeneration until the preamplifier has recovered from the
+       strobe's kick, which reaches VTARGET through the tester's 1 kOhm. 1 pF leaves 0.01 to 0.04 mV of offset
+       and decides within 50 ns (design notes, "Comparator latch load"). No bench needs a step bound: a trim with
+       the step held to 10 ps at every strobe gave the same decisions.
+     - ``trim`` and ``accuracy`` benches, the ``model`` bench's decision level (0.028 mV at tt), and the planted
+       comparator fault (20.86 mV at tt, decision level -19.77 mV).
    * - R9
      - layout/ldo_core.tcl defines its geometry helpers three times, and the top-level wiring uses the parts'
        port offsets as numbers.
