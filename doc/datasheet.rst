@@ -118,13 +118,16 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit 496d914
-(``.ci/run`` on a clean clone, 2026-12-25, verdict SIGNOFF PASS), regrouped by ``make datasheet-table``
-(tools/datasheet_table.py). Min and max are taken over the three sign-off corners (tt at
-1.80 V and 27 C, ss at 1.71 V and -40 C with high resistor and capacitor values, ff at 1.98 V and 125 C with low
-ones), Typ is the tt figure (the mean of its samples for the mismatch rows). Every transistor figure simulates
-the matched core extracted from its layout (capacitance only), with the bias cell, ladder and comparator as
-schematics because they are not drawn. The trim rows run the trim logic in Icarus inside ngspice.
+The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit RUNCOMMIT
+(``.ci/run`` on a clean clone, RUNDATE, verdict RUNVERDICT), regrouped by ``make datasheet-table``
+(tools/datasheet_table.py). Min and max are taken over the five sign-off corners: tt (1.80 V, 27 C, typical
+passives), ss_cold and ss_hot (ss, 1.71 V, -40 C with low resistor and capacitor values and 125 C with high
+ones), and ff_cold and ff_hot (ff, 1.98 V, the same pairing of temperature and passives). The rejection, phase
+margin, noise and start-up rows also sweep -40 and 125 C and 1.71 and 1.98 V at every corner, and their Typ is
+the mean of the tt figures over that sweep, not a figure at 27 C. For the other rows Typ is the tt figure (the
+mean of its samples for the mismatch rows). Every transistor figure simulates the matched core extracted from
+its layout (capacitance only), with the bias cell, ladder and comparator as schematics because they are not
+drawn. The trim rows run the trim logic in Icarus inside ngspice.
 
 .. include:: datasheet_table.rst
 

@@ -41,7 +41,8 @@ class TableError(Exception):
 
 
 def read_values(path):
-    """Rows of values.csv grouped by (row, condition): the condition is the part of 'where' after the corner."""
+    """Rows of values.csv grouped by (row, condition): the condition is the part of 'where' after the corner,
+    less the temperature and supply of a swept row."""
     groups = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -55,7 +56,9 @@ def read_values(path):
             words = line["where"].split()
             if not words:
                 raise TableError(f"{path}: row {line['row']}: no corner")
-            condition = " ".join(word for word in words[1:] if "=" in word)
+            # temperature and supply sweeps fold into the corner's row; the load stays a condition
+            condition = " ".join(word for word in words[1:]
+                                 if "=" in word and not word.startswith(("temp=", "vdd=")))
             key = (line["row"], condition)
             group = groups.setdefault(key, {"unit": line["unit"], "values": [], "typical": []})
             group["values"].append(value)
