@@ -10,7 +10,8 @@ Ren en_src en 1k
 .param vin_dc=1.8
 
 .control
-tran 0.1n 2u 0 0.1n
+* 40 points a period of the sine; a 0.1 ns step read 0.3% more ripple at tt and ff_cold for twice the time
+tran 0.2n 2u 0 0.2n
 meas tran ripple_pp pp v(vout) from=1u to=2u
 meas tran vin_avg avg v(vin) from=1u to=2u
 let ripple_mvpp = ripple_pp*1e3
