@@ -20,10 +20,18 @@ LOADS = {2: "tab:blue", 10: "tab:red"}
 
 
 def run_folder(bench, corner, suffix=""):
-    folder = RECORDS / ("startup" if bench == "startup" else "curves") / "spec" / bench / (corner + suffix)
-    if not folder.is_dir():
-        raise MeasureError(f"{folder}: no such run (run make plots)")
-    return folder
+    if bench != "startup":
+        folder = RECORDS / "curves" / "spec" / bench / (corner + suffix)
+        if not folder.is_dir():
+            raise MeasureError(f"{folder}: no such run (run make plots)")
+        return folder
+
+    # start-up runs at the corner's own temperature and supply, which the folder name carries after the load
+    spec = RECORDS / f"startup_{corner}" / "spec" / bench
+    found = sorted(spec.glob(f"{corner}{suffix}_temp_*"))
+    if len(found) != 1:
+        raise MeasureError(f"{spec}: {len(found)} runs named {corner}{suffix}_temp_*, expected one (run make plots)")
+    return found[0]
 
 
 def points(folder, kind):
