@@ -145,14 +145,14 @@ Rules for use
 - The load must change slowly. Between 2 and 10 mA, a ramp over 300 us (0.027 mA/us) keeps VOUT within 1% at
   every corner (dip at most 0.65 mV, rise at most 8.9 mV), and a ramp over 100 us within 5% (dip at most
   13.6 mV, rise at most 26.9 mV, 1.9%). Over 30 us the rise reaches 88.9 mV (6.3%) and over 10 us the dip
-  227 mV, both at ss_hot. With a 100 ns edge the output fell to 0.38 V at tt in an earlier run (commit c2d0667),
-  which was not repeated. The hot corners are the worst,
+  227 mV, both at ss_hot. With a 100 ns edge the output dips by about 1 V at tt, ss_cold and ff_hot (the
+  load-step curve). The hot corners are the worst,
   because the loop's bandwidth at 2 mA is least there. The dip is set by that bandwidth and not by slewing: a
   0.5 mA step at tt with 10 us edges dips 8.4 mV. These figures come from ``make load-slew``
   (benches/load_step.sp in records/records.toml, edges of 3 to 300 us at the five corners) run on the circuit and
   layout of commit e91b621 with the extracted core.
-- The gate drive limits the sink current, which limits the output into a 1 Ohm short to 16.2 to 17.3 mA over
-  the three corners (16.7 mA at tt, from the curves run below). The limit protects the pass device against a
+- The gate drive limits the sink current, which limits the output into a 1 Ohm short to 16.2 to 17.3 mA at
+  tt, ss_cold and ff_hot (16.7 mA at tt, from the curves run below). The limit protects the pass device against a
   fault and is not a second operating point.
 - Keep code_in at the stored code and force high from power-up. Without force the reset code (16) applies, which
   leaves the untrimmed error (up to 1.53% in the sign-off run).
@@ -309,13 +309,15 @@ because these runs cover three ramps and not every supply sequence.
 Typical curves
 --------------
 
-The curves come from ``make plots``, which runs the record benches of records/records.toml at the three sign-off
-corners (extracted core, code 16 forced unless noted) and draws them with tools/plot_curves.py. Solid lines are
-tt, dashed ss_cold, dotted ff_hot. The plots are from one run of ``make plots`` on the tree of commit c2d0667,
-with the matched core extracted and the bias cell, ladder and comparator as schematics. The start-up curves come
-from the sign-off start-up bench with the trim logic forcing code 22 and the clock stopped. At enable the output
-jumps to about 1.1 V for a microsecond before the soft start takes over, and it never passes its final value.
-The load step with 100 ns edges shows the collapse described under the rules for use.
+The curves come from ``make plots``, which runs the record benches of records/records.toml at tt, ss_cold and
+ff_hot (extracted core, code 16 forced unless noted) and draws them with tools/plot_curves.py. Solid lines are
+tt, dashed ss_cold, dotted ff_hot. The plots are from one run of ``make plots`` on the circuit and layout of
+commit e91b621, with the matched core extracted and the bias cell, ladder and comparator as schematics. The
+start-up curves come from the sign-off start-up bench at each corner's own temperature and supply, with the
+trim logic forcing code 22 and the clock stopped. At enable and 2 mA the output jumps to about 1.0 V for a
+microsecond before the soft start takes over. At 10 mA it holds near 0.3 V for about 10 us before it follows
+the soft start, and at neither load does it pass its final value. The load step with 100 ns edges shows the
+collapse described under the rules for use.
 
 .. image:: datasheet/rejection.png
 
