@@ -161,13 +161,14 @@ Power-up with EN high
 ---------------------
 
 ``make vin-ramp`` ramps VIN from 0 V to the corner's supply in 30 us, 300 us and 1 ms with EN held high through
-1 kOhm to VIN and code 16 forced (benches/vin_ramp.sp, records/records.toml). The table is from its run on
-commit 526df8a with the extracted core. Settled is the last time VOUT leaves a 1% band about its final value,
-counted from the end of the ramp, so a negative time means that the output had settled while VIN was still
-rising. VIN at settling is the input at that moment. With slow ramps the output regulates once VIN passes about
-1.41 to 1.57 V, and the largest overshoot is 16 mV, at 2 mA with the 300 us ramp. The wind-up of 160 to 280 mV
-that the design review feared for this case did not appear. The rule that EN follows a valid VIN still stands,
-because these runs cover three ramps and not every supply sequence.
+1 kOhm to VIN and code 16 forced (benches/vin_ramp.sp, records/records.toml). The table is from its run on the
+circuit and layout of commit e91b621 with the extracted core, at tt, ss_cold and ff_hot. Settled is the last
+time VOUT leaves a 1% band about its final value, counted from the end of the ramp, so a negative time means
+that the output had settled while VIN was still rising. VIN at settling is the input at that moment. With slow
+ramps the output regulates once VIN passes about 1.41 to 1.60 V, and the largest overshoot is 17.4 mV, at
+ff_hot and 2 mA with the 300 us ramp. The wind-up of 160 to 280 mV that the design review feared for this case
+did not appear. The rule that EN follows a valid VIN still stands, because these runs cover three ramps and not
+every supply sequence.
 
 .. list-table::
    :header-rows: 1
@@ -182,129 +183,129 @@ because these runs cover three ramps and not every supply sequence.
    * - 30 us
      - 2 mA
      - tt
-     - 1.4051
+     - 1.4047
      - 0.0
-     - 24
+     - 28
      - 1.799
    * - 30 us
      - 2 mA
      - ss_cold
-     - 1.3998
+     - 1.4003
      - 0.0
-     - 41
+     - 31
      - 1.709
    * - 30 us
      - 2 mA
      - ff_hot
-     - 1.4169
+     - 1.4149
      - 0.0
-     - 8
+     - 19
      - 1.979
    * - 30 us
      - 10 mA
      - tt
-     - 1.3967
+     - 1.3966
      - 0.0
-     - 28
+     - 32
      - 1.795
    * - 30 us
      - 10 mA
      - ss_cold
-     - 1.3936
+     - 1.3944
      - 0.0
-     - 45
+     - 36
      - 1.705
    * - 30 us
      - 10 mA
      - ff_hot
-     - 1.4012
+     - 1.4005
      - 0.0
-     - 11
+     - 29
      - 1.975
    * - 300 us
      - 2 mA
      - tt
-     - 1.4051
-     - 16.2
-     - -50
-     - 1.501
+     - 1.4047
+     - 13.4
+     - -64
+     - 1.415
    * - 300 us
      - 2 mA
      - ss_cold
-     - 1.3998
-     - 10.7
-     - -50
-     - 1.421
+     - 1.4003
+     - 5.1
+     - -49
+     - 1.427
    * - 300 us
      - 2 mA
      - ff_hot
-     - 1.4169
-     - 16.2
+     - 1.4149
+     - 17.4
      - -68
      - 1.527
    * - 300 us
      - 10 mA
      - tt
-     - 1.3967
+     - 1.3966
      - 0.0
-     - -45
-     - 1.522
+     - -38
+     - 1.567
    * - 300 us
      - 10 mA
      - ss_cold
-     - 1.3936
+     - 1.3944
      - 0.0
-     - -24
-     - 1.570
+     - -20
+     - 1.591
    * - 300 us
      - 10 mA
      - ff_hot
-     - 1.4012
+     - 1.4006
      - 0.0
-     - -69
-     - 1.522
+     - -57
+     - 1.598
    * - 1 ms
      - 2 mA
      - tt
-     - 1.4051
-     - 1.2
+     - 1.4047
+     - 0.4
      - -216
      - 1.411
    * - 1 ms
      - 2 mA
      - ss_cold
-     - 1.3998
-     - 1.2
-     - -175
-     - 1.409
+     - 1.4003
+     - 0.0
+     - -174
+     - 1.411
    * - 1 ms
      - 2 mA
      - ff_hot
-     - 1.4169
+     - 1.4149
      - 0.0
-     - -279
-     - 1.426
+     - -280
+     - 1.424
    * - 1 ms
      - 10 mA
      - tt
-     - 1.3967
+     - 1.3966
      - 0.0
-     - -158
-     - 1.511
+     - -155
+     - 1.516
    * - 1 ms
      - 10 mA
      - ss_cold
-     - 1.3936
+     - 1.3944
      - 0.0
-     - -106
-     - 1.523
+     - -104
+     - 1.527
    * - 1 ms
      - 10 mA
      - ff_hot
-     - 1.4012
+     - 1.4006
      - 0.0
-     - -231
-     - 1.517
+     - -228
+     - 1.524
 
 Typical curves
 --------------
