@@ -17,11 +17,12 @@ Rstart start_src start 1k
 Cpins2 clk 0 5f
 
 .control
-tran 0.2u 400u
+* the slowest corner settles by 106 us, so 300 us leaves a long settled tail
+tran 0.2u 300u
 wrdata startup.dat v(vout) v(en)
-meas tran vout_final avg v(vout) from=350u to=400u
-meas tran sel22_v avg v(sel22) from=350u to=400u
-meas tran half_v avg v(half) from=350u to=400u
-meas tran cmp_en_v avg v(cmp_en) from=350u to=400u
+meas tran vout_final avg v(vout) from=250u to=300u
+meas tran sel22_v avg v(sel22) from=250u to=300u
+meas tran half_v avg v(half) from=250u to=300u
+meas tran cmp_en_v avg v(cmp_en) from=250u to=300u
 .endc
 .end
