@@ -118,16 +118,17 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit RUNCOMMIT
-(``.ci/run`` on a clean clone, RUNDATE, verdict RUNVERDICT), regrouped by ``make datasheet-table``
+The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit 3912f9c
+(``.ci/run`` on a clean clone, 2026-12-25, verdict SIGNOFF PASS), regrouped by ``make datasheet-table``
 (tools/datasheet_table.py). Min and max are taken over the five sign-off corners: tt (1.80 V, 27 C, typical
-passives), ss_cold and ss_hot (ss, 1.71 V, -40 C with low resistor and capacitor values and 125 C with high
-ones), and ff_cold and ff_hot (ff, 1.98 V, the same pairing of temperature and passives). The rejection, phase
-margin, noise and start-up rows also sweep -40 and 125 C and 1.71 and 1.98 V at every corner, and their Typ is
-the mean of the tt figures over that sweep, not a figure at 27 C. For the other rows Typ is the tt figure (the
-mean of its samples for the mismatch rows). Every transistor figure simulates the matched core extracted from
-its layout (capacitance only), with the bias cell, ladder and comparator as schematics because they are not
-drawn. The trim rows run the trim logic in Icarus inside ngspice.
+passives), ss_cold and ss_hot (ss, 1.71 V, -40 C with low resistor and capacitor values and 125 C with high ones),
+and ff_cold and ff_hot (ff, 1.98 V, the same pairing of temperature and passives); the accuracy rows take 12
+mismatch samples at tt, ss_cold and ff_hot. The rejection, phase margin, noise and start-up rows also sweep -40 and
+125 C and 1.71 and 1.98 V at every corner, and their Typ is the mean of the tt figures over that sweep, not a
+figure at 27 C. For the other rows Typ is the tt figure (the mean of its samples for the mismatch rows). Every
+transistor figure simulates the matched core extracted from its layout (capacitance only), with the bias cell,
+ladder and comparator as schematics because they are not drawn. The trim rows run the trim logic in Icarus inside
+ngspice.
 
 .. include:: datasheet_table.rst
 
@@ -155,7 +156,7 @@ Rules for use
   tt, ss_cold and ff_hot (16.7 mA at tt, from the curves run below). The limit protects the pass device against a
   fault and is not a second operating point.
 - Keep code_in at the stored code and force high from power-up. Without force the reset code (16) applies, which
-  leaves the untrimmed error (up to 1.53% in the sign-off run).
+  leaves the untrimmed error (up to 1.30% in the sign-off run).
 
 Power-up with EN high
 ---------------------

@@ -243,8 +243,37 @@ Phase margin and noise at the five corners
   The zero makes the loop gain nearly flat between the zero and the output pole, so the crossover moves further
   with temperature than before, not less. With l=9 and no extra tail the schematic spread was 2.6 times at 2 mA
   (219 to 562 kHz) and 4.3 times at 10 mA (1.02 to 4.37 MHz), against the 1.5 times that was aimed at, which the
-  design does not meet. The rows no longer depend on it, because the margin at the wide end is set by the zero
-  and not by the crossover. The figures of the final run are in the CI log's crossover table and in the README.
+  design does not meet. The rows no longer depend on it, because the margin at the wide end is set by the zero and
+  not by the crossover. In the CI run of commit 3912f9c (extracted core, double injection, tools/crossover_table.py
+  in the CI log) the crossover spread 2.41 times at 2 mA (250.9 kHz at ss_hot, 125 C, 1.71 V to 604.8 kHz at
+  ff_cold, -40 C, 1.98 V) and 4.36 times at 10 mA (0.997 MHz at ss_hot, 125 C, 1.71 V to 4.35 MHz at ff_hot, -40 C,
+  1.98 V), against the 1.5 times aimed at. The least margin was 53.4 degrees at 2 mA (ff_cold, -40 C, 1.98 V) and
+  61.4 degrees at 10 mA (ff_hot, -40 C, 1.98 V). The crossover f_c and the margin at each combination in that run:
+
+  ========= ====== ====== ================= ============ ================= ==============
+  Corner    T, C   VIN, V f_c 2 mA, kHz     PM 2 mA, deg f_c 10 mA, kHz    PM 10 mA, deg
+  ========= ====== ====== ================= ============ ================= ==============
+  tt        -40    1.71   515.7             61.86        2985              80.21
+  tt        -40    1.98   554.6             57.96        3851              68.28
+  tt        125    1.71   276.5             71.84        1104              97.07
+  tt        125    1.98   306.2             67.67        1538              91.42
+  ss_cold   -40    1.71   545.5             57.98        2516              81.36
+  ss_cold   -40    1.98   586.7             54.13        3393              71.84
+  ss_cold   125    1.71   294.7             68.79        1025              92.02
+  ss_cold   125    1.98   326.3             64.56        1400              87.57
+  ss_hot    -40    1.71   474.4             65.64        2998              80.15
+  ss_hot    -40    1.98   512.2             62.09        3976              66.59
+  ss_hot    125    1.71   250.9             75.02        997.3             102.2
+  ss_hot    125    1.98   279               71.11        1499              95.7
+  ff_cold   -40    1.71   564.9             57.56        3058              76.94
+  ff_cold   -40    1.98   604.8             53.37        3745              67.92
+  ff_cold   125    1.71   304               68.4         1192              91.26
+  ff_cold   125    1.98   335.1             64.01        1573              86.05
+  ff_hot    -40    1.71   492.5             65.34        3652              72.32
+  ff_hot    -40    1.98   529.4             61.49        4351              61.44
+  ff_hot    125    1.71   259.4             74.66        1220              101.1
+  ff_hot    125    1.98   286.9             70.62        1746              92.44
+  ========= ====== ====== ================= ============ ================= ==============
 
 Rejection at ss_cold with low passives
   With low resistance and capacitance the filter pole rose from 8.9 kHz to about 12 kHz, VFILT carried -3.1 dB of

@@ -38,38 +38,46 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 ## Results
 
 The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-25,
-`.ci/run` on a clean clone with an empty HOME, of commit 496d914; the Netlist column is added here. Every transistor
-row simulates the extracted matched core (capacitance only) with the bias cell, ladder and comparator as
-schematics, which are not drawn yet; signoff words the status "on the schematic" for that reason. The verdict of
-that run was SIGNOFF PASS, with the two stretch rows (rejection at 1 MHz and noise below 40 uV) printed as missed.
-The same run gave SIGNOFF PASS for signoff/ldo_core.toml (DRC, LVS, extraction, the core's own rejection row at
-42.6 to 43.6 dB against 40, and its planted layout fault caught). All three planted faults of signoff/ldo.toml
-were caught (see Planted faults below). The accuracy rows are 12 mismatch samples at each process corner; each
-sample is trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply, temperature and
-load. The crossings outside the sign-off corners still miss three rows, which stand in signoff/pending with their
-figures (doc/crossings.rst).
+`.ci/run` on a clean clone with an empty HOME, of commit 3912f9c; the Netlist column is added here. Every
+transistor row simulates the extracted matched core (capacitance only) with the bias cell, ladder and comparator as
+schematics, which are not drawn; signoff words the status "on the schematic" for that reason. The verdict of that
+run was SIGNOFF PASS, with the two stretch rows (rejection at 1 MHz and noise below 40 uV) printed as missed. The
+same run gave SIGNOFF PASS for signoff/ldo_core.toml (DRC, LVS, extraction, the core's own rejection row at 43.05
+to 50.75 dB against 40 over the five corners and their sweeps, and its planted layout fault caught). All three
+planted faults of signoff/ldo.toml were caught (see Planted faults below). The rows run at five corners, and the
+rejection, phase-margin, noise and start-up rows sweep -40 and 125 C and 1.71 and 1.98 V at each, so their worst
+case names the combination. The accuracy rows are 12 mismatch samples at tt, ss_cold and ff_hot; each sample is
+trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply, temperature and load. The
+crossings that the corners and sweeps leave out (sf, fs, and typical passives at 27 C) meet every row
+(doc/crossings.rst), and signoff/pending is empty.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| \|VOUT - VTARGET\| after the successive-approximation trim, whole circuit on transistors with the trim logic acting | at most 3 | 0.017 | mV | tt | 0.017 | 0.017 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| \|VOUT - VTARGET\| after the trim, run at the corner's own supply and temperature | at most 3 | 1.214 | mV | ff_hot | 0.017 | 1.214 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| worst \|VOUT/1.400 V - 1\| after trim over 1.71 to 1.98 V, -40 to 125 C and 2 to 10 mA, comparator offset included | at most 1.5 | 1.291 | % | ff_hot sample 6 | 0.6664 | 1.291 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| reported before trim: worst \|VOUT/1.400 V - 1\| at the mid code over the same range | no limit | 0.6721 | % | tt sample 1 | 0.6386 | 1.534 | measured on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
-| output ripple p-p, 10 mA load with 50 pF of clock-tree decoupling | at most 10 | 3.4645 | mV | ff_hot | 3.2487 | 3.4645 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply rejection at 10 kHz, 2 mA load | at least 36 | 39.123 | dB | ff_hot | 39.123 | 44.825 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply rejection at 10 kHz, 10 mA load | at least 40 | 40.762 | dB | ss_cold | 40.762 | 41.794 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply rejection at 1 MHz, 10 mA load | at least 20 | 11.111 | dB | ss_cold | 11.111 | 12.747 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
-| loop phase margin at the load current iload (A), resistive load with 50 pF | at least 50 | 53.41 | deg | ss_cold iload=0.002 | 53.41 | 62.37 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| output noise from 100 Hz to 1 MHz at 10 mA, from .noise with a noiseless reference | at most 60 | 59.266 | uV | ff_hot | 43.23 | 59.266 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 59.266 | uV | ff_hot | 43.23 | 59.266 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
-| enable to within 1% of the final output at the load current iload (A) | at most 200 | 90.73 | us | ss_cold iload=0.002 | 62.71 | 90.73 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 37.731 | uA | tt | 37.731 | 37.731 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 | 0.3419 | dB | ff_hot | 0.1607 | 0.3419 | met on the schematic | model from schematic blocks and extracted ldo_core, against the transistor rows' netlist |
+| \|VOUT - VTARGET\| after the successive-approximation trim, whole circuit on transistors with the trim logic acting | at most 3 | 0.075 | mV | tt | 0.075 | 0.075 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| \|VOUT - VTARGET\| after the trim, run at the corner's own supply and temperature | at most 3 | 1.111 | mV | ff_cold | 0.075 | 1.111 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| worst \|VOUT/1.400 V - 1\| after trim over 1.71 to 1.98 V, -40 to 125 C and 2 to 10 mA, comparator offset included | at most 1.5 | 1.181 | % | ff_hot sample 5 | 0.6721 | 1.181 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| reported before trim: worst \|VOUT/1.400 V - 1\| at the mid code over the same range | no limit | 0.6214 | % | tt sample 1 | 0.6214 | 1.304 | measured on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
+| output ripple p-p, 10 mA load with 50 pF of clock-tree decoupling | at most 10 | 4.1598 | mV | ff_cold | 2.7703 | 4.1598 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply rejection at 10 kHz, 2 mA load | at least 36 | 39.329 | dB | ff_hot temp=125 vdd=1.71 | 39.329 | 51.317 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply rejection at 10 kHz, 10 mA load | at least 40 | 41.735 | dB | ss_cold temp=-40 vdd=1.71 | 41.735 | 46.873 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply rejection at 1 MHz, 10 mA load | at least 20 | 12.66 | dB | ss_cold temp=125 vdd=1.71 | 12.66 | 25.031 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
+| loop phase margin at the load current iload (A), resistive load with 50 pF | at least 50 | 53.37 | deg | ff_cold iload=0.002 temp=-40 vdd=1.98 | 53.37 | 102.2 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| output noise from 100 Hz to 1 MHz at 10 mA, from .noise with a noiseless reference | at most 60 | 53.365 | uV | ss_cold temp=125 vdd=1.71 | 30.595 | 53.365 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 53.365 | uV | ss_cold temp=125 vdd=1.71 | 30.595 | 53.365 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
+| enable to within 1% of the final output at the load current iload (A) | at most 200 | 105.8 | us | ff_hot iload=0.002 temp=125 vdd=1.71 | 53.99 | 105.8 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 38.639 | uA | tt | 38.639 | 38.639 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 | 1.643 | dB | ff_hot | 0.3266 | 1.643 | met on the schematic | model from schematic blocks and extracted ldo_core, against the transistor rows' netlist |
 | failed checks of the self-checking trim-logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model in Icarus |
 | outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | worst setup slack of the routed trim logic over the slow and fast corners | at least 0 | 956.47 |  | tt | 956.47 | 956.47 | met | routed trim logic (OpenROAD, sky130hd) |
 | worst hold slack of the routed trim logic over the slow and fast corners | at least 0 | 0.1984 |  | tt | 0.1984 | 0.1984 | met | routed trim logic (OpenROAD, sky130hd) |
 | detailed-routing violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed trim logic (OpenROAD, sky130hd) |
+
+The loop's crossover over the 20 combinations at each load is printed after the sign-off run by
+tools/crossover_table.py. In that run it spread 2.41 times at 2 mA (250.9 kHz at ss_hot, 125 C, 1.71 V to 604.8 kHz
+at ff_cold, -40 C, 1.98 V) and 4.36 times at 10 mA (0.997 to 4.35 MHz). The zero resistor in series with C_EA holds
+the margin where the crossover is widest, so the spread is wider than the 1.5 times that the loop work aimed at,
+and the rows do not depend on it (doc/design_notes.rst).
 
 ## Use
 
@@ -143,23 +151,23 @@ which stands for the forced logic's outputs.
 
 Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread (or the bench's
 own command), timed from its deck being written to its last log line, and the seconds are summed over the
-bench's runs. The spec check of signoff/ldo.toml took 1039 s of wall time on 8 cores, the faults 139 s, and the
-whole of `.ci/run` 21.6 min. In signoff/ldo_core.toml the DRC took 80 s, LVS 14 s, extraction 12 s and the core's
-bench 16 s.
+bench's runs. They sum to 4085 s, 68 CPU-minutes against the budget of 150. The spec check of signoff/ldo.toml
+took 574 s of wall time on 8 cores, the faults 116 s, and the whole of `.ci/run` about 14 min. In
+signoff/ldo_core.toml the DRC took 91 s, LVS 17 s, extraction 15 s and the core's bench 23 s.
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| accuracy | 36 | 6319 | 176 |
-| ripple | 3 | 586 | 195 |
-| trim | 3 | 420 | 140 |
-| model | 3 | 201 | 67 |
-| startup | 6 | 129 | 22 |
-| flow | 1 | 94 | 94 |
-| loop | 6 | 20 | 3 |
-| psrr | 3 | 19 | 6 |
-| logic | 1 | 14 | 14 |
-| noise | 3 | 13 | 4 |
-| iq | 1 | 5 | 5 |
+| accuracy | 36 | 2256 | 63 |
+| startup | 40 | 541 | 14 |
+| ripple | 5 | 372 | 74 |
+| trim | 5 | 242 | 48 |
+| model | 5 | 205 | 41 |
+| loop | 40 | 169 | 4 |
+| psrr | 20 | 131 | 7 |
+| flow | 1 | 85 | 85 |
+| noise | 20 | 67 | 3 |
+| logic | 1 | 13 | 13 |
+| iq | 1 | 4 | 4 |
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
 are in doc/design_review.rst.
