@@ -5,11 +5,12 @@ The macro is a trimmed linear regulator that gives a PLL and its clock tree a qu
 core supply. It takes 1.71 to 1.98 V at -40 to 125 C and delivers 2 to 10 mA. After a one-time trim at 27 C the
 output stays within 1.5% of 1.400 V over that whole range.
 
-The error amplifier runs from its own filtered supply (VFILT), the source of a native follower whose gate sits on
-a 1.8 MOhm, 20 pF RC from VIN. The pass device is a 200:1 mirror of a diode-connected PMOS on VIN, so supply ripple
-moves the pass gate together with its source. A 5-bit resistor ladder with half-step taps sets the output in
-steps of about 2.6 mV, and a successive-approximation search with a preamplified StrongARM comparator finds the
-code on the tester. The macro contains no fuses. The SoC stores the code and applies it on the code pins.
+The error amplifier runs from its own filtered supply (VFILT), the source of a native follower whose gate sits on a
+1.8 MOhm, 20 pF RC from VIN (pole 4.47 kHz at tt, 3.5 to 5.9 kHz over the passives; the specification puts it near
+8 kHz). The pass device is a 200:1 mirror of a diode-connected PMOS on VIN, so supply ripple moves the pass gate
+together with its source. A 5-bit resistor ladder with half-step taps sets the output in steps of about 2.6 mV, and
+a successive-approximation search with a preamplified StrongARM comparator finds the code on the tester. The macro
+contains no fuses. The SoC stores the code and applies it on the code pins.
 
 Pins
 ----

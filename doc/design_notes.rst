@@ -292,7 +292,8 @@ Rejection at ss_cold with low passives
   An lvt mirror of 320/8 um instead of 160/4 um, with four bars, gave 39.6 dB, which is not enough and costs four
   times the mirror's area. The filter now has eight bars (about 1.8 MOhm at tt) on its 20 pF, so its pole is near
   4.5 kHz at tt and 6 kHz with low passives instead of near 8 kHz. The follower draws no gate current, so the
-  larger resistor moves no operating point, and the filter's start from a cold VIN takes about twice as long.
+  larger resistor moves no operating point, and the filter's start from a cold VIN takes about twice as long. A
+  pole that far below the specification's 8 kHz is a departure from it, and it stands in signoff/pending.
 
 Filter resistor noise by hand
   In the kit's ngspice model the body of res_xhigh_po makes no noise, so the noise bench leaves out the filter

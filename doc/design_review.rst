@@ -174,8 +174,9 @@ names the bench, make target or run that shows the case; the figures are in the 
      - The model is 6 to 15 dB optimistic at 10 and 100 MHz, while the ripple row is at 125 MHz.
      - moderate
      - The model carries the PG node's capacitive tracking of VIN, the pull from VOUT through the pass Cgd, the
-       VIN-to-VOUT capacitance and the zero resistor in series with C_EA, each extracted by the model bench. On
-       schematic blocks at tt it agrees within 1.8 dB from 100 Hz to 125 MHz.
+       VIN-to-VOUT capacitance and the zero resistor in series with C_EA, each extracted by the model bench. With
+       the extracted core at tt (commit 3912f9c) it agrees within 2.4 dB from 100 Hz to 125 MHz, and is 1.2 to
+       2.4 dB optimistic from 10 to 125 MHz.
      - ``make model-records`` (doc/model.rst), and the ``model`` bench at every corner for the 10 kHz row.
    * - R11
      - The model clears cmp_out while cmp_en is low, where its interface says that the output is held.

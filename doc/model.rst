@@ -135,39 +135,42 @@ comparator.sp
     OUT and at the strobe before it. The wide first run lets a comparator with a large systematic offset be
     measured rather than fail the bench (the planted fault of the comparator's load gives -19.8 mV).
 
-Extracted values at tt (1.80 V, 27 C), from the bench ``model`` with schematic blocks, run in a working copy on
-2026-12-25 (``signoff sim signoff/ldo.toml model --schematic``), with the zero resistor behind C_EA and eight
-filter bars. ldo_core was not drawn with these changes yet, so it is its schematic here as well, and these
-figures will be made again on the extracted core. model/params_tt.txt holds the same file:
+Extracted values at tt (1.80 V, 27 C), from ``make model-params`` (the bench ``model`` at tt, schematic blocks
+with the extracted ldo_core) run on 2026-12-25 on the circuit and layout of commit 3912f9c. model/params_tt.txt
+holds the same file:
 
 =========================== ================ ================ =============================================
 Parameter                   2 mA             10 mA            Note
 =========================== ================ ================ =============================================
 filter pole                 4.47 kHz                          fitted at 10 kHz with the floor
 filter DC gain / floor      0.891 / 0.100
-amplifier gm                51.2 uS          694 uS           the tail follows the load
-amplifier ro                1.58 MOhm        116 kOhm         includes the tail's return through NTRACK
+amplifier gm                62.3 uS          702 uS           the tail follows the load
+amplifier ro                1.33 MOhm        115 kOhm         includes the tail's return through NTRACK
 C_EA                        168 pF           180 pF           with the sink's gate
-zero resistor Rz            579 Ohm                           read at 2 mA (561 Ohm at 10 mA)
-amplifier VFILT gm          0.501 uS         5.74 uS
-amplifier VIN gm            8.6 nS           -171 nS
-input offset                -5.56 mV         0.51 mV          VREF - INN with the loop closed
+zero resistor Rz            635 Ohm                           read at 2 mA (613 Ohm at 10 mA)
+amplifier VFILT gm          0.603 uS         5.80 uS
+amplifier VIN gm            9.3 nS           -170 nS
+input offset                -5.28 mV         0.53 mV          VREF - INN with the loop closed
 EA_OUT                      0.700 V          0.969 V
 drive gm (EA_OUT to Iout)   21.5 mS          29.5 mS
 drive VIN gm                0.692 mS         3.24 mS          pass gds and the sink's gds mirrored
-PG pole                     3.65 MHz         11.7 MHz
+PG pole                     3.64 MHz         11.7 MHz
 PG tracking of VIN          1.38 mS          3.69 mS          g_PG,vin, above the PG pole
 PG pull from VOUT           1.59 mS          4.43 mS          g_PG,vout, above the PG pole
 pass gds (VOUT)             0.593 mS         2.49 mS
 pass gm (reference only)    31.8 mS          111 mS           device operating point, not used
-VOUT at code 16             1.4052 V         1.3968 V
+VOUT at code 16             1.4049 V         1.3967 V
 Cout                        306 pF                            without the 50 pF load, with PG let go
 C_vin,out                   2.57 pF                           VIN to VOUT directly
 ladder coupling tau         36.1 ns                           slope of FB/VIN at low frequency
 ladder coupling pole        218 kHz
 ladder step at code 16      2.58 mV
-comparator decision level   0.028 mV                          no mismatch at the corner
+comparator decision level   0.030 mV                          no mismatch at the corner
 =========================== ================ ================ =============================================
+
+Against the schematic core with the zero resistor of l=9 and no extra tail unit (the earlier form of this
+table), the half tail unit raises the amplifier's gm at 2 mA from 51.2 to 62.3 uS, and the resistor of l=10
+raises Rz from 579 to 635 Ohm.
 
 The sign-off bench
 ------------------
@@ -179,22 +182,23 @@ code 16, benches/model/psrr_reference.sp). It prints ``psrr_10k_error_db``, the 
 both sides' values and the parameters. A parameter that can't be extracted, or a failed simulation, fails the
 run. It takes about 60 s a corner.
 
-The same working-copy run at the five corners, every block as its schematic
-(``signoff sim signoff/ldo.toml model --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``):
+The same bench at the five corners in the CI run of commit 3912f9c (schematic blocks with the extracted
+ldo_core):
 
 ========= ================== ======================= ================== ======================= ===========
 Corner    model 2 mA (dB)    transistors 2 mA (dB)   model 10 mA (dB)   transistors 10 mA (dB)  error (dB)
 ========= ================== ======================= ================== ======================= ===========
-tt        47.29              46.96                   44.81              44.76                   0.33
-ss_cold   45.94              45.74                   41.50              41.47                   0.21
-ss_hot    39.85              39.44                   45.25              45.07                   0.41
-ff_cold   46.43              46.39                   43.76              43.74                   0.04
-ff_hot    42.51              41.36                   46.57              46.47                   1.15
+tt        48.51              48.04                   44.79              45.04                   0.48
+ss_cold   45.65              45.97                   41.47              41.74                   0.33
+ss_hot    42.67              41.38                   45.21              45.12                   1.29
+ff_cold   45.86              46.39                   43.75              43.99                   0.53
+ff_hot    45.36              43.72                   46.53              46.70                   1.64
 ========= ================== ======================= ================== ======================= ===========
 
-The model without Rz and the paths above the PG pole read 1.09 dB at ff_hot on the same netlist, so the new
-paths add 0.06 dB there. They barely act at 10 kHz, and the rest of the 1.1 dB at ff_hot and 2 mA was there
-before them.
+The error is largest at the hot corners at 2 mA, where the model reads 1.3 to 1.6 dB more rejection than the
+transistors. On the earlier schematic core (zero resistor of l=9, no extra tail unit) the same bench read 1.15 dB
+at ff_hot, and the model without Rz and the paths above the PG pole 1.09 dB on that netlist, so those paths add
+0.06 dB there. They barely act at 10 kHz, and the rest of the error at ff_hot and 2 mA was there before them.
 
 At 10 mA the amplifier's VFILT path is about 2 dB above the feed-through at tt (from the extracted values, with
 the loop open) and lags it by about 110 degrees, so the sum depends on both paths' phase. The model needs the
@@ -211,9 +215,9 @@ benches/model/psrr_reference.sp once for the transistors. It then sweeps the mod
 at 1.80 V and 5 mA, 20 us a code, and simulates the transistors at codes 0, 8, 16, 24 and 31 with half low
 (benches/model/codes_reference.sp). These records are outside CI because they take about 6 min.
 
-The run below was made at tt with schematic blocks, run in a working copy on 2026-12-25
-(``signoff sim records/records.toml model_records --schematic --corner tt``), with the same circuit as the
-extracted values above. Differences are model minus transistors, and none is beyond 3 dB.
+The run below is ``make model-records`` at tt, run on 2026-12-25 on the circuit and layout of commit 3912f9c
+(schematic blocks with the extracted ldo_core, the same netlist as the extracted values above). Differences are
+model minus transistors, and none is beyond 3 dB.
 
 Supply rejection (dB)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -221,25 +225,26 @@ Supply rejection (dB)
 ========= ========== ================ ========== =========== ================= ==========
 Frequency model 2 mA transistors 2 mA difference model 10 mA transistors 10 mA difference
 ========= ========== ================ ========== =========== ================= ==========
-100 Hz    37.76      37.80            -0.04      38.56       38.98             -0.42
-1 kHz     38.03      38.07            -0.04      38.75       39.16             -0.41
-10 kHz    47.29      46.96            +0.33      44.81       44.76             +0.05
-100 kHz   23.55      23.88            -0.33      41.78       41.57             +0.21
-1 MHz     10.76      9.95             +0.81      17.14       18.94             -1.79
-10 MHz    21.19      21.58            -0.39      13.94       13.53             +0.41
-100 MHz   38.50      38.57            -0.07      29.86       29.69             +0.17
-125 MHz   39.62      39.67            -0.06      31.66       31.49             +0.16
+100 Hz    37.87      37.91            -0.04      38.57       38.94             -0.37
+1 kHz     38.13      38.19            -0.06      38.76       39.14             -0.38
+10 kHz    48.51      48.04            +0.48      44.79       45.04             -0.25
+100 kHz   25.93      25.35            +0.59      41.86       42.45             -0.59
+1 MHz     10.71      8.72             +1.99      17.69       18.60             -0.91
+10 MHz    21.17      19.15            +2.02      13.96       11.57             +2.39
+100 MHz   38.50      36.98            +1.52      29.85       27.59             +2.26
+125 MHz   39.62      38.37            +1.25      31.65       29.43             +2.22
 ========= ========== ================ ========== =========== ================= ==========
 
-The model holds within 0.9 dB at every point but one, 1 MHz at 10 mA, where it reads 1.8 dB too little
-rejection. That point lies below the 10 mA crossover (2.2 MHz at tt in the ``psrr`` bench on the same
-schematics), where the loop still has gain and the model has neither the ladder's feed-forward lead on FB nor
-the pole of the amplifier's mirror. From 10 to 125 MHz the output is set by PG's tracking, the pull through the
-pass Cgd, C_vin,out and Rz. The model without these paths, run through the same records on this circuit, read
-4.7 to 13.0 dB too much rejection at 10 and 100 MHz, and 6.6 dB too little at 1 MHz and 10 mA, where Rz adds
-loop gain. At 125 MHz and 10 mA the model gives 31.7 dB against 31.5 dB on transistors, so a system simulation
-can take the ripple at that frequency from the model. The ripple row itself is still judged on transistors
-only.
+Up to 100 kHz the model holds within 0.6 dB. From 1 to 125 MHz it reads 1.2 to 2.4 dB more rejection than the
+transistors, except at 1 MHz and 10 mA, where it reads 0.9 dB less. Those points lie near the crossover (about 0.4
+MHz at 2 mA and 2.2 MHz at 10 mA at tt), where the model has neither the ladder's feed-forward lead on FB nor the
+pole of the amplifier's mirror, and above it, where the output is set by PG's tracking, the pull through the pass
+Cgd, C_vin,out and Rz, each fitted at one frequency. The same records on the schematic core with the zero resistor
+of l=9 (the earlier form of this section) agreed within 0.9 dB at every point but 1 MHz and 10 mA (1.8 dB); on the
+extracted core the fit is looser above 1 MHz, and its cause was not traced. The model without the paths above the
+PG pole read 4.7 to 13.0 dB too much rejection at 10 and 100 MHz on that schematic core. At 125 MHz and 10 mA the
+model gives 31.7 dB against 29.4 dB on transistors, so ripple taken from the model at that frequency is about 1.3
+times too small; the ripple row itself is judged on transistors only.
 
 Output over the codes
 ~~~~~~~~~~~~~~~~~~~~~
@@ -249,44 +254,43 @@ Every code settled to its ``static_vout`` within 0.1 mV in 20 us.
 ==== =================== ==================== ========================= ===============
 Code model, half low (V) model, half high (V) transistors, half low (V) difference (mV)
 ==== =================== ==================== ========================= ===============
-0    1.3619              1.3607               1.3601                    +1.76
-1    1.3643              1.3631
-2    1.3668              1.3656
-3    1.3692              1.3680
-4    1.3717              1.3705
-5    1.3742              1.3729
-6    1.3767              1.3754
-7    1.3792              1.3779
-8    1.3817              1.3804               1.3798                    +1.86
-9    1.3842              1.3829
-10   1.3867              1.3855
-11   1.3892              1.3880
-12   1.3918              1.3905
-13   1.3943              1.3931
-14   1.3969              1.3956
-15   1.3995              1.3982
-16   1.4021              1.4008               1.4001                    +1.96
-17   1.4046              1.4033
-18   1.4072              1.4059
-19   1.4099              1.4085
-20   1.4125              1.4112
-21   1.4151              1.4138
-22   1.4177              1.4164
-23   1.4204              1.4191
-24   1.4230              1.4217               1.4210                    +2.08
-25   1.4257              1.4244
-26   1.4284              1.4270
-27   1.4311              1.4297
-28   1.4338              1.4324
-29   1.4365              1.4351
-30   1.4392              1.4378
-31   1.4419              1.4406               1.4398                    +2.17
+0    1.3616              1.3604               1.3600                    +1.69
+1    1.3641              1.3629
+2    1.3665              1.3653
+3    1.3690              1.3678
+4    1.3715              1.3702
+5    1.3739              1.3727
+6    1.3764              1.3752
+7    1.3789              1.3777
+8    1.3814              1.3802               1.3797                    +1.78
+9    1.3839              1.3827
+10   1.3865              1.3852
+11   1.3890              1.3877
+12   1.3915              1.3903
+13   1.3941              1.3928
+14   1.3967              1.3954
+15   1.3992              1.3979
+16   1.4018              1.4005               1.3999                    +1.88
+17   1.4044              1.4031
+18   1.4070              1.4057
+19   1.4096              1.4083
+20   1.4122              1.4109
+21   1.4148              1.4135
+22   1.4175              1.4162
+23   1.4201              1.4188
+24   1.4228              1.4215               1.4208                    +1.98
+25   1.4254              1.4241
+26   1.4281              1.4268
+27   1.4308              1.4295
+28   1.4335              1.4322
+29   1.4362              1.4349
+30   1.4389              1.4376
+31   1.4417              1.4403               1.4396                    +2.08
 ==== =================== ==================== ========================= ===============
 
-The model reads 1.8 to 2.2 mV high at every code. The extraction itself agrees with the whole regulator at
-its two loads (code 16: 1.4052 V and 1.3968 V both in the extraction deck and on transistors), so the
-difference comes from
-interpolating the load regulation linearly between 2 and 10 mA. The load-following tail only grows above about
-2 mA, so the output at 5 mA is not on the straight line between the two loads. An extraction point at 5 mA
-would remove it, and it has not been added. The mean step over codes 0 to 31 is 2.582 mV in the model and
-2.568 mV on transistors. The half step was not simulated on transistors here.
+The model reads 1.7 to 2.1 mV high at every code. The extraction itself agrees with the whole regulator at its two
+loads (code 16: 1.4049 V and 1.3967 V in the extraction deck, 1.4047 V and 1.3966 V on transistors in the reference
+deck), so the difference comes from interpolating the load regulation linearly between 2 and 10 mA. The
+load-following tail only grows above about 2 mA, so the output at 5 mA is not on the straight line between the two
+loads. An extraction point at 5 mA would remove it, and it has not been added. The mean step over codes 0 to 31 is
+2.581 mV in the model and 2.568 mV on transistors. The half step was not simulated on transistors here.
