@@ -119,7 +119,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit 3912f9c
+The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit dd003b1
 (``.ci/run`` on a clean clone, 2026-12-25, verdict SIGNOFF PASS), regrouped by ``make datasheet-table``
 (tools/datasheet_table.py). Min and max are taken over the five sign-off corners: tt (1.80 V, 27 C, typical
 passives), ss_cold and ss_hot (ss, 1.71 V, -40 C with low resistor and capacitor values and 125 C with high ones),

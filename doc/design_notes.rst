@@ -244,7 +244,7 @@ Phase margin and noise at the five corners
   with temperature than before, not less. With l=9 and no extra tail the schematic spread was 2.6 times at 2 mA
   (219 to 562 kHz) and 4.3 times at 10 mA (1.02 to 4.37 MHz), against the 1.5 times that was aimed at, which the
   design does not meet. The rows no longer depend on it, because the margin at the wide end is set by the zero and
-  not by the crossover. In the CI run of commit 3912f9c (extracted core, double injection, tools/crossover_table.py
+  not by the crossover. In the CI run of commit dd003b1 (extracted core, double injection, tools/crossover_table.py
   in the CI log) the crossover spread 2.41 times at 2 mA (250.9 kHz at ss_hot, 125 C, 1.71 V to 604.8 kHz at
   ff_cold, -40 C, 1.98 V) and 4.36 times at 10 mA (0.997 MHz at ss_hot, 125 C, 1.71 V to 4.35 MHz at ff_hot, -40 C,
   1.98 V), against the 1.5 times aimed at. The least margin was 53.4 degrees at 2 mA (ff_cold, -40 C, 1.98 V) and

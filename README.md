@@ -38,7 +38,7 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 ## Results
 
 The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-25,
-`.ci/run` on a clean clone with an empty HOME, of commit 3912f9c; the Netlist column is added here. Every
+`.ci/run` on a clean clone with an empty HOME, of commit dd003b1; the Netlist column is added here. Every
 transistor row simulates the extracted matched core (capacitance only) with the bias cell, ladder and comparator as
 schematics, which are not drawn; signoff words the status "on the schematic" for that reason. The verdict of that
 run was SIGNOFF PASS, with the two stretch rows (rejection at 1 MHz and noise below 40 uV) printed as missed. The
@@ -153,23 +153,25 @@ which stands for the forced logic's outputs.
 
 Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread (or the bench's
 own command), timed from its deck being written to its last log line, and the seconds are summed over the
-bench's runs. They sum to 4085 s, 68 CPU-minutes against the budget of 150. The spec check of signoff/ldo.toml
-took 574 s of wall time on 8 cores, the faults 116 s, and the whole of `.ci/run` about 14 min. In
-signoff/ldo_core.toml the DRC took 91 s, LVS 17 s, extraction 15 s and the core's bench 23 s.
+bench's runs. They sum to 5785 s, 96 CPU-minutes against the budget of 150; the CI run of commit 3912f9c on the
+same machine, with the same circuit and figures, summed 4085 s, so the times vary by about 40% from run to run.
+The spec check of signoff/ldo.toml took 798 s of wall time on 8 cores, the faults 132 s, and the whole of
+`.ci/run` 18 min. In signoff/ldo_core.toml the DRC took 100 s, LVS 20 s, extraction 17 s and the core's bench
+25 s.
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| accuracy | 36 | 2256 | 63 |
-| startup | 40 | 541 | 14 |
-| ripple | 5 | 372 | 74 |
-| trim | 5 | 242 | 48 |
-| model | 5 | 205 | 41 |
-| loop | 40 | 169 | 4 |
-| psrr | 20 | 131 | 7 |
-| flow | 1 | 85 | 85 |
-| noise | 20 | 67 | 3 |
-| logic | 1 | 13 | 13 |
-| iq | 1 | 4 | 4 |
+| accuracy | 36 | 3349 | 93 |
+| startup | 40 | 713 | 18 |
+| ripple | 5 | 531 | 106 |
+| trim | 5 | 330 | 66 |
+| model | 5 | 250 | 50 |
+| loop | 40 | 222 | 6 |
+| psrr | 20 | 159 | 8 |
+| noise | 20 | 109 | 5 |
+| flow | 1 | 100 | 100 |
+| logic | 1 | 17 | 17 |
+| iq | 1 | 5 | 5 |
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
 are in doc/design_review.rst.
