@@ -275,6 +275,41 @@ Phase margin and noise at the five corners
   ff_hot    125    1.98   286.9             70.62        1746              92.44
   ========= ====== ====== ================= ============ ================= ==============
 
+Stretch rows at the five corners
+  The two stretch rows, noise at most 40 uV and rejection at 1 MHz and 10 mA at least 20 dB, miss at the hot end in
+  the CI run of commit dd003b1 (extracted core): 53.4 uV and 12.66 dB at ss_cold, 125 C, 1.71 V. At 125 C the 10 mA
+  crossover is 1.0 to 1.7 MHz, so at 1 MHz the loop has almost no gain left, and the diode and sink noise, mirrored
+  200 times to the pass device, is cut least there. The attempts at noise are the second and third above and the
+  zero resistor, which took the hot noise from 66.5 to 53.0 uV on the schematic. Meeting either row would need
+  about twice the hot crossover, while at -40 C the 10 mA crossover already reaches 4.35 MHz, about a third of the
+  PG pole (11.7 MHz at tt), and the gain margin there is 11.6 dB (ff_hot, -40 C, 1.98 V). No fix was taken; both
+  rows stay printed as missed and stand in signoff/pending. The figures of that run at each combination:
+
+  ========= ====== ====== =========== ========================
+  Corner    T, C   VIN, V noise, uV   rejection 1 MHz, dB
+  ========= ====== ====== =========== ========================
+  tt        -40    1.71   33.7        18.42
+  tt        -40    1.98   31.8        23.35
+  tt        125    1.71   50.6        13.60
+  tt        125    1.98   50.4        18.41
+  ss_cold   -40    1.71   35.4        17.39
+  ss_cold   -40    1.98   32.7        22.26
+  ss_cold   125    1.71   53.4        12.66
+  ss_cold   125    1.98   52.5        17.50
+  ss_hot    -40    1.71   34.6        18.07
+  ss_hot    -40    1.98   32.2        24.08
+  ss_hot    125    1.71   51.6        13.51
+  ss_hot    125    1.98   51.2        18.78
+  ff_cold   -40    1.71   32.4        19.23
+  ff_cold   -40    1.98   31.1        22.91
+  ff_cold   125    1.71   50.0        13.52
+  ff_cold   125    1.98   49.7        17.96
+  ff_hot    -40    1.71   31.7        20.14
+  ff_hot    -40    1.98   30.6        25.03
+  ff_hot    125    1.71   48.4        14.40
+  ff_hot    125    1.98   48.6        19.28
+  ========= ====== ====== =========== ========================
+
 Rejection at ss_cold with low passives
   With low resistance and capacitance the filter pole rose from 8.9 kHz to about 12 kHz, VFILT carried -3.1 dB of
   the input at 10 kHz, and the amplifier's own VFILT path held the 10 mA rejection at 38.4 dB at ss_cold, -40 C

@@ -49,9 +49,11 @@ rejection, phase-margin, noise and start-up rows sweep -40 and 125 C and 1.71 an
 case names the combination. The accuracy rows are 12 mismatch samples at tt, ss_cold and ff_hot; each sample is
 trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply, temperature and load. The
 crossings that the corners and sweeps leave out (sf, fs, and typical passives at 27 C) meet every row
-(doc/crossings.rst). signoff/pending holds one row of the project's own: the specification puts the supply filter's
-pole near 8 kHz, and it is built at 4.47 kHz at tt (3.5 to 5.9 kHz over the passives) so that the 10 mA rejection
-holds at ss_cold, -40 C and 1.71 V.
+(doc/crossings.rst). signoff/pending holds four rows of the project's own, none of which changes the verdict: the
+supply filter's pole, which the specification puts near 8 kHz and which is built at 4.47 kHz at tt (3.5 to 5.9 kHz
+over the passives, from the model bench with the schematic filter in the same run) so that the 10 mA rejection
+holds at ss_cold, -40 C and 1.71 V; the two stretch rows above with their best figures; and the layout of the whole
+macro, since the bias cell, ladder and comparator are not drawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
