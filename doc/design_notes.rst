@@ -244,7 +244,7 @@ Phase margin and noise at the five corners
   with temperature than before, not less. With l=9 and no extra tail the schematic spread was 2.6 times at 2 mA
   (219 to 562 kHz) and 4.3 times at 10 mA (1.02 to 4.37 MHz), against the 1.5 times that was aimed at, which the
   design does not meet. The rows no longer depend on it, because the margin at the wide end is set by the zero and
-  not by the crossover. In the CI run of commit dd003b1 (extracted core, double injection, tools/crossover_table.py
+  not by the crossover. In the CI run of commit f0c7f63 (extracted core, double injection, tools/crossover_table.py
   in the CI log) the crossover spread 2.41 times at 2 mA (250.9 kHz at ss_hot, 125 C, 1.71 V to 604.8 kHz at
   ff_cold, -40 C, 1.98 V) and 4.36 times at 10 mA (0.997 MHz at ss_hot, 125 C, 1.71 V to 4.35 MHz at ff_hot, -40 C,
   1.98 V), against the 1.5 times aimed at. The least margin was 53.4 degrees at 2 mA (ff_cold, -40 C, 1.98 V) and
@@ -277,7 +277,7 @@ Phase margin and noise at the five corners
 
 Stretch rows at the five corners
   The two stretch rows, noise at most 40 uV and rejection at 1 MHz and 10 mA at least 20 dB, miss at the hot end in
-  the CI run of commit dd003b1 (extracted core): 53.4 uV and 12.66 dB at ss_cold, 125 C, 1.71 V. At 125 C the 10 mA
+  the CI run of commit f0c7f63 (extracted core): 53.4 uV and 12.66 dB at ss_cold, 125 C, 1.71 V. At 125 C the 10 mA
   crossover is 1.0 to 1.7 MHz, so at 1 MHz the loop has almost no gain left, and the diode and sink noise, mirrored
   200 times to the pass device, is cut least there. The attempts at noise are the second and third above and the
   zero resistor, which took the hot noise from 66.5 to 53.0 uV on the schematic. Meeting either row would need

@@ -123,7 +123,7 @@ names the bench, make target or run that shows the case; the figures are in the 
      - moderate
      - The ladder ratio gave 7.5 mV (the heads of the res_high_po pieces) and the amplifier's systematic offset
        2.5 mV. The top pieces are 0.39 um shorter and code 16 gives 1.4001 V at tt and 5 mA (schematic
-       operating point). In the CI run of commit dd003b1 (extracted core) the tt trim chose code 16 with 0.075 mV
+       operating point). In the CI run of commit f0c7f63 (extracted core) the tt trim chose code 16 with 0.075 mV
        of error.
      - ``trim`` bench at tt (vout_mid and the code), accuracy codes in the CI log.
    * - R4

@@ -182,7 +182,7 @@ code 16, benches/model/psrr_reference.sp). It prints ``psrr_10k_error_db``, the 
 both sides' values and the parameters. A parameter that can't be extracted, or a failed simulation, fails the
 run. It takes about 60 s a corner.
 
-The same bench at the five corners in the CI run of commit dd003b1 (schematic blocks with the extracted
+The same bench at the five corners in the CI run of commit f0c7f63 (schematic blocks with the extracted
 ldo_core):
 
 ========= ================== ======================= ================== ======================= ===========

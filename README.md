@@ -38,7 +38,7 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 ## Results
 
 The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-25,
-`.ci/run` on a clean clone with an empty HOME, of commit dd003b1; the Netlist column is added here. Every
+`.ci/run` on a clean clone with an empty HOME, of commit f0c7f63; the Netlist column is added here. Every
 transistor row simulates the extracted matched core (capacitance only) with the bias cell, ladder and comparator as
 schematics, which are not drawn; signoff words the status "on the schematic" for that reason. The verdict of that
 run was SIGNOFF PASS, with the two stretch rows (rejection at 1 MHz and noise below 40 uV) printed as missed. The
@@ -155,25 +155,25 @@ which stands for the forced logic's outputs.
 
 Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread (or the bench's
 own command), timed from its deck being written to its last log line, and the seconds are summed over the
-bench's runs. They sum to 5785 s, 96 CPU-minutes against the budget of 150; the CI run of commit 3912f9c on the
-same machine, with the same circuit and figures, summed 4085 s, so the times vary by about 40% from run to run.
-The spec check of signoff/ldo.toml took 798 s of wall time on 8 cores, the faults 132 s, and the whole of
-`.ci/run` 18 min. In signoff/ldo_core.toml the DRC took 100 s, LVS 20 s, extraction 17 s and the core's bench
-25 s.
+bench's runs. They sum to 4473 s, 75 CPU-minutes against the budget of 150. Earlier CI runs on the same machine,
+with the same circuit and figures, summed 4085 s (commit 3912f9c) and 5785 s (commit dd003b1), so the times vary
+by about 40% from run to run. The spec check of signoff/ldo.toml took 629 s of wall time on 8 cores, the faults
+106 s, and the whole of `.ci/run` 14 min. In signoff/ldo_core.toml the DRC took 87 s, LVS 15 s, extraction 14 s
+and the core's bench 20 s.
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| accuracy | 36 | 3349 | 93 |
-| startup | 40 | 713 | 18 |
-| ripple | 5 | 531 | 106 |
-| trim | 5 | 330 | 66 |
-| model | 5 | 250 | 50 |
-| loop | 40 | 222 | 6 |
-| psrr | 20 | 159 | 8 |
-| noise | 20 | 109 | 5 |
-| flow | 1 | 100 | 100 |
-| logic | 1 | 17 | 17 |
-| iq | 1 | 5 | 5 |
+| accuracy | 36 | 2322 | 65 |
+| startup | 40 | 683 | 17 |
+| ripple | 5 | 450 | 90 |
+| model | 5 | 261 | 52 |
+| loop | 40 | 215 | 5 |
+| trim | 5 | 180 | 36 |
+| psrr | 20 | 151 | 8 |
+| flow | 1 | 97 | 97 |
+| noise | 20 | 90 | 5 |
+| logic | 1 | 18 | 18 |
+| iq | 1 | 6 | 6 |
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
 are in doc/design_review.rst.
