@@ -6,6 +6,9 @@ supply rejection at 2 and 10 mA
 Ven en_src 0 dc {vdd}
 Ren en_src en 1k
 
+* current into VFILT for the amplifier's own supply path, VIN held
+Ifilt 0 xanalog.xcore.vfilt dc 0 ac 0
+
 .control
 * 2 mA
 alter rload = 700
@@ -25,6 +28,7 @@ let rejection = -db(v(vout)/v(vin))
 let filter = db(v(xanalog.xcore.vfilt)/v(vin))
 meas ac psrr_10k_2ma_db find rejection at=10e3
 meas ac vfilt_10k_2ma_db find filter at=10e3
+meas ac psrr_100_2ma_db find rejection at=100
 alter vsup ac = 0
 alter vinj ac = 1
 ac dec 20 100 100meg
@@ -32,6 +36,13 @@ let loop = mag(v(fb)/v(inn))
 let loop_db = db(loop)
 meas ac crossover_2ma_hz when loop=1 fall=1
 meas ac loop_10k_2ma_db find loop_db at=10e3
+alter vinj ac = 0
+alter ifilt ac = 1
+ac dec 10 100 100k
+let own = db(v(vout)/v(xanalog.xcore.vfilt))
+meas ac own_10k_2ma_db find own at=10e3
+meas ac own_100_2ma_db find own at=100
+alter ifilt ac = 0
 
 * 10 mA
 alter rload = 140
@@ -51,6 +62,7 @@ let rejection = -db(v(vout)/v(vin))
 let filter = db(v(xanalog.xcore.vfilt)/v(vin))
 meas ac psrr_10k_10ma_db find rejection at=10e3
 meas ac vfilt_10k_10ma_db find filter at=10e3
+meas ac psrr_100_10ma_db find rejection at=100
 meas ac psrr_1m_10ma_db find rejection at=1e6
 alter vsup ac = 0
 alter vinj ac = 1
@@ -59,5 +71,12 @@ let loop = mag(v(fb)/v(inn))
 let loop_db = db(loop)
 meas ac crossover_10ma_hz when loop=1 fall=1
 meas ac loop_10k_10ma_db find loop_db at=10e3
+alter vinj ac = 0
+alter ifilt ac = 1
+ac dec 10 100 100k
+let own = db(v(vout)/v(xanalog.xcore.vfilt))
+meas ac own_10k_10ma_db find own at=10e3
+meas ac own_100_10ma_db find own at=100
+alter ifilt ac = 0
 .endc
 .end

@@ -8,23 +8,35 @@ XEBI en_on enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XEBP en_on enb VFILT VFILT sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * input pair, wide for gm/Id near 20 at the 10 mA tail and for its 1/f noise
-XM1 mir INP tail VSS sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XM2 OUT INN tail VSS sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM1 d1 INP tail VSS sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM2 d2 INN tail VSS sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* mirror load, lvt and wide for headroom on VFILT, long L for gds and VFILT rejection
-* At ss_cold and 10 mA VFILT is near 1.39 V, and a narrower mirror leaves the pair's drain within 0.25 V of its
-* source, where the pair's gds carries VFILT ripple to the output.
-XM3 mir mir VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=160 L=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XM4 OUT mir VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=160 L=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* PMOS diodes and their copies, lvt for headroom on VFILT
+* L 2 um keeps the copies' gds low where VFILT - EA_OUT is only 0.38 V (ss_cold, 10 mA, 1.71 V). At 120/3 um
+* the mirror poles cost 9 degrees of margin at ff_hot, 10 mA, -40 C, 1.98 V.
+XM3 d1 d1 VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=80 L=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM4 d2 d2 VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=80 L=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM5 n7 d2 VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=80 L=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM6 OUT d1 VFILT VFILT sky130_fd_pr__pfet_01v8_lvt W=80 L=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* tail switch, wide so that it drops only millivolts at the 34 uA tail of 10 mA (tt)
+* NMOS mirror, each side half the sink over half of its limiter
+* Its diode then sits near EA_OUT's level, so the two PMOS copies see equal drains and VFILT cancels at OUT.
+* XD7 has two units fewer than XD8, so XM8 copies a few percent more at 10 mA. The load-following tail closes a
+* loop from OUT through the sink and the replica back into both sides, and this tilt keeps it negative;
+* with equal units it turned positive at 10 mA and the amplifier's output conductance went below zero.
+XM7 n7 n7 s7 VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM8 OUT n7 s8 VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XD7 s7 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=23 m=23
+XD8 s8 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=25 m=25
+
+* tail switch, wide so that it drops only millivolts at the 70 uA tail of 10 mA
 XSW tail en_on tail_on VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* fixed tail, two and a half bias units (about 5 uA)
-* The half unit buys 2.5 dB of 10 kHz rejection at 2 mA and 125 C for 2 degrees of margin at -40 C.
+* fixed tail, two and a half bias units (about 5 uA); the half is two units in series
 XT1 tail_on NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT2 tail_on NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT3 tail_on NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3 tail_on NBIAS th VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4 th NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load-following tail
 * Six bias units take the first 12 uA of the replica current, so the tail only grows above about 2 mA.
@@ -39,8 +51,8 @@ XTD NTRACK NTRACK VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.5
 * wider XTM leaves under 50 degrees at 10 mA and takes the tail out of saturation at ss_cold.
 XTM tail_on NTRACK VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* output parked on NBIAS while disabled, near the sink threshold
-XPK OUT enb NBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output parked at VSS while disabled, so the sink is off when EN rises
+XPK OUT enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * C_EA, dominant pole, 46 stacked MIM pairs (about 163 pF)
 * The kit's nfet shows only its overlap capacitance in ngspice AC, so C_EA is MIM. The drawn array adds

@@ -1,17 +1,11 @@
 * amplifier supply filter
 .subckt ldo_supply_filter VIN VSS VFILT
 
-* about 1.8 MOhm and 20 pF on the follower gate, pole near 4.5 kHz
-* Eight bars, not four: with low passives the four-bar pole (8.9 kHz at tt) rose to 12 kHz, and the
-* amplifier's own VFILT path held the 10 mA rejection at 38.4 dB there.
+* about 0.9 MOhm and 20 pF on the follower gate, pole near 8 kHz
 XR1 VIN g1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
 XR2 g1 g2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
 XR3 g2 g3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-XR4 g3 g4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-XR5 g4 g5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-XR6 g5 g6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-XR7 g6 g7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-XR8 g7 gate VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+XR4 g3 gate VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
 XCG gate VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 mult=4 m=4
 
 * native follower, wide for a small overdrive at the 25 uA amplifier peak

@@ -339,6 +339,39 @@ def test_rise_time_never_reached():
         measure.rise_time(time, 0.2 * np.ones_like(time), 0.5, 0)
 
 
+def test_largest_fall_monotonic_rise():
+    time = np.linspace(0, 100e-6, 1001)
+    value = delayed_exponential(time, 10e-6, 10e-6, 1.4)
+    assert measure.largest_fall(time, value, 10e-6) == 0.0
+
+
+def test_largest_fall_dip_after_a_jump():
+    # 0.9 V within 1 us, back to 0.6 V, then the rise to 1.4 V: the fall is 0.3 V
+    time = np.linspace(0, 100e-6, 10001)
+    value = np.interp(time, [0, 1e-6, 8e-6, 60e-6, 100e-6], [0, 0.9, 0.6, 1.4, 1.4])
+    assert measure.largest_fall(time, value, 0) == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.5), (0.5, 0.2)])
+def test_largest_fall_takes_the_deeper_of_two_dips(first, second):
+    time = np.linspace(0, 100e-6, 10001)
+    value = np.interp(time, [0, 10e-6, 20e-6, 30e-6, 40e-6, 50e-6, 100e-6],
+                      [0, 1.0, 1.0 - first, 1.2, 1.2 - second, 1.4, 1.4])
+    assert measure.largest_fall(time, value, 0) == pytest.approx(max(first, second), abs=1e-9)
+
+
+def test_largest_fall_ignores_before_start():
+    time = np.linspace(0, 100e-6, 10001)
+    value = np.interp(time, [0, 5e-6, 10e-6, 60e-6, 100e-6], [0, 0.8, 0.0, 1.4, 1.4])
+    assert measure.largest_fall(time, value, 10e-6) == 0.0
+
+
+def test_largest_fall_start_after_record():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError, match="after the record"):
+        measure.largest_fall(time, np.ones_like(time), 20e-6)
+
+
 # Command line
 
 def test_cli_loop(tmp_path):
@@ -370,6 +403,7 @@ def test_cli_startup(tmp_path):
     assert result.returncode == 0, result.stderr
     tau = 10e-6
     assert figures["startup_us"] == pytest.approx(20 + 1e6 * tau * math.log(100), rel=0.01)
+    assert figures["fall_mv"] == 0.0
     assert figures["dead_us"] == pytest.approx(20 + 1e6 * tau * math.log(10 / 9), rel=0.01)
     assert figures["slew_us"] == pytest.approx(1e6 * tau * math.log(9), rel=0.01)
 

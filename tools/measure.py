@@ -175,6 +175,15 @@ def rise_time(time, value, level, start):
     return max(crossing, start) - start
 
 
+def largest_fall(time, value, start):
+    """Largest drop of `value` below its own running maximum after `start` (0 for a monotonic rise)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    check_record(time, start)
+    after = value[time >= start]
+    return float(np.max(np.maximum.accumulate(after) - after))
+
+
 NOISE_GROUPS = {
     "xdrive.xd": "diode",
     "xdrive.xs": "sink",
@@ -316,6 +325,7 @@ def main(argv):
             print(f"startup_us = {settle_time(time, vout, start, 0.01) * 1e6:.4g}")
             print(f"dead_us = {low * 1e6:.4g}")
             print(f"slew_us = {(high - low) * 1e6:.4g}")
+            print(f"fall_mv = {largest_fall(time, vout, start) * 1e3:.4g}")
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
