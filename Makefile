@@ -64,6 +64,7 @@ test: rtl unit logic-smoke layout
 	$(SIGNOFF) run signoff/ldo_core.toml 2>&1 | tee build/signoff_core.log
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_run.log
 	$(PYTHON) tools/crossover_table.py build/signoff/ldo/spec
+	$(PYTHON) tools/psrr_table.py build/signoff/ldo/spec
 	$(PYTHON) tools/bench_times.py build/signoff/ldo
 	@echo "--- signoff/pending"
 	@cat signoff/pending
