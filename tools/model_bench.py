@@ -404,8 +404,6 @@ def extract(folder, header, netlist, vdd):
         extracted = core_parameters(folder, tag, load)
         # filter and capacitors are load-independent; the 10 mA values are kept
         values.update(extracted)
-        values[f"pass_gm_{tag}_s"], values[f"pass_gds_op_{tag}_s"] = require(
-            core, [f"pass_gm_{tag}_s", f"pass_gds_op_{tag}_s"], "core")
     # the zero resistor is read at 2 mA, where the amplifier's tail does not follow EA_OUT through the replica
     values["ea_zero_ohm"] = values["ea_zero_2ma_ohm"]
 
@@ -484,7 +482,7 @@ def main():
         for tag in LOADS:
             print(f"model_psrr_10k_{tag}_db = {model[tag]:.4g}")
             print(f"transistor_psrr_10k_{tag}_db = {transistor[tag]:.4g}")
-        kinds = (("pass_gm", "s"), ("ea_input_cap", "f"), ("ea_zero", "ohm"))
+        kinds = (("ea_input_cap", "f"), ("ea_zero", "ohm"))
         references = [f"{kind}_{tag}_{unit}" for kind, unit in kinds for tag in LOADS]
         for name in NAMED_PARAMETERS + references:
             print(f"{name} = {values[name]:.6g}")

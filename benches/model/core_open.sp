@@ -2,6 +2,7 @@ model extraction: filter, amplifier, drive, pass and output capacitor with the l
 * The loop is closed at DC through Lloop, so every block sits at its own operating point with its next stage
 * attached. EA_OUT and VOUT are held at AC ground through 1 F and a probe source each; an AC source in one of
 * those probes, on INN or on the supply measures one block port at a time.
+* The probes reach EA_OUT and VFILT inside ldo_core, so a drawn core is measured with its extracted wiring.
 .include benches/bench_code.spice
 
 * supply through the package and grid
@@ -17,11 +18,7 @@ Ibias vin ibias dc 2u
 Rbias vin ibias 20meg
 
 Xbias vin 0 en ibias vref vref_ss nbias 0 nbias_cmp ldo_bias
-Xfilt vin 0 vfilt ldo_supply_filter
-Xamp vfilt 0 vref_ss inn ea_out nbias ntrack en ldo_error_amp
-Xdrive vin 0 ea_out pg en nbias ntrack ldo_gate_drive
-Xpass vin pg vout ldo_pass
-Xcout vout 0 ldo_output_cap
+Xcore vin 0 vout en nbias vref_ss inn ldo_core
 Xladder vout 0 vin fb half sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 ldo_ladder
 Xcode vin 0 half cmp_en cmp_clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
@@ -33,7 +30,7 @@ Cinn inn inn_ac 1
 Vinn inn_ac 0 dc 0 ac 0
 
 * port probes
-Cea ea_out ea_ac 1
+Cea xcore.ea_out ea_ac 1
 Vea ea_ac 0 dc 0 ac 0
 Cvo vout vo_ac 1
 Vvo vo_ac 0 dc 0 ac 0
@@ -43,26 +40,21 @@ Rload vout 0 700
 Cload vout 0 50p
 
 .control
-set pass = @m.xpass.xp.msky130_fd_pr__pfet_01v8
 foreach ma 2 10
   let rload = 1.4/($ma*1e-3)
   alter rload = rload
   op
   let vout_op = v(vout)
-  let ea_out_op = v(ea_out)
+  let ea_out_op = v(xcore.ea_out)
   let offset = 1.0 - v(inn)
-  let pass_gm = {$pass}[gm]
-  let pass_gds = {$pass}[gds]
   echo "vout_{$ma}ma_v = $&vout_op"
   echo "ea_out_{$ma}ma_v = $&ea_out_op"
   echo "ea_offset_{$ma}ma_v = $&offset"
-  echo "pass_gm_{$ma}ma_s = $&pass_gm"
-  echo "pass_gds_op_{$ma}ma_s = $&pass_gds"
 
   * supply: filter, the amplifier's own VFILT path, and the drive's feed-through
   alter vsup ac = 1
   ac dec 20 100 200meg
-  wrdata core_supply_{$ma}ma.dat v(vin) v(vfilt) i(vea) i(vvo)
+  wrdata core_supply_{$ma}ma.dat v(vin) v(xcore.vfilt) i(vea) i(vvo)
   alter vsup ac = 0
 
   * amplifier input
@@ -74,7 +66,7 @@ foreach ma 2 10
   * EA_OUT driven: amplifier output admittance and the drive's transconductance
   alter vea ac = 1
   ac dec 20 100 200meg
-  wrdata core_ea_{$ma}ma.dat v(ea_out) i(vea) i(vvo)
+  wrdata core_ea_{$ma}ma.dat v(xcore.ea_out) i(vea) i(vvo)
   alter vea ac = 0
 
   * VOUT driven: output admittance
