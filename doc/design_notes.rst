@@ -379,3 +379,82 @@ Trim bench time
   at tt takes about 85 s instead of 119 s. A 1 MHz sine in place of the pulse took 35 s, but a tester clock
   has edges, so the pulse stays. Codes, the trimmed and untrimmed figures and the code-16 check are unchanged at
   tt, ss_cold and ff_hot, and the trim error moves by at most 2 uV.
+
+Amplifier following its own supply
+  The five-corner core met every row, but its rejection below the filter pole was the amplifier's own supply
+  path. With a current injected into VFILT and VIN held, VOUT/VFILT at 10 kHz was -36.4 to -39.9 dB over the
+  40 combinations of the extracted core of commit c52640b, and the rejection at 100 Hz equalled it (36.4 to
+  40.1 dB). In the 5T form the diode node of the PMOS mirror follows VFILT, so the diode-side pair device sees
+  every VFILT step on its drain and the imbalance is copied to the output. EA_OUT moved with VFILT about 1:1 in
+  open loop, while the sink that it drives is referred to VSS, so VFILT was rejected only by the amplifier's
+  gain. The eight-bar filter had been compensating for that.
+
+  The amplifier is now the current-mirror OTA proper. Each pair device has its own PMOS diode (XM3, XM4), XM6
+  copies the INP side to OUT and XM5 copies the INN side into an NMOS mirror (XM7, XM8) that pulls OUT down.
+  OUT then sees VFILT only through XM5 and XM6, whose steps cancel when both copies sit at the same
+  drain-source voltage. XM7 is therefore half the sink (8/4 um) over half of its limiter (25 units of the
+  limiter's 2/2 um on NBIAS), which puts its diode within 15 mV of EA_OUT at 10 mA. The cancellation turned out
+  to be sensitive to that level. With 80/2 um copies at ss_cold, 10 mA and 1.71 V (schematic):
+
+  ================= ================ =========================================
+  XM7 and XM8 W, um n7 - EA_OUT, mV  VOUT/VFILT at 10 kHz, -40 / 125 C, dB
+  ================= ================ =========================================
+  6                 +47              -58.0 / -45.8
+  8                 -15              -60.4 / -64.9
+  11                -53              -54.5 / -52.1
+  ================= ================ =========================================
+
+  Where VFILT - EA_OUT is smallest (0.38 V at ss_cold, 10 mA, 1.71 V) the copies sit close to saturation and
+  their gds changes fast with the drain voltage, so longer and wider copies help. At the same point, with XM7
+  and XM8 at 8/4 um and equal limiter units:
+
+  ================ =========================================
+  PMOS W/L, um     VOUT/VFILT at 10 kHz, -40 / 125 C, dB
+  ================ =========================================
+  20/1             -51.6 / -53.0
+  40/1             -53.7 / -55.8
+  40/2             -56.6 / -61.9
+  60/1.5           -57.9 / -61.3
+  80/2             -60.4 / -64.9
+  160/2            -61.2 / -64.4
+  120/3            -62.7 / -68.0
+  160/4            -63.8 / -69.4
+  ================ =========================================
+
+  The mirror poles set the upper end (see the next two notes), so the copies are 80/2 um.
+
+Amplifier output conductance below zero at 10 mA
+  With equal limiter units under XM7 and XM8 the loop bench stopped at 14 of its 40 points, all at 10 mA, with
+  "loop gain: positive feedback at the lowest frequency". The loop gain read -6200 at 100 Hz and turned toward
+  -90 degrees above 1 kHz, the mark of a right-half-plane pole at EA_OUT. The load-following tail closes a second
+  loop: EA_OUT raises the sink current, PG falls, the replica's current and the tail grow, and the extra tail
+  current reaches OUT through both halves of the OTA. With the two paths' gains equal it cancels, but where the
+  NMOS diode sat a few millivolts above EA_OUT the INP path won, and against the OTA's very small output
+  conductance that was enough to make the net conductance negative. The closed loop still settled, but only
+  because the main loop gain was large. XD7 now has 23 units and XD8 25, so XM8 copies a few percent more and the
+  tail loop is always negative, with margin for the mirrors' mismatch. The offset that this adds is small
+  against the trim range. The model bench reads the amplifier's offset at tt as 0.74 mV at 2 mA and 1.57 mV at
+  10 mA. The own path improved as well, to -66.0 dB at ss_cold, 10 mA, -40 C and 1.71 V.
+
+Mirror poles against the margin
+  With 120/3 um copies and the tilted limiter the 10 mA margin fell to 47.6 degrees at ff_hot, -40 C and 1.98 V,
+  where the crossover is widest (about 5 MHz). With 80/2 um it is 56.3 degrees, and the own path is still at most
+  -65 dB at every combination on the schematic. XD7 at 21 units (more tilt) cost another 3.8 degrees with the
+  120/3 um copies.
+
+Supply filter back near 8 kHz
+  Once the amplifier rejects its own supply the filter is no longer in the rejection's path below its pole, so it
+  has four res_xhigh_po bars again (about 0.9 MOhm on 20 pF). The model bench reads the pole at 8.93 kHz at tt,
+  11.85 kHz with low passives and 6.94 kHz with high ones (schematic). On the schematic the rejection at 10 kHz
+  and 10 mA is at least 52.1 dB at every combination (41.7 dB on the extracted 5T core), and the 2 mA row, which
+  the loop gain and the pass device's feed-through set, is at least 41.0 dB (39.3 dB before).
+
+Start-up jump from the parked output
+  EA_OUT was parked on NBIAS while disabled, near the sink's threshold. The sink is four times the bias diode's
+  W/L, so it conducted about 7 uA as soon as EN rose, and the pass device put 200 times that into the load before
+  the soft start had begun. At tt and 2 mA VOUT jumped to 0.92 to 0.95 V within 1 us, fell back to 0.53 to 0.63 V
+  and only then followed the soft start. EA_OUT is now parked at VSS, so the sink is off at enable. The output
+  stays at zero while VREF_SS rises past the pair's threshold and the 5 uA tail charges C_EA up to the sink's
+  threshold (20 to 43 us, the bench's dead time), then catches up with the soft start. The start-up bench prints
+  the largest fall of VOUT below its own running maximum after EN (fall_mv). On the schematic it was at most
+  16 mV (ss_cold, 2 mA, -40 C, 1.98 V), where it had been 387 to 621 mV, and the start-up time at most 105.7 us.

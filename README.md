@@ -2,7 +2,7 @@
 
 This is a linear regulator hard macro on SKY130 that gives a PLL and its clock tree a quiet 1.40 V rail from the
 noisy 1.8 V core supply (1.71 to 1.98 V, 2 to 10 mA, -40 to 125 C). Its error amplifier does not run from the
-input: it runs from VFILT, the source of a native nfet_03v3_nvt follower whose gate sits on a 1.8 MOhm, 20 pF RC
+input: it runs from VFILT, the source of a native nfet_03v3_nvt follower whose gate sits on a 0.9 MOhm, 20 pF RC
 taken from VIN. The amplifier drives an NMOS sink into a diode-connected PMOS on VIN, and the pass device mirrors
 that diode 200:1, so supply noise moves the pass gate together with its source. A 5-bit ladder with half-step
 taps, a preamplified StrongARM comparator and a SystemVerilog successive-approximation search trim the output to
@@ -11,7 +11,7 @@ a tester-applied 1.400 V at 27 C, 1.8 V and 5 mA.
 ## Block diagram
 
 ```
-VIN ─┬─ RC 1.8 MOhm / 20 pF ── native follower ── VFILT ── error amplifier supply
+VIN ─┬─ RC 0.9 MOhm / 20 pF ── native follower ── VFILT ── error amplifier supply
      ├─ diode PMOS ── PG ── pass (200 units) ── VOUT ──┬── 300 pF MIM
      │       │   └─ replica ── NTRACK (load-following amplifier tail)   ├── ladder ── FB ── amplifier (-)
      │      sink NMOS ── EA_OUT ── error amplifier, 640 Ohm + C_EA 163 pF  └── comparator (-)
@@ -23,8 +23,8 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 | Block | File | Contents |
 |---|---|---|
 | ldo_bias | cells/ldo_bias.spice | bench-current diode (NBIAS), gated comparator bias, soft start on the reference |
-| ldo_supply_filter | cells/ldo_supply_filter.spice | res_xhigh_po and cap_mim_m3_1 RC (pole near 4.5 kHz), native follower |
-| ldo_error_amp | cells/ldo_error_amp.spice | NMOS-input current-mirror OTA, lvt mirror, fixed and load-following tail, C_EA behind a zero resistor |
+| ldo_supply_filter | cells/ldo_supply_filter.spice | res_xhigh_po and cap_mim_m3_1 RC (pole near 8.9 kHz at tt), native follower |
+| ldo_error_amp | cells/ldo_error_amp.spice | NMOS-input current-mirror OTA (a PMOS diode on each side, both copied to the output, one through an NMOS mirror at EA_OUT's level), fixed and load-following tail, C_EA behind a zero resistor |
 | ldo_gate_drive | cells/ldo_gate_drive.spice | sink, diode, filtered current limit, enable, tracking replica |
 | ldo_pass | cells/ldo_pass.spice | 200 units of pfet_01v8, W 22.5 um, L 0.35 um |
 | ldo_output_cap | cells/ldo_output_cap.spice | 300 pF of stacked MIM |
