@@ -661,7 +661,7 @@ proc core_caps {} {
 namespace eval filter {
     # devices
     variable res_length 30
-    variable res_segments 8
+    variable res_segments 4
     variable gate_cap_w 50
     variable gate_cap_l 50
     variable gate_cap_columns 2
@@ -1081,22 +1081,31 @@ proc amp::finish {trunk_x south ring_key west east inset width height} {
     return [list $width $height]
 }
 
-# A matched pair as one row: units of A and B in centroid order between two dummies on the
-# dummy net. Each side is {name gate source drain}.
-proc amp::matched_row {prefix model total_w finger_w l nf dummy side_a side_b} {
+# Units in the given order between two dummies on the dummy net. sides maps each key of the order
+# to {name gate source drain}. Single-finger units in the right half of the row are turned, so that
+# the row is mirrored about its centre.
+proc amp::interleaved_row {prefix model finger_w l nf dummy order sides} {
     set row [list [list ${prefix}_dummy_l $model $finger_w $l 1 $dummy [list $dummy $dummy]]]
+    set middle [expr {[llength $order] / 2.0}]
     set k 0
-    foreach side [amp::centroid [expr {$total_w / ($finger_w * $nf)}]] {
-        if {$side eq "A"} {
-            lassign $side_a name gate source drain
-        } else {
-            lassign $side_b name gate source drain
+    foreach key $order {
+        lassign [dict get $sides $key] name gate source drain
+        set strips [amp::strips $nf $source $drain]
+        if {$nf % 2 && $k >= $middle} {
+            set strips [lreverse $strips]
         }
-        lappend row [list ${name}_$k $model $finger_w $l $nf $gate [amp::strips $nf $source $drain]]
+        lappend row [list ${prefix}_${name}_$k $model $finger_w $l $nf $gate $strips]
         incr k
     }
     lappend row [list ${prefix}_dummy_r $model $finger_w $l 1 $dummy [list $dummy $dummy]]
     return $row
+}
+
+# A matched pair as one row in centroid order. Each side is {name gate source drain}.
+proc amp::matched_row {prefix model total_w finger_w l nf dummy side_a side_b} {
+    set order [amp::centroid [expr {$total_w / ($finger_w * $nf)}]]
+    return [amp::interleaved_row $prefix $model $finger_w $l $nf $dummy $order \
+        [dict create A $side_a B $side_b]]
 }
 
 # Tie a ring's bottom side at x to a track.
@@ -1115,10 +1124,14 @@ proc core_amp {} {
     set pair_l 2
     set pair_finger_w 20
     set pair_nf 2
-    set mirror_w 160
+    set load_w 80
+    set load_l 2
+    set load_finger_w 20
+    set mirror_w 8
     set mirror_l 4
-    set mirror_finger_w 20
-    set mirror_nf 4
+    set mirror_finger_w 4
+    set xd7_units 23
+    set xd8_units 25
     set unit_w 2
     set unit_l 2
     set tail_units 2
@@ -1138,25 +1151,26 @@ proc core_amp {} {
     set lvt sky130_fd_pr__pfet_01v8_lvt
     set x0 4.0
     set inset $amp::ring_inset
+    set pitch $amp::track_pitch
 
     part core_amp
     amp::reset
 
-    # Bias array, with the tail's half unit at the end of the tail group
-    set units [lrepeat [expr {$xtm_w / $unit_w}] M]
-    set flank {}
-    foreach {kind count} [list D [expr {$xtd_w / $unit_w}] T $tail_units H 1 S $track_units] {
-        set flank [concat $flank [lrepeat $count $kind]]
-    }
-    set side 0
-    foreach kind $flank {
-        if {$side} {
-            lappend units $kind
+    # Bias array
+    # XTM is at the centre and each group goes to the side with fewer units. The tail's series
+    # pair (XT3 over XT4) is one group, so the two stand side by side and th stays short.
+    set left {}
+    set right {}
+    set groups [concat [lrepeat [expr {$xtd_w / $unit_w}] D] [lrepeat $tail_units T] {{T3 T4}} \
+        [lrepeat $track_units S]]
+    foreach group $groups {
+        if {[llength $left] <= [llength $right]} {
+            set left [concat [lreverse $group] $left]
         } else {
-            set units [linsert $units 0 $kind]
+            set right [concat $right $group]
         }
-        set side [expr {!$side}]
     }
+    set units [concat $left [lrepeat [expr {$xtm_w / $unit_w}] M] $right]
     set row [list [list bias_dummy_l $nfet $unit_w $unit_l 1 VSS {VSS VSS}]]
     set k 0
     foreach kind $units {
@@ -1164,58 +1178,102 @@ proc core_amp {} {
             M {lappend row [list xtm_$k $nfet $unit_w $unit_l 1 NTRACK {VSS tail_on}]}
             D {lappend row [list xtd_$k $nfet $unit_w $unit_l 1 NTRACK {VSS NTRACK}]}
             T {lappend row [list xt_$k $nfet $unit_w $unit_l 1 NBIAS {VSS tail_on}]}
-            H {lappend row [list xt_$k $nfet [expr {$unit_w / 2.0}] $unit_l 1 NBIAS {VSS tail_on}]}
+            T3 {lappend row [list xt_$k $nfet $unit_w $unit_l 1 NBIAS {th tail_on}]}
+            T4 {lappend row [list xt_$k $nfet $unit_w $unit_l 1 NBIAS {VSS th}]}
             S {lappend row [list xs_$k $nfet $unit_w $unit_l 1 NBIAS {VSS NTRACK}]}
         }
         incr k
     }
     lappend row [list bias_dummy_r $nfet $unit_w $unit_l 1 VSS {VSS VSS}]
-    set below {VSS NTRACK tail_on}
+    set below {VSS NTRACK tail_on th}
     set above {NBIAS NTRACK VSS}
-    set yrow [expr {$inset + 1.7 + 0.9 + ([llength $below] - 1) * $amp::track_pitch}]
+    set yrow [expr {$inset + 1.7 + 0.9 + ([llength $below] - 1) * $pitch}]
     set bias [amp::row bias $row $x0 $yrow $below $above]
+    set rows [list $bias]
 
-    # Input pair, tail switch and enable buffer nfets
+    # Degeneration units in two rows, the upper one the lower turned about the array's centre
+    # XD8 has two units more than XD7, so one pair of places next to the centre is split between
+    # them, which leaves both centroids a small fraction of a unit pitch off the centre.
+    set places [expr {($xd7_units + $xd8_units) / 2}]
+    if {$xd8_units - $xd7_units != 2 || $places % 4 != 0} {
+        error "core_amp: no degeneration pattern for $xd7_units and $xd8_units units"
+    }
+    set sides [dict create A {xd7 NBIAS VSS s7} B {xd8 NBIAS VSS s8}]
+    set below {VSS s7 s8}
+    set above {NBIAS VSS}
+    for {set r 0} {$r < 2} {incr r} {
+        set order {}
+        for {set i 0} {$i < $places} {incr i} {
+            set position [expr {$r ? $places - 1 - $i : $i}]
+            set key [expr {$position % 2 ? "B" : "A"}]
+            if {$r == 0 && $i == $places / 2} {
+                set key B
+            }
+            lappend order $key
+        }
+        set row [amp::interleaved_row degeneration$r $nfet $unit_w $unit_l 1 VSS $order $sides]
+        set yrow [expr {[lindex $rows end 5] + 0.8 + 0.9 + ([llength $below] - 1) * $pitch}]
+        lappend rows [amp::row degeneration$r $row $x0 $yrow $below $above 0.9 0.9 1]
+    }
+
+    # NMOS mirror in ABBA
+    set row [amp::matched_row mirror $nfet $mirror_w $mirror_finger_w $mirror_l 1 VSS \
+        {xm7 n7 s7 n7} {xm8 n7 s8 OUT}]
+    set below {s7 s8 n7 OUT VSS}
+    set above {n7 VSS}
+    set yrow [expr {[lindex $rows end 5] + 0.8 + 0.9 + ([llength $below] - 1) * $pitch}]
+    lappend rows [amp::row mirror $row $x0 $yrow $below $above 0.9 0.9 1]
+
+    # Input pair, tail switch, output park and enable buffer nfets
     set row [amp::matched_row pair $nfet $pair_w $pair_finger_w $pair_l $pair_nf VSS \
-        {xm1 INP tail mir} {xm2 INN tail OUT}]
+        {xm1 INP tail d1} {xm2 INN tail d2}]
     lappend row [list xsw $nfet $switch_w $switch_l 1 en_on {tail_on tail}]
-    lappend row [list xpk $nfet $park_w $park_l 1 enb {NBIAS OUT}]
+    lappend row [list xpk $nfet $park_w $park_l 1 enb {VSS OUT}]
     lappend row [list xeni $nfet $inv_nw $inv_l 1 EN {VSS enb}]
     lappend row [list xebi $nfet $inv_nw $inv_l 1 enb {VSS en_on}]
-    set below {tail mir OUT VSS tail_on NBIAS enb en_on}
+    set below {tail d1 d2 OUT VSS tail_on enb en_on}
     set above {INP INN VSS en_on enb EN}
-    set yrow [expr {[lindex $bias 5] + 0.8 + 0.9 + ([llength $below] - 1) * $amp::track_pitch}]
+    set yrow [expr {[lindex $rows end 5] + 0.8 + 0.9 + ([llength $below] - 1) * $pitch}]
     set pair [amp::row pair $row $x0 $yrow $below $above 0.9 0.9 1]
+    lappend rows $pair
 
-    # Mirror and enable buffer pfets in one n-well
-    set row [amp::matched_row mirror $lvt $mirror_w $mirror_finger_w $mirror_l $mirror_nf VFILT \
-        {xm3 mir VFILT mir} {xm4 mir VFILT OUT}]
+    # PMOS diodes and copies, with the enable buffer pfets, in one n-well
+    # Each copy stands beside the diode whose gate it shares (XM6 by XM3, XM5 by XM4), in
+    # ABCD DCBA repeated, so the two pairs and all four devices share one centroid.
+    set order {}
+    for {set i 0} {$i < $load_w / $load_finger_w / 2} {incr i} {
+        lappend order A B C D D C B A
+    }
+    set sides [dict create A {xm3 d1 VFILT d1} B {xm6 d1 VFILT OUT} \
+        C {xm5 d2 VFILT n7} D {xm4 d2 VFILT d2}]
+    set row [amp::interleaved_row load $lvt $load_finger_w $load_l 1 VFILT $order $sides]
     lappend row [list xenp $pfet $inv_pw $inv_l 1 EN {VFILT enb}]
     lappend row [list xebp $pfet $inv_pw $inv_l 1 enb {VFILT en_on}]
-    set below {VFILT mir OUT enb en_on}
-    set above {mir VFILT EN enb}
+    set below {VFILT d1 d2 n7 OUT enb en_on}
+    set above {d1 d2 VFILT EN enb}
     set well_gap 0.7
     set below_start [expr {0.31 + $well_gap + 1.0}]
     set above_start [expr {$well_gap + 1.0}]
-    set yrow [expr {[lindex $pair 5] + 0.8 + $below_start + ([llength $below] - 1) * $amp::track_pitch}]
-    set mirror [amp::row mirror $row $x0 $yrow $below $above $below_start $above_start]
-    lassign $mirror mx1 myrow mx2 mytop
-    set well_bottom [expr {$myrow - 0.31 - $well_gap}]
-    set well_right [expr {$mx2 + $well_gap}]
-    kit nwell [expr {$mx1 - $well_gap}] $well_bottom $well_right [expr {$mytop + $well_gap}]
-    amp::ring_tie [expr {$well_right - 0.4}] $well_bottom mirror/below/VFILT
+    set yrow [expr {[lindex $pair 5] + 0.8 + $below_start + ([llength $below] - 1) * $pitch}]
+    set load [amp::row load $row $x0 $yrow $below $above $below_start $above_start]
+    lappend rows $load
+    lassign $load lx1 lyrow lx2 lytop
+    set well_bottom [expr {$lyrow - 0.31 - $well_gap}]
+    set well_right [expr {$lx2 + $well_gap}]
+    kit nwell [expr {$lx1 - $well_gap}] $well_bottom $well_right [expr {$lytop + $well_gap}]
+    amp::ring_tie [expr {$well_right - 0.4}] $well_bottom load/below/VFILT
 
     # Trunks
-    set right 0
-    foreach part [list $bias $pair $mirror] {
-        set right [expr {max($right, [lindex $part 2])}]
+    set right_edge 0
+    foreach placed $rows {
+        set right_edge [expr {max($right_edge, [lindex $placed 2])}]
     }
-    set xt [expr {max($right, $well_right) + 1.5}]
-    set trunk_x [amp::trunk_columns $xt {tail_on NTRACK NBIAS VSS EN en_on enb mir OUT VFILT}]
+    set xt [expr {max($right_edge, $well_right) + 1.5}]
+    set trunk_x [amp::trunk_columns $xt {tail_on NTRACK NBIAS VSS EN en_on enb s7 s8 n7 d1 d2 OUT VFILT}]
     set width [expr {[lindex $trunk_x end] + $inset + 0.6}]
-    set height [expr {[lindex $mirror 5] + 0.9 + $inset}]
+    set height [expr {[lindex $load 5] + 0.9 + $inset}]
     return [amp::finish [lindex $trunk_x 0] {VSS NTRACK NBIAS EN} bias/below/VSS {OUT pair/below/OUT} \
-        {INP pair/above/INP INN pair/above/INN VFILT mirror/below/VFILT} $inset $width $height]
+        {INP pair/above/INP INN pair/above/INN VFILT load/below/VFILT} $inset $width $height]
 }
 
 # Gate drive without the diode XD and the replica XR
@@ -1394,7 +1452,7 @@ proc ldo_core {} {
     # floorplan: output capacitor and C_EA over the pass array, drive, amplifier and filter in a column
     set col_x 402.0
     foreach {cell x y} [list core_pass 10.0 0 core_caps 0 69.82 core_drive $col_x 69.82 \
-                            core_amp $col_x 180.5 core_filter $col_x 264.4] {
+                            core_amp $col_x 180.5 core_filter $col_x 293.5] {
         put_part $cell $x $y
     }
 

@@ -133,8 +133,8 @@ and the picture below (doc/ldo_core_layout.png, from tools/plot_layout.py) shows
 | output capacitor, 83 stacked MIM pairs | upper left | met4 middle plate on VOUT, met3 and met5 plates on VSS; 12 um VOUT strap into the pass array's bar |
 | C_EA, 46 stacked MIM pairs | upper middle | met4 middle plate on cz, strapped along its east side; the zero resistor (res_high_po_5p73, l 10 um) between the strap and EA_OUT sits in the channel east of the strap, just above the amplifier's output |
 | pass array | lower left | 200 single fingers (W 22.5 um) in three columns; the diode at the centre and the two replica halves above and below it; a dummy finger at each end of every block; 10 um met3 bars and 29 um of met3 straps for VIN and for VOUT |
-| supply filter | top of the column | eight res_xhigh_po bars in series, native follower in eight fingers, MIM on the gate and on VFILT, p+ ring |
-| error amplifier | middle of the column | pair in ABBAABBA and lvt mirror in ABBA, each with end dummies; tail and bias units in one row with XTM at its centre and the tail's half unit at the end of the tail group; p+ ring and an n-tap ring on VFILT |
+| supply filter | top of the column | four res_xhigh_po bars in series, native follower in eight fingers, MIM on the gate and on VFILT, p+ ring |
+| error amplifier | middle of the column | rows from the bottom: tail and bias units with XTM at the centre and the tail's two series units side by side, the 48 degeneration units in two rows with XD7 and XD8 interleaved and the upper row the lower one turned about the centre, the NMOS mirror in ABBA, the pair in ABBAABBA, and the lvt diodes and copies as ABCDDCBA twice with each copy beside its diode. Every row ends in dummies. The amplifier has a p+ ring, and its PMOS row an n-tap ring on VFILT |
 | gate drive | bottom of the column | limiter as two rows of 25 units with end dummies, sink, limiter bias filter, enable |
 
 The VIN and VOUT straps are sized by hand for the 15 mA current limit, because extraction gives capacitance only.
