@@ -21,15 +21,15 @@ XTN NBIAS cmp_on NBIAS_CMP VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 a
 XTP NBIAS cmpb NBIAS_CMP VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTO NBIAS_CMP cmpb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* soft start, 150 kOhm and 100 pF (15 us); also filters the reference
+* soft start, 75 kOhm and 200 pF (15 us); also filters the reference
+* The pair's Cgd carries VFILT from its drain onto this node, so it is kept at half the impedance of a
+* 150 kOhm, 100 pF filter. Stacked MIM keeps the area of 100 pF.
 XRS1 VREF ss1 VSS sky130_fd_pr__res_high_po_0p35 l=26
 XRS2 ss1 ss2 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRS3 ss2 ss3 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRS4 ss3 ss4 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRS5 ss4 ss5 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRS6 ss5 VREF_SS VSS sky130_fd_pr__res_high_po_0p35 l=26
-XCS VREF_SS VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 mult=20 m=20
+XRS3 ss2 VREF_SS VSS sky130_fd_pr__res_high_po_0p35 l=26
+XCS1 VREF_SS VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 mult=20 m=20
+XCS2 VSS VREF_SS sky130_fd_pr__cap_mim_m3_2 W=50 L=50 mult=20 m=20
 
-* discharge while disabled, about 1 us for the 100 pF; L 0.5 um for little leakage when off
+* discharge while disabled, about 2 us for the 200 pF; L 0.5 um for little leakage when off
 XDIS VREF_SS enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
