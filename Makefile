@@ -12,7 +12,7 @@ SHELL     := /bin/bash
 TRIM_STEPS := 1.3980,1.39825,1.3985,1.39875,1.3990,1.39925,1.3995,1.39975,1.4000,1.40025,1.4005,1.40075,1.4010
 TRIM_ENDS  := 1.3400,1.4620
 
-.PHONY: all trim rtl logic-smoke logic-bench logic-flow unit test trim-steps crossings model-params model-records vin-ramp load-slew plots datasheet-table layout clean
+.PHONY: all trim rtl logic-smoke logic-bench logic-flow unit test trim-steps crossings model-params model-records vin-ramp load-slew plots regulation datasheet-table layout clean
 
 all: trim
 
@@ -90,7 +90,8 @@ model-records: rtl layout
 	mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) model_records --corner tt --out build/records/model 2>&1 | tee build/records/model.log
 
-# records too long for CI: VIN ramps under EN high and the datasheet's curves at three corners, load steps at all five
+# records outside CI: VIN ramps under EN high and the datasheet's curves at three corners, load steps and
+# regulation at all five
 RECORDS := records/records.toml
 SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 PLOT_CORNERS := tt,ss_cold,ff_hot
@@ -112,12 +113,21 @@ load-slew: rtl layout
 
 plots: rtl layout $(PLOT_PYTHON)
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) curves load_step --corner $(PLOT_CORNERS) --out build/records/curves 2>&1 | tee build/records/curves.log
+	$(SIGNOFF) sim $(RECORDS) curves load_step line_step --corner $(PLOT_CORNERS) --out build/records/curves 2>&1 | tee build/records/curves.log
 	# start-up at each corner's own temperature and supply, which the row's sweep leaves out at tt
 	$(SIGNOFF) sim $(RECORDS) startup --corner tt --at temp=27 --at vdd=1.8 --out build/records/startup_tt 2>&1 | tee build/records/startup.log
 	$(SIGNOFF) sim $(RECORDS) startup --corner ss_cold --at temp=-40 --at vdd=1.71 --out build/records/startup_ss_cold 2>&1 | tee -a build/records/startup.log
 	$(SIGNOFF) sim $(RECORDS) startup --corner ff_hot --at temp=125 --at vdd=1.98 --out build/records/startup_ff_hot 2>&1 | tee -a build/records/startup.log
 	$(PLOT_PYTHON) tools/plot_curves.py
+
+# line and load regulation at the five corners, tabled in doc/datasheet_regulation.rst
+REGULATION_RUN ?= ``make regulation`` on commit $(shell git describe --always --dirty)
+
+regulation: layout
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) regulation --corner $(SIGNOFF_CORNERS) --out build/records/regulation 2>&1 | tee build/records/regulation.log
+	$(PYTHON) tools/regulation_table.py build/records/regulation "$(REGULATION_RUN)" > build/records/regulation.rst
+	cp build/records/regulation.rst doc/datasheet_regulation.rst
 
 $(PLOT_PYTHON):
 	python3 -m venv --system-site-packages build/plot-venv

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
-"""Typical curves for the datasheet, from the runs that make plots leaves in build/records."""
+"""Typical curves for the datasheet, from the runs that make plots leaves in build/records.
+
+Usage: plot_curves.py [PLOT ...]   (every plot when none is named)
+"""
 import re
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -110,6 +114,30 @@ def load_step():
     save(fig, axes, "load_step.png")
 
 
+def line_step():
+    fig, (rising, falling) = plt.subplots(1, 2, figsize=(6, 3.6), dpi=100, sharey=True)
+    fig.suptitle("Line step 1.71 to 1.98 V and back, 1 us edges", fontsize=10)
+    for corner, style in CORNERS.items():
+        for load, colour in LOADS.items():
+            time, vout, vin = read_wrdata(run_folder("line_step", corner) / f"line_step_{load}ma.dat", 2)
+
+            # edges start where VIN has moved 1% of the step
+            margin = 0.01 * (vin.max() - vin.min())
+            rise = np.argmax(vin > vin.min() + margin)
+            top = rise + np.argmax(vin[rise:] > vin.max() - margin)
+            fall = top + np.argmax(vin[top:] < vin.max() - margin)
+            for axes, start in ((rising, time[rise]), (falling, time[fall])):
+                shown = (time > start - 5e-6) & (time < start + 25e-6)
+                axes.plot((time[shown] - start) * 1e6, vout[shown], style, color=colour, label=f"{load} mA, {corner}")
+    rising.set_title("VIN rising", fontsize=9)
+    falling.set_title("VIN falling", fontsize=9)
+    rising.set_ylabel("VOUT (V)")
+    for axes in (rising, falling):
+        axes.set_xlabel("time from the edge (us)")
+        axes.grid(True, alpha=0.3)
+    save(fig, falling, "line_step.png")
+
+
 def startup():
     fig, axes = figure("Start-up from EN, code 22", "time from EN (us)", "VOUT (V)")
     for corner, style in CORNERS.items():
@@ -121,11 +149,18 @@ def startup():
     save(fig, axes, "startup.png")
 
 
-def main():
+PLOTS = {plot.__name__: plot for plot in (rejection, noise, line, load, code, load_step, line_step, startup)}
+
+
+def main(argv):
+    unknown = [name for name in argv[1:] if name not in PLOTS]
+    if unknown:
+        print(f"plot_curves.py: no plot {', '.join(unknown)}; plots are {', '.join(PLOTS)}", file=sys.stderr)
+        return 2
     OUT.mkdir(parents=True, exist_ok=True)
     try:
-        for plot in (rejection, noise, line, load, code, load_step, startup):
-            plot()
+        for name in argv[1:] or PLOTS:
+            PLOTS[name]()
     except (MeasureError, OSError) as error:
         print(f"plot_curves.py: {error}", file=sys.stderr)
         return 1
@@ -133,4 +168,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -1,0 +1,1 @@
+* ldo_ladder

@@ -107,9 +107,10 @@ Other targets, none of them in CI:
 | `make datasheet-table RUN=...` | the datasheet's electrical table from the last whole sign-off run |
 | `make crossings` | the loop, psrr, noise, iq, startup and trim benches at what the five sign-off corners and their sweeps leave out: sf and fs at both temperatures and supplies, and ss and ff with typical passives at 27 C (crossings/crossings.toml), recorded in doc/crossings.rst |
 | `make load-slew` | 2 to 10 mA load steps with 3 to 300 us edges at the five corners, and 0.5 mA steps at tt, for the datasheet's load-slew rule |
+| `make regulation` | line and load regulation from operating points at the five corners, tabled by tools/regulation_table.py in doc/datasheet_regulation.rst (generated) |
 
-The record benches (curves, load steps, VIN ramps, model records) are configured in records/records.toml, which
-includes signoff/ldo.toml.
+The record benches (curves, load and line steps, regulation, VIN ramps, model records) are configured in
+records/records.toml, which includes signoff/ldo.toml.
 
 The checks are made by `signoff`, a required tool that judges the project against the locked specification table
 (signoff/ldo.limits.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
