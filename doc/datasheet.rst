@@ -40,7 +40,7 @@ Pins
      - 2 uA bias current into the macro, from the SoC's reference
    * - VREF
      - input
-     - 1.00 V reference, high impedance (gate of the amplifier behind a 150 kOhm soft-start filter)
+     - 1.00 V reference, high impedance (gate of the amplifier behind a 75 kOhm soft-start filter)
    * - VTARGET
      - input
      - 1.400 V trim target during the trim, high impedance; may be left at any level in use

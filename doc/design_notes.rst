@@ -458,3 +458,25 @@ Start-up jump from the parked output
   threshold (20 to 43 us, the bench's dead time), then catches up with the soft start. The start-up bench prints
   the largest fall of VOUT below its own running maximum after EN (fall_mv). On the schematic it was at most
   16 mV (ss_cold, 2 mA, -40 C, 1.98 V), where it had been 387 to 621 mV, and the start-up time at most 105.7 us.
+
+Own path at 10 kHz on the extracted core
+  The first extracted run of the new amplifier read VOUT/VFILT at 10 kHz and 10 mA as -59.2 dB at ss_hot, -40 C,
+  1.71 V and -60.0 dB at ss_cold there, against -65.4 and -66.0 dB on the schematic. At 100 Hz the same points
+  read -66.0 dB, so most of the loss grew with frequency. VFILT moves the diode node d1 with it, and the pair's
+  Cgd, with about 12 fF of extracted wiring capacitance between d1 and VREF_SS beside it, carries that step onto VREF_SS, which
+  is the soft-start node and has about 110 kOhm of impedance at 10 kHz. VREF_SS/VFILT read -65.4 dB there, and a
+  10 nF test capacitor on VREF_SS brought the own path to -65.0 dB. The INN side is held by the ladder and the
+  loop, so the two couplings do not cancel. The soft start is now 75 kOhm and 200 pF (the same 15 us, stacked
+  MIM on the area of the old 100 pF), which halves that impedance and halves the resistor's noise power. The own
+  path is then -62.1 dB at ss_hot, -40 C, 1.71 V and 10 mA, the worst of the 40 points (extracted core).
+
+Degeneration units lost in the layout
+  After the first rebuild LVS reported XD8 as W=48 in the layout against 50 in the schematic. Device names were
+  numbered within a row only, so both degeneration rows produced an ``xd8_12``, and Magic's generator reused the
+  existing cell instead of making a second one. Every device name now carries its row's name.
+
+Tail loop under mismatch
+  The tilt between XD7 and XD8 must hold the sign of the tail loop against the mirrors' random mismatch. A loop
+  run outside CI (``signoff sim`` of the loop bench from a private configuration with a 10-sample mismatch row,
+  extracted core, 10 mA at tt, ss_cold and ff_hot, -40 and 125 C, 1.71 and 1.98 V) measured every one of the 120
+  samples, and the least margin was 56.8 degrees (ff_hot, -40 C, 1.98 V).

@@ -42,7 +42,7 @@ VIN at once (the native's drain and overlap coupling) plus the filtered part::
     dg/dt        = 2 pi f_filter (VIN - g)
     dVFILT       = floor (VIN - VIN0) + (gain - floor) (g - VIN0)
 
-Reference. VREF_SS follows vref with the 15 us soft-start constant while enabled and is discharged in 1 us
+Reference. VREF_SS follows vref with the 15 us soft-start constant while enabled and is discharged in 2 us
 while disabled. These two constants and the 15 mA current limit are the design's values, not extracted.
 
 Ladder. FB is the tap ratio of the selected code and half step times VOUT, plus the coupling of VIN into FB

@@ -30,10 +30,10 @@ module ldo_model #(
     localparam real LOW_LOAD = 2e-3;
     localparam real HIGH_LOAD = 10e-3;
 
-    // Not extracted: the soft-start RC of ldo_bias (150 kOhm, 100 pF), its discharge while disabled, and the
+    // Not extracted: the soft-start RC of ldo_bias (75 kOhm, 200 pF), its discharge while disabled, and the
     // sink current limit (about 15 mA out). They only shape enable and start-up.
     localparam real SOFT_START_TAU = 15e-6;
-    localparam real DISCHARGE_TAU = 1e-6;
+    localparam real DISCHARGE_TAU = 2e-6;
     localparam real CURRENT_LIMIT = 15e-3;
 
     localparam int PARAM_COUNT = 38;

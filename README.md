@@ -15,7 +15,7 @@ VIN ─┬─ RC 0.9 MOhm / 20 pF ── native follower ── VFILT ── err
      ├─ diode PMOS ── PG ── pass (200 units) ── VOUT ──┬── 300 pF MIM
      │       │   └─ replica ── NTRACK (load-following amplifier tail)   ├── ladder ── FB ── amplifier (-)
      │      sink NMOS ── EA_OUT ── error amplifier, 640 Ohm + C_EA 163 pF  └── comparator (-)
-     ├─ bias cell: IBIAS ── NBIAS; VREF ── soft start 150 kOhm / 100 pF ── VREF_SS ── amplifier (+)
+     ├─ bias cell: IBIAS ── NBIAS; VREF ── soft start 75 kOhm / 200 pF ── VREF_SS ── amplifier (+)
      └─ comparator: VTARGET (+), VOUT (-), strobe and enable from the trim logic
 trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0] cmp ── sel[31:0] half cmp_en cmp_clk
 ```
