@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner
 (headroom, stability, supply rejection, noise, trim sequence and CPU time). A second reading of the plan and the
 specification followed, with three more cases (T1 to T3). A review of the first complete circuit added R1 to R4,
-and a review of the landed work with the model, the trim logic and the drawn core added R5 to R13.
+a review of the landed work with the model, the trim logic and the drawn core added R5 to R13, and a review of
+the five-corner sign-off added R14 to R18.
 Each finding below was checked against the plan's own numbers, and no limit was eased. The "Covered by" column
 names the bench, make target or run that shows the case; the figures are in the README's results table.
 
@@ -30,8 +31,8 @@ names the bench, make target or run that shows the case; the figures are in the 
      - At 10 mA and 10 kHz a fixed tail lets the loop gain fall with load, and with the pfet's real gds the
        rejection ends near 29 to 38 dB against 40.
      - serious
-     - Load-following tail from a PMOS replica on PG. The amplifier mirror is lvt at L 4 um to hold its own
-       VFILT rejection.
+     - Load-following tail from a PMOS replica on PG. The amplifier's own VFILT rejection comes from the
+       current-mirror OTA of R14.
      - ``psrr`` bench at 2 and 10 mA at every corner, printing crossover, loop gain at 10 kHz, VFILT/VIN and the
        pass gds.
    * - DR3
@@ -64,13 +65,14 @@ names the bench, make target or run that shows the case; the figures are in the 
    * - DR7
      - The amplifier's own supply path is -47 dB at tt and -42.5 dB at ff_hot, not below -50 dB.
      - moderate
-     - Path budgeted with its 1/beta gain; long-L lvt mirror. The model carries the VFILT path, the filter's
-       floor and the ladder's coupling to VIN with their phase.
+     - Path budgeted with its 1/beta gain; the current-mirror OTA of R14. The model carries the VFILT path, the
+       filter's floor and the ladder's coupling to VIN with their phase.
      - ``psrr`` bench prints VFILT/VIN at 10 kHz; ``model`` bench, psrr_10k_error_db at 2 and 10 mA.
    * - DR8
      - EN high while VIN ramps winds the amplifier up; enable at ss_cold waits for EA_OUT to slew a large C_EA.
      - moderate
-     - EN must follow a valid VIN (datasheet rule); EA_OUT is parked on NBIAS while disabled.
+     - EN must follow a valid VIN (datasheet rule). EA_OUT was parked on NBIAS while disabled, and is parked at
+       VSS since R18.
      - ``startup`` bench prints dead time and slew separately; ``make vin-ramp`` (30 us, 300 us and 1 ms ramps
        under EN high at three corners), recorded in the datasheet.
    * - DR9
@@ -143,8 +145,9 @@ names the bench, make target or run that shows the case; the figures are in the 
        rejection (ss, -40 C, 1.71 V, low passives).
      - serious
      - The lock has five corners, and the short benches sweep -40 and 125 C and 1.71 and 1.98 V at each. A zero
-       resistor in series with C_EA, half a bias unit more in the fixed tail and an eight-bar supply filter meet
-       the rows there (design notes, "Phase margin and noise at the five corners").
+       resistor in series with C_EA, half a bias unit more in the fixed tail and an eight-bar supply filter met
+       the rows there (design notes, "Phase margin and noise at the five corners"). The filter has four bars
+       again since R14.
      - The five corners with their sweeps in ``signoff run signoff/ldo.toml`` and ``signoff/ldo_core.toml``.
    * - R7
      - The load-step note blames slewing, but the dip is mostly linear: the output pole at 2 mA (700 Ohm with
@@ -197,6 +200,46 @@ names the bench, make target or run that shows the case; the figures are in the 
      - serious
      - Middlebrook's double injection in one ngspice run. The single-injection margin is still printed.
      - ``loop`` bench; tests/test_measure.py recovers a known loop through a known source-to-load ratio.
+   * - R14
+     - The 5T amplifier passes its own supply to EA_OUT about 1:1 in open loop, while the sink it drives is referred
+       to VSS. VOUT/VFILT at 10 kHz was -36.4 to -39.9 dB over the 40 combinations of the extracted core of
+       commit c52640b, the rejection at 100 Hz equalled it (36.4 to 40.1 dB), and the filter had been cut to
+       4.5 kHz to hold 41.7 dB at 10 kHz and 10 mA. The plan review's DR11 and DR12 are the same case and its fix.
+     - serious
+     - Current-mirror OTA: a PMOS diode on each side, both copied to the output, the INN side through an NMOS
+       mirror that is half the sink over half its limiter, so both copies see EA_OUT's drain level. XD7 has two
+       units fewer than XD8 to keep the load-following tail's own loop negative. The soft start is 75 kOhm and
+       200 pF, so the pair's Cgd moves VREF_SS half as much, and the filter is back to four bars (design notes,
+       "Amplifier following its own supply" and the notes after it).
+     - ``psrr`` bench at the 20 combinations of each load, printing VOUT/VFILT at 10 kHz (a current into VFILT,
+       VIN held) and the rejection at 100 Hz, tabled in the CI log by tools/psrr_table.py.
+   * - R15
+     - On the extracted core the model read 1.2 to 2.4 dB more rejection than the transistors from 1 MHz (2 mA)
+       and 10 MHz (10 mA) up to 125 MHz at tt, and within 0.9 dB on the schematic core.
+     - moderate
+     - The model bench took its block values from the schematic blocks even when the transistor reference
+       simulated the extracted core, so the drawn wiring's capacitance was missing from the model. The
+       opened-loop deck now instantiates ldo_core and probes EA_OUT and VFILT inside it.
+     - ``make model-records`` at tt on the extracted core (doc/model.rst); ``model`` bench at every corner.
+   * - R16
+     - XT3, a 1 um wide device beside 2 um tail units, is half a unit in current only roughly.
+     - minor
+     - The half unit is two full units in series (XT3 and XT4), drawn side by side in the bias row.
+     - LVS of the core in ``signoff run signoff/ldo_core.toml``; ``iq`` and ``psrr`` benches.
+   * - R17
+     - The datasheet gave neither line nor load regulation, and no line-transient curve.
+     - moderate
+     - A ``regulation`` record bench (four operating points a corner, code 16 forced) and a ``line_step`` bench
+       (1.71 to 1.98 V and back with 1 us edges at 2 and 10 mA), both in the datasheet with the run that made them.
+     - ``make regulation`` at the five corners; ``make plots`` at tt, ss_cold and ff_hot.
+   * - R18
+     - Start-up was not monotonic. EA_OUT, parked on NBIAS while disabled, left the sink conducting about 7 uA at
+       enable, so at tt and 2 mA VOUT jumped to 0.92 to 0.95 V within 1 us of EN and fell back to 0.53 to 0.63 V
+       before the soft start took over.
+     - moderate
+     - EA_OUT is parked at VSS, so the sink is off at enable. The start-up bench prints the largest fall of VOUT
+       below its own running maximum after EN (fall_mv).
+     - ``startup`` bench at both loads and the 20 combinations (fall_mv in each run's log).
 
 Trim steps at tt
 ----------------
