@@ -480,3 +480,27 @@ Tail loop under mismatch
   run outside CI (``signoff sim`` of the loop bench from a private configuration with a 10-sample mismatch row,
   extracted core, 10 mA at tt, ss_cold and ff_hot, -40 and 125 C, 1.71 and 1.98 V) measured every one of the 120
   samples, and the least margin was 56.8 degrees (ff_hot, -40 C, 1.98 V).
+
+Margin and noise aims
+  The loop aims at 55 degrees of margin and 50 uV of noise at every combination, above the rows' 50 degrees and
+  60 uV. On the extracted core the least margin is 53.95 degrees (ff_cold, 2 mA, -40 C, 1.98 V) and the worst
+  noise 55.4 uV (ss_cold, 125 C, 1.71 V), both met rows that miss their aims. The amplifier's four PMOS devices
+  add their noise to the pair's, as the plan expected (about 56 uV). Three changes were tried on the schematic
+  (``signoff sim --schematic`` of loop, noise and psrr at the combinations that set each figure), against the
+  rejection target of 39 dB at 10 kHz and 2 mA:
+
+  ================================== ================ ================= =========== ====================
+  Change                             PM 2 mA, ff_cold PM 10 mA, ff_hot  noise, uV   rejection 2 mA, dB
+  ================================== ================ ================= =========== ====================
+  none (the design)                  54.6             56.1              53.8        41.0
+  R_z l=11                           55.9             51.9              53.2        41.0
+  no half unit in the tail           57.8             56.9              54.1        38.7
+  feed-forward capacitor 6 units     54.7             62.2              58.2        41.0
+  feed-forward capacitor 14 units    53.6             53.3              51.4        41.0
+  14 units, no half unit, R_z l=9    55.6             58.2              52.3        38.7
+  ================================== ================ ================= =========== ====================
+
+  Margin at 2 mA, noise at the hot end and rejection at 2 mA pull against each other through the fixed tail
+  and the compensation, and no change met all three aims. The design keeps its values, and the aims stay missed
+  with the figures above (margin is at -40 C and 1.98 V, noise at ss_cold, 125 C, 1.71 V, rejection at
+  ss_hot, 125 C, 1.71 V). Extracted figures run about 0.6 degrees and 0.7 dB lower and 1.6 uV higher.
