@@ -145,9 +145,8 @@ from the 2 mA to the 10 mA resistor divided by the change of load current, which
 within 1% of 8 mA. A negative load regulation means that VOUT falls as the load rises. Largest is the figure of
 greatest magnitude over the corners.
 
-The layout of ldo_core does not yet match the circuit of commit 3c001e1, so these figures come from the schematic
-core and not from an extracted layout. They will be rerun on the extracted core with ``make regulation`` before
-release, which runs the same bench through records/records.toml and writes the table again.
+The table below is written by ``make regulation`` (records/records.toml) and names the commit of its run. That
+run simulated the matched core extracted from its layout, with the bias cell, ladder and comparator as schematics.
 
 .. include:: datasheet_regulation.rst
 
