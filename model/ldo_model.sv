@@ -36,7 +36,7 @@ module ldo_model #(
     localparam real DISCHARGE_TAU = 2e-6;
     localparam real CURRENT_LIMIT = 15e-3;
 
-    localparam int PARAM_COUNT = 38;
+    localparam int PARAM_COUNT = 39;
 
     // extracted parameters
     real vin_nominal_v;
@@ -59,6 +59,7 @@ module ldo_model #(
     real out_cap_f, vin_out_cap_f;
     real ladder_vin_tau_s, ladder_vin_pole_hz;
     real cmp_trip_v;
+    real ref_vfilt_coupling;
     real ladder_ratio [0:31][0:1];
 
     // extra comparator offset, set by a testbench
@@ -77,8 +78,9 @@ module ldo_model #(
     // EA_OUT, from C_EA and the amplifier current through the zero resistor
     real ea_v;
 
-    // VIN one step back, for its capacitive coupling into VOUT
+    // VIN one step back, for its capacitive coupling into VOUT, and VFILT's, for its coupling into VREF_SS
     real vin_before;
+    real filter_before;
 
     bit loaded = 0;
     bit started = 0;
@@ -130,6 +132,7 @@ module ldo_model #(
         else if (name == "pg_vout_gm_2ma_s") begin pg_vout_gm_2ma_s = value; seen[35] = 1; end
         else if (name == "pg_vout_gm_10ma_s") begin pg_vout_gm_10ma_s = value; seen[36] = 1; end
         else if (name == "vin_out_cap_f") begin vin_out_cap_f = value; seen[37] = 1; end
+        else if (name == "ref_vfilt_coupling") begin ref_vfilt_coupling = value; seen[38] = 1; end
         else begin
             // ladder taps are named ladder_cNN_hH
             if (name.len() == 13 && name.substr(0, 7) == "ladder_c" && name.substr(11, 11) == "h") begin
@@ -282,6 +285,7 @@ module ldo_model #(
             ladder_v = vin;
             pg_vin_v = vin;
             vin_before = vin;
+            filter_before = filter_gain * (vin - vin_nominal_v);
             if (en === 1'b1) begin
                 ref_v = vref;
                 out_v = static_vout(code, half);
@@ -307,8 +311,8 @@ module ldo_model #(
         coupled = ladder_vin_tau_s * 2.0 * PI * ladder_vin_pole_hz * (vin - ladder_v);
 
         if (en === 1'b1) begin
-            // reference soft start
-            ref_v += dt / SOFT_START_TAU * (vref - ref_v);
+            // reference soft start, with VFILT's step through the pair's Cgd
+            ref_v += dt / SOFT_START_TAU * (vref - ref_v) + ref_vfilt_coupling * (filter_out - filter_before);
 
             // error amplifier into C_EA through the zero resistor, with ro across both
             fb = ladder_ratio[code][half === 1'b1] * out_v + coupled;
@@ -344,6 +348,7 @@ module ldo_model #(
         if (out_current > CURRENT_LIMIT) out_current = CURRENT_LIMIT;
         out_v += (dt * (out_current - out_v / load_r) + vin_out_cap_f * (vin - vin_before)) / (out_cap_f + LOAD_CAP);
         vin_before = vin;
+        filter_before = filter_out;
         vout = out_v;
     endtask
 

@@ -96,7 +96,8 @@ def test_read_wrdata_wrong_columns_fails():
 
 
 def write_core(folder, tag, load, pole=9e3, gm=50e-6, ro=1.5e6, cap=170e-12, zero=580.0, drive=0.02,
-               pg_pole=4e6, track=1.4e-3, vin_out_cap=2.5e-12, out_gds=6e-4, pull=1.6e-3, out_cap=300e-12):
+               pg_pole=4e6, track=1.4e-3, vin_out_cap=2.5e-12, out_gds=6e-4, pull=1.6e-3, out_cap=300e-12,
+               coupling=4e-4):
     """Synthetic AC files of a core with known small-signal values."""
     frequencies = [100 * 10 ** (k / 20) for k in range(141)]
 
@@ -106,9 +107,14 @@ def write_core(folder, tag, load, pole=9e3, gm=50e-6, ro=1.5e6, cap=170e-12, zer
     def above_pg(f):
         return 1j * f / pg_pole / (1 + 1j * f / pg_pole)
 
+    def soft_start(f):
+        return 2j * math.pi * f * 15e-6 / (1 + 2j * math.pi * f * 15e-6)
+
     with open(folder / f"core_supply_{tag}.dat", "w") as out:
         for f in frequencies:
-            out.write(line(f, 1, 0.9 / (1 + 1j * f / pole), 5e-7 * 0.9 / (1 + 1j * f / pole),
+            vfilt = 0.9 / (1 + 1j * f / pole)
+            vref = coupling * soft_start(f) * vfilt
+            out.write(line(f, 1, vfilt, vref, 5e-7 * vfilt + gm * vref,
                            7e-4 + track * above_pg(f) + 2j * math.pi * f * vin_out_cap))
     with open(folder / f"core_input_{tag}.dat", "w") as out:
         for f in frequencies:
@@ -133,6 +139,7 @@ def test_core_parameters_known_answers(tmp_path):
     assert values["ea_ro_2ma_ohm"] == pytest.approx(1.5e6, rel=1e-3)
     assert values["ea_cap_2ma_f"] == pytest.approx(170e-12, rel=1e-3)
     assert values["ea_vfilt_gm_2ma_s"] == pytest.approx(5e-7, rel=1e-3)
+    assert values["ref_vfilt_coupling"] == pytest.approx(4e-4, rel=1e-3)
     assert values["ea_vin_gm_2ma_s"] == pytest.approx(0.0, abs=1e-9)
     assert values["drive_gm_2ma_s"] == pytest.approx(0.02, rel=1e-3)
     assert values["drive_vin_gm_2ma_s"] == pytest.approx(7e-4, rel=1e-4)
@@ -156,6 +163,16 @@ def test_core_parameters_tell_the_paths_apart(tmp_path):
     assert values["vin_out_cap_f"] == pytest.approx(5e-12, rel=0.02)
     assert values["pg_vout_gm_10ma_s"] == pytest.approx(-4.4e-3, rel=0.01)
     assert values["out_cap_f"] == pytest.approx(300e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("coupling", [2e-3, -2e-3])
+def test_core_parameters_take_the_reference_path_apart(tmp_path, coupling):
+    # a large VREF_SS coupling must neither leak into the amplifier's own VFILT term nor lose its sign
+    write_core(tmp_path, "2ma", 2e-3, coupling=coupling)
+    values = bench.core_parameters(tmp_path, "2ma", 2e-3)
+    assert values["ref_vfilt_coupling"] == pytest.approx(coupling, rel=1e-3)
+    assert values["ea_vfilt_gm_2ma_s"] == pytest.approx(5e-7, rel=1e-3)
+    assert values["ea_vin_gm_2ma_s"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_core_parameters_missing_file_fails(tmp_path):

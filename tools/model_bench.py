@@ -19,6 +19,7 @@ FIT_FREQUENCY = 1e4
 ZERO_FREQUENCY = 1e7
 HIGH_FREQUENCY = 1e8
 LOAD_VOLTAGE = 1.4
+SOFT_START_TAU = 15e-6  # as in model/ldo_model.sv
 REGULATED = 0.05
 RIPPLE = 0.01
 SAMPLES_PER_PERIOD = 200
@@ -32,7 +33,7 @@ NAMED_PARAMETERS = [
     "drive_vin_gm_2ma_s", "drive_vin_gm_10ma_s", "pg_pole_2ma_hz", "pg_pole_10ma_hz",
     "pg_vin_gm_2ma_s", "pg_vin_gm_10ma_s", "pg_vout_gm_2ma_s", "pg_vout_gm_10ma_s",
     "pass_gds_2ma_s", "pass_gds_10ma_s", "vout_2ma_v", "vout_10ma_v",
-    "out_cap_f", "vin_out_cap_f", "ladder_vin_tau_s", "ladder_vin_pole_hz", "cmp_trip_v",
+    "out_cap_f", "vin_out_cap_f", "ladder_vin_tau_s", "ladder_vin_pole_hz", "cmp_trip_v", "ref_vfilt_coupling",
 ]
 LADDER_PARAMETERS = [f"ladder_c{code:02d}_h{half}" for code in range(32) for half in (0, 1)]
 PARAMETERS = NAMED_PARAMETERS + LADDER_PARAMETERS
@@ -244,26 +245,32 @@ def core_parameters(folder, tag, load):
     values[f"drive_gm_{tag}_s"] = at_frequency(frequencies, drive, FIT_FREQUENCY).real
     pole = values[f"pg_pole_{tag}_hz"] = pole_frequency(frequencies, drive)
 
+    # amplifier input
+    frequencies, (inn, ea_current, inn_current) = transpose(*rows("input", 3))
+    gm = values[f"ea_gm_{tag}_s"] = -at_frequency(
+        frequencies, [i / v for i, v in zip(ea_current, inn)], FIT_FREQUENCY).real
+    input_admittance = at_frequency(frequencies, [-i / v for i, v in zip(inn_current, inn)], FIT_FREQUENCY)
+    values[f"ea_input_cap_{tag}_f"] = input_admittance.imag / omega
+
     # supply: filter, the amplifier's supply currents, the drive's feed-through and PG's tracking
-    frequencies, (vin, vfilt, ea_current, out_current) = transpose(*rows("supply", 4))
+    frequencies, (vin, vfilt, vref, ea_current, out_current) = transpose(*rows("supply", 5))
     filter_response = [filt / supply for filt, supply in zip(vfilt, vin)]
     values["filter_gain"] = abs(filter_response[0])
     ratio, values["filter_floor"] = filter_fit(values["filter_gain"],
                                                at_frequency(frequencies, filter_response, FIT_FREQUENCY))
     values["filter_pole_hz"] = FIT_FREQUENCY / ratio
+
+    # VFILT reaches VREF_SS through the pair's Cgd, a high-pass at the soft-start constant. The amplifier's
+    # answer to it goes with VREF_SS, so it is taken out of its supply currents before they are split.
+    coupling = at_frequency(frequencies, [ref / filt for ref, filt in zip(vref, vfilt)], FIT_FREQUENCY)
+    values["ref_vfilt_coupling"] = (coupling * (1 + 1j * omega * SOFT_START_TAU) / (1j * omega * SOFT_START_TAU)).real
+    supply_current = [current - gm * ref for current, ref in zip(ea_current, vref)]
     values[f"ea_vfilt_gm_{tag}_s"], values[f"ea_vin_gm_{tag}_s"] = split_supply(
-        *(at_frequency(frequencies, column, FIT_FREQUENCY) for column in (ea_current, vfilt, vin)))
+        *(at_frequency(frequencies, column, FIT_FREQUENCY) for column in (supply_current, vfilt, vin)))
     supply_admittance = [i / v for i, v in zip(out_current, vin)]
     feed = values[f"drive_vin_gm_{tag}_s"] = at_frequency(frequencies, supply_admittance, FIT_FREQUENCY).real
     values[f"pg_vin_gm_{tag}_s"], values["vin_out_cap_f"] = above_pole_fit(
         at_frequency(frequencies, supply_admittance, HIGH_FREQUENCY), feed, HIGH_FREQUENCY / pole, high_omega)
-
-    # amplifier input
-    frequencies, (inn, ea_current, inn_current) = transpose(*rows("input", 3))
-    values[f"ea_gm_{tag}_s"] = -at_frequency(
-        frequencies, [i / v for i, v in zip(ea_current, inn)], FIT_FREQUENCY).real
-    input_admittance = at_frequency(frequencies, [-i / v for i, v in zip(inn_current, inn)], FIT_FREQUENCY)
-    values[f"ea_input_cap_{tag}_f"] = input_admittance.imag / omega
 
     # VOUT driven: gds, PG's pull through Cgd above its pole, and the capacitance left once PG has let go
     frequencies, (vout, out_current) = transpose(*rows("out", 2))

@@ -51,10 +51,10 @@ foreach ma 2 10
   echo "ea_out_{$ma}ma_v = $&ea_out_op"
   echo "ea_offset_{$ma}ma_v = $&offset"
 
-  * supply: filter, the amplifier's own VFILT path, and the drive's feed-through
+  * supply: filter, the amplifier's own VFILT path with VREF_SS, and the drive's feed-through
   alter vsup ac = 1
   ac dec 20 100 200meg
-  wrdata core_supply_{$ma}ma.dat v(vin) v(xcore.vfilt) i(vea) i(vvo)
+  wrdata core_supply_{$ma}ma.dat v(vin) v(xcore.vfilt) v(vref_ss) i(vea) i(vvo)
   alter vsup ac = 0
 
   * amplifier input
