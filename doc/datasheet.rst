@@ -332,13 +332,15 @@ Typical curves
 
 The curves come from ``make plots``, which runs the record benches of records/records.toml at tt, ss_cold and
 ff_hot (extracted core, code 16 forced unless noted) and draws them with tools/plot_curves.py. Solid lines are tt,
-dashed ss_cold, dotted ff_hot. The plots other than the line step are from one run of ``make plots`` on the
-circuit and layout of commit e91b621, with the matched core extracted and the bias cell, ladder and comparator as
-schematics. The start-up curves come from the sign-off start-up bench at each corner's own temperature and supply,
-with the trim logic forcing code 22 and the clock stopped. At enable and 2 mA the output jumps to about 1.0 V for
-a microsecond before the soft start takes over. At 10 mA it holds near 0.3 V for about 10 us before it follows the
-soft start, and at neither load does it pass its final value. The load step with 100 ns edges shows the collapse
-described under the rules for use.
+dashed ss_cold, dotted ff_hot. The plots are from one run of ``make plots`` on the circuit and layout of commit
+9d33d38, with the matched core extracted and the bias cell, ladder and comparator as schematics. The start-up
+curves come from the sign-off start-up bench at each corner's own temperature and supply, with the trim logic
+forcing code 22 and the clock stopped. EA_OUT is parked at VSS while disabled, so the output stays near zero
+for the first 29 to 33 us after EN (to 10% of its final value), while VREF_SS rises past the input pair's
+threshold and the tail charges C_EA up to the sink's threshold. It then rises within a few microseconds to the
+soft start's level and follows it. Its largest fall below its own running maximum is 12.3 mV (ss_cold, 2 mA),
+and at neither load does it pass its final value. The load step with 100 ns edges shows the collapse described under the rules
+for use.
 
 .. image:: datasheet/rejection.png
 
@@ -356,13 +358,9 @@ described under the rules for use.
 
 The line step drives the supply source from 1.71 to 1.98 V and back with 1 us edges, through the fixture's
 0.5 Ohm, at 2 and 10 mA with code 16 forced (benches/line_step.sp, part of ``make plots``). Each level is held for
-100 us, and VOUT is back within 0.5 mV of its final level 2.2 to 3.9 us after each edge starts. The table gives the
-peak departure of VOUT from its level before each edge, with its sign, as the bench prints it. Unlike the other
-curves, the line step and its table come from the schematic core, because the layout of ldo_core does not yet
-match the circuit. They are from a run of the line_step bench at tt, ss_cold and ff_hot on the circuit of commit
-3c001e1 (``signoff sim`` through copies of records/records.toml and signoff/ldo.toml that leave out the layout key
-of ldo_core), with ldo_bias, ldo_comparator, ldo_core and ldo_ladder as schematics. ``make plots`` redraws them
-on the extracted core.
+100 us, and VOUT is back within 0.5 mV of its final level 2.2 to 4.0 us after each edge starts. The table gives the
+peak departure of VOUT from its level before each edge, with its sign, as the bench prints it, from the same run
+of ``make plots`` (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -373,28 +371,28 @@ on the extracted core.
      - VIN falling (mV)
    * - tt
      - 2 mA
-     - 24.4
-     - -21.9
+     - 27.9
+     - -25.0
    * - tt
      - 10 mA
      - -5.4
+     - 4.7
+   * - ss_cold
+     - 2 mA
+     - 22.5
+     - -19.5
+   * - ss_cold
+     - 10 mA
+     - -5.9
      - 4.8
-   * - ss_cold
-     - 2 mA
-     - 19.3
-     - -16.3
-   * - ss_cold
-     - 10 mA
-     - -5.7
-     - 4.9
    * - ff_hot
      - 2 mA
-     - 33.6
-     - -32.5
+     - 37.4
+     - -35.7
    * - ff_hot
      - 10 mA
-     - 7.3
-     - -4.9
+     - 7.8
+     - -5.3
 
 .. image:: datasheet/line_step.png
 

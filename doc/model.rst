@@ -43,7 +43,11 @@ VIN at once (the native's drain and overlap coupling) plus the filtered part::
     dVFILT       = floor (VIN - VIN0) + (gain - floor) (g - VIN0)
 
 Reference. VREF_SS follows vref with the 15 us soft-start constant while enabled and is discharged in 2 us
-while disabled. These two constants and the 15 mA current limit are the design's values, not extracted.
+while disabled. These two constants and the 15 mA current limit are the design's values, not extracted. VFILT's
+step also reaches VREF_SS through the input pair's Cgd (the pair's drain follows VFILT), a high-pass at the
+soft-start constant whose high-frequency ratio k_ref is extracted::
+
+    dVREF_SS/dt  = (vref - VREF_SS) / tau_ss + k_ref dVFILT/dt
 
 Ladder. FB is the tap ratio of the selected code and half step times VOUT, plus the coupling of VIN into FB
 through the switches' junctions and the select lines, a high-pass with low-frequency slope tau::
@@ -108,15 +112,16 @@ schematics and ldo_core extracted (capacitance only), as signoff supplies them. 
 benches/model/:
 
 core_open.sp
-    The bias cell, supply filter, amplifier, gate drive, pass device, output capacitor and ladder at code 16,
-    with the clock-tree load. The loop is closed at DC through a 1 MH inductor from FB to INN, so each block
+    The bias cell, ldo_core and the ladder at code 16, with the clock-tree load. The probes reach EA_OUT and
+    VFILT inside ldo_core, so a drawn core is measured with its extracted wiring. The loop is closed at DC through a 1 MH inductor from FB to INN, so each block
     sits at its own operating point with its next stage and its real source impedances (the 0.5 Ohm supply,
     the replica current on NTRACK at that load). EA_OUT and VOUT are held at AC ground through 1 F, each with a
     probe source. An AC source on VIN, INN, EA_OUT or VOUT then measures one port at a time, from 100 Hz to
     200 MHz. The low-frequency values are read at 10 kHz: the filter response, the amplifier's gm, output
     admittance (ro and C_EA) and supply currents, the drive's transconductance and its PG pole (3 dB point),
-    the output node's admittance (gds and Cout). The amplifier's supply current is split into a VFILT and a VIN
-    part from the two phasors at 10 kHz.
+    the output node's admittance (gds and Cout). k_ref is VREF_SS/VFILT at 10 kHz divided by the soft-start
+    high-pass there. The amplifier's answer to VREF_SS (gm times VREF_SS) is taken out of its supply current,
+    and the rest is split into a VFILT and a VIN part from the two phasors at 10 kHz.
 
     Rz is the real part of 1/(Y - 1/ro) at 10 MHz, where Y is EA_OUT's admittance and C_EA is nearly a short.
     It is taken at 2 mA, because at 10 mA the load-following tail returns part of EA_OUT's swing through the
@@ -135,42 +140,42 @@ comparator.sp
     OUT and at the strobe before it. The wide first run lets a comparator with a large systematic offset be
     measured rather than fail the bench (the planted fault of the comparator's load gives -19.8 mV).
 
-Extracted values at tt (1.80 V, 27 C), from ``make model-params`` (the bench ``model`` at tt, schematic blocks
-with the extracted ldo_core) run on 2026-12-25 on the circuit and layout of commit 3912f9c. model/params_tt.txt
-holds the same file:
+Extracted values at tt (1.80 V, 27 C), from ``make model-params`` (the bench ``model`` at tt, the extracted
+ldo_core with the bias cell, ladder and comparator as schematics) run on 2026-12-25 on the circuit and layout of
+commit 9d33d38. model/params_tt.txt holds the same file:
 
 =========================== ================ ================ =============================================
 Parameter                   2 mA             10 mA            Note
 =========================== ================ ================ =============================================
-filter pole                 4.47 kHz                          fitted at 10 kHz with the floor
-filter DC gain / floor      0.891 / 0.100
-amplifier gm                62.3 uS          702 uS           the tail follows the load
-amplifier ro                1.33 MOhm        115 kOhm         includes the tail's return through NTRACK
-C_EA                        168 pF           180 pF           with the sink's gate
-zero resistor Rz            635 Ohm                           read at 2 mA (613 Ohm at 10 mA)
-amplifier VFILT gm          0.603 uS         5.80 uS
-amplifier VIN gm            9.3 nS           -170 nS
-input offset                -5.28 mV         0.53 mV          VREF - INN with the loop closed
-EA_OUT                      0.700 V          0.969 V
-drive gm (EA_OUT to Iout)   21.5 mS          29.5 mS
-drive VIN gm                0.692 mS         3.24 mS          pass gds and the sink's gds mirrored
-PG pole                     3.64 MHz         11.7 MHz
-PG tracking of VIN          1.38 mS          3.69 mS          g_PG,vin, above the PG pole
-PG pull from VOUT           1.59 mS          4.43 mS          g_PG,vout, above the PG pole
-pass gds (VOUT)             0.593 mS         2.49 mS
-pass gm (reference only)    31.8 mS          111 mS           device operating point, not used
-VOUT at code 16             1.4049 V         1.3967 V
-Cout                        306 pF                            without the 50 pF load, with PG let go
-C_vin,out                   2.57 pF                           VIN to VOUT directly
+filter pole                 8.55 kHz                          fitted at 10 kHz with the floor
+filter DC gain / floor      0.890 / 0.096
+amplifier gm                64.6 uS          697 uS           the tail follows the load
+amplifier ro                1.95 MOhm        192 kOhm         includes the tail's return through NTRACK
+C_EA                        175 pF           180 pF           with the sink's gate
+zero resistor Rz            635 Ohm                           read at 2 mA (644 Ohm at 10 mA)
+amplifier VFILT gm          4.9 nS           -157 nS          the OTA's residue, against 0.6 and 5.8 uS of the 5T form
+amplifier VIN gm            1.3 nS           -109 nS
+VREF_SS coupling k_ref      2.01e-4                           VFILT into VREF_SS through the pair's Cgd
+input offset                0.75 mV          1.53 mV          VREF - INN with the loop closed
+EA_OUT                      0.705 V          0.980 V
+drive gm (EA_OUT to Iout)   21.0 mS          29.3 mS
+drive VIN gm                0.683 mS         3.22 mS          pass gds and the sink's gds mirrored
+PG pole                     3.38 MHz         11.0 MHz
+PG tracking of VIN          2.14 mS          6.09 mS          g_PG,vin, above the PG pole
+PG pull from VOUT           2.11 mS          6.07 mS          g_PG,vout, above the PG pole
+pass gds (VOUT)             0.585 mS         2.49 mS
+VOUT at code 16             1.3964 V         1.3953 V
+Cout                        321 pF                            without the 50 pF load, with PG let go
+C_vin,out                   2.58 pF                           VIN to VOUT directly
 ladder coupling tau         36.1 ns                           slope of FB/VIN at low frequency
-ladder coupling pole        218 kHz
+ladder coupling pole        216 kHz
 ladder step at code 16      2.58 mV
 comparator decision level   0.030 mV                          no mismatch at the corner
 =========================== ================ ================ =============================================
 
-Against the schematic core with the zero resistor of l=9 and no extra tail unit (the earlier form of this
-table), the half tail unit raises the amplifier's gm at 2 mA from 51.2 to 62.3 uS, and the resistor of l=10
-raises Rz from 579 to 635 Ohm.
+The block values now come from inside the extracted core, so the drawn wiring's capacitance is in them. PG's
+tracking and pull above its pole are 1.3 to 1.6 times the values that the schematic blocks gave on the earlier
+core (1.38 and 1.59 mS at 2 mA), and Cout is 15 pF larger with the extracted array.
 
 The sign-off bench
 ------------------

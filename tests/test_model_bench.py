@@ -388,8 +388,8 @@ def test_deck_text_makes_includes_absolute():
 def test_netlist_kind():
     extracted = "* The cells of bench model\n* ldo_bias\n.subckt ldo_bias A\n.ends\n* ldo_core, extracted by Magic\n"
     schematic = "* The cells of bench model\n* ldo_core\n.subckt ldo_core A\n.ends\n"
-    assert bench.netlist_kind(extracted) == "schematic blocks with the extracted ldo_core"
-    assert bench.netlist_kind(schematic) == "schematic blocks, ldo_core as its schematic"
+    assert bench.netlist_kind(extracted) == "the extracted ldo_core with schematic bias, ladder and comparator"
+    assert bench.netlist_kind(schematic) == "every block as its schematic"
     with pytest.raises(bench.ModelError):
         bench.netlist_kind("* The cells of bench model\n* ldo_bias\n")
 

@@ -449,9 +449,9 @@ def transistor_rejection(folder, header, netlist):
 def netlist_kind(text):
     """How signoff's netlist gives ldo_core, for the parameter file's first lines."""
     if re.search(r"(?m)^\* ldo_core, extracted by Magic$", text):
-        return "schematic blocks with the extracted ldo_core"
+        return "the extracted ldo_core with schematic bias, ladder and comparator"
     if re.search(r"(?m)^\* ldo_core$", text):
-        return "schematic blocks, ldo_core as its schematic"
+        return "every block as its schematic"
     raise ModelError("netlist: no ldo_core")
 
 
