@@ -220,9 +220,9 @@ benches/model/psrr_reference.sp once for the transistors. It then sweeps the mod
 at 1.80 V and 5 mA, 20 us a code, and simulates the transistors at codes 0, 8, 16, 24 and 31 with half low
 (benches/model/codes_reference.sp). These records are outside CI because they take about 6 min.
 
-The run below is ``make model-records`` at tt, run on 2026-12-25 on the circuit and layout of commit 3912f9c
-(schematic blocks with the extracted ldo_core, the same netlist as the extracted values above). Differences are
-model minus transistors, and none is beyond 3 dB.
+The run below is ``make model-records`` at tt, run on 2026-12-25 on the circuit and layout of commit 9d33d38
+with the model of commit 42bedcc (the extracted ldo_core with schematic bias, ladder and comparator, the same
+netlist as the extracted values above). Differences are model minus transistors, and none is beyond 1.6 dB.
 
 Supply rejection (dB)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -230,72 +230,73 @@ Supply rejection (dB)
 ========= ========== ================ ========== =========== ================= ==========
 Frequency model 2 mA transistors 2 mA difference model 10 mA transistors 10 mA difference
 ========= ========== ================ ========== =========== ================= ==========
-100 Hz    37.87      37.91            -0.04      38.57       38.94             -0.37
-1 kHz     38.13      38.19            -0.06      38.76       39.14             -0.38
-10 kHz    48.51      48.04            +0.48      44.79       45.04             -0.25
-100 kHz   25.93      25.35            +0.59      41.86       42.45             -0.59
-1 MHz     10.71      8.72             +1.99      17.69       18.60             -0.91
-10 MHz    21.17      19.15            +2.02      13.96       11.57             +2.39
-100 MHz   38.50      36.98            +1.52      29.85       27.59             +2.26
-125 MHz   39.62      38.37            +1.25      31.65       29.43             +2.22
+100 Hz    66.28      66.26            +0.02      63.73       64.83             -1.10
+1 kHz     63.40      63.43            -0.03      63.64       64.69             -1.05
+10 kHz    46.82      46.98            -0.16      60.59       59.86             +0.73
+100 kHz   25.39      25.88            -0.49      40.05       40.36             -0.31
+1 MHz     9.60       8.72             +0.88      17.18       18.76             -1.58
+10 MHz    18.91      19.19            -0.28      12.12       10.67             +1.45
+100 MHz   36.99      37.05            -0.06      27.78       27.78             +0.00
+125 MHz   38.37      38.41            -0.04      29.63       29.61             +0.02
 ========= ========== ================ ========== =========== ================= ==========
 
-Up to 100 kHz the model holds within 0.6 dB. From 1 to 125 MHz it reads 1.2 to 2.4 dB more rejection than the
-transistors, except at 1 MHz and 10 mA, where it reads 0.9 dB less. Those points lie near the crossover (about 0.4
-MHz at 2 mA and 2.2 MHz at 10 mA at tt), where the model has neither the ladder's feed-forward lead on FB nor the
-pole of the amplifier's mirror, and above it, where the output is set by PG's tracking, the pull through the pass
-Cgd, C_vin,out and Rz, each fitted at one frequency. The same records on the schematic core with the zero resistor
-of l=9 (the earlier form of this section) agreed within 0.9 dB at every point but 1 MHz and 10 mA (1.8 dB); on the
-extracted core the fit is looser above 1 MHz, and its cause was not traced. The model without the paths above the
-PG pole read 4.7 to 13.0 dB too much rejection at 10 and 100 MHz on that schematic core. At 125 MHz and 10 mA the
-model gives 31.7 dB against 29.4 dB on transistors, so ripple taken from the model at that frequency is about 1.3
-times too small; the ripple row itself is judged on transistors only.
+Up to 100 kHz the model holds within 1.1 dB, and from 10 MHz up within 1.5 dB. The largest difference, 1.6 dB at
+1 MHz and 10 mA, and 0.9 dB at 1 MHz and 2 mA, lie near the crossover (0.29 to 0.57 MHz at 2 mA and 1.2 to 4.8 MHz at
+10 mA at tt over -40 to 125 C), where the model has neither the ladder's feed-forward lead on FB nor the amplifier's mirror poles.
+Below 10 kHz at 10 mA the model reads about 1.1 dB less rejection, because the amplifier's own VFILT and VIN
+terms are small residues of a cancellation and are fitted at 10 kHz only.
+
+Two changes brought this record in. The model bench had taken its block values from the schematic blocks while
+the transistors simulated the extracted core, so the drawn wiring was missing, and the model read 1.2 to 2.4 dB
+too much rejection from 1 MHz up (design review R15); the block deck now probes inside ldo_core. With the
+current-mirror amplifier VFILT also reaches VREF_SS through the pair's Cgd, and a fit of that term into the
+amplifier's real supply terms at 10 kHz made the model read 2.4 to 3.1 dB too little rejection at 100 Hz and
+1 kHz; the model now carries it as k_ref. At 125 MHz and 10 mA the model gives 29.6 dB against 29.6 dB on
+transistors; the ripple row itself is judged on transistors only.
 
 Output over the codes
 ~~~~~~~~~~~~~~~~~~~~~
 
-Every code settled to its ``static_vout`` within 0.1 mV in 20 us.
+Every code settled to its ``static_vout`` within 0.05 mV in 20 us.
 
 ==== =================== ==================== ========================= ===============
 Code model, half low (V) model, half high (V) transistors, half low (V) difference (mV)
 ==== =================== ==================== ========================= ===============
-0    1.3616              1.3604               1.3600                    +1.69
-1    1.3641              1.3629
-2    1.3665              1.3653
-3    1.3690              1.3678
-4    1.3715              1.3702
-5    1.3739              1.3727
-6    1.3764              1.3752
-7    1.3789              1.3777
-8    1.3814              1.3802               1.3797                    +1.78
-9    1.3839              1.3827
-10   1.3865              1.3852
-11   1.3890              1.3877
-12   1.3915              1.3903
-13   1.3941              1.3928
-14   1.3967              1.3954
-15   1.3992              1.3979
-16   1.4018              1.4005               1.3999                    +1.88
-17   1.4044              1.4031
-18   1.4070              1.4057
-19   1.4096              1.4083
-20   1.4122              1.4109
-21   1.4148              1.4135
-22   1.4175              1.4162
-23   1.4201              1.4188
-24   1.4228              1.4215               1.4208                    +1.98
-25   1.4254              1.4241
-26   1.4281              1.4268
-27   1.4308              1.4295
-28   1.4335              1.4322
-29   1.4362              1.4349
-30   1.4389              1.4376
-31   1.4417              1.4403               1.4396                    +2.08
+0    1.3560              1.3548               1.3563                    -0.30
+1    1.3584              1.3572
+2    1.3609              1.3597
+3    1.3633              1.3621
+4    1.3658              1.3646
+5    1.3683              1.3670
+6    1.3707              1.3695
+7    1.3732              1.3720
+8    1.3757              1.3745               1.3760                    -0.31
+9    1.3782              1.3770
+10   1.3807              1.3795
+11   1.3833              1.3820
+12   1.3858              1.3845
+13   1.3883              1.3871
+14   1.3909              1.3896
+15   1.3934              1.3922
+16   1.3960              1.3947               1.3963                    -0.32
+17   1.3986              1.3973
+18   1.4012              1.3999
+19   1.4038              1.4025
+20   1.4064              1.4051
+21   1.4090              1.4077
+22   1.4116              1.4103
+23   1.4143              1.4129
+24   1.4169              1.4156               1.4172                    -0.33
+25   1.4196              1.4182
+26   1.4222              1.4209
+27   1.4249              1.4236
+28   1.4276              1.4263
+29   1.4303              1.4289
+30   1.4330              1.4316
+31   1.4357              1.4344               1.4361                    -0.33
 ==== =================== ==================== ========================= ===============
 
-The model reads 1.7 to 2.1 mV high at every code. The extraction itself agrees with the whole regulator at its two
-loads (code 16: 1.4049 V and 1.3967 V in the extraction deck, 1.4047 V and 1.3966 V on transistors in the reference
-deck), so the difference comes from interpolating the load regulation linearly between 2 and 10 mA. The
-load-following tail only grows above about 2 mA, so the output at 5 mA is not on the straight line between the two
-loads. An extraction point at 5 mA would remove it, and it has not been added. The mean step over codes 0 to 31 is
-2.581 mV in the model and 2.568 mV on transistors. The half step was not simulated on transistors here.
+The model reads 0.30 to 0.33 mV low at every code, where the earlier core's model read 1.7 to 2.1 mV high. The
+difference comes from interpolating the load regulation linearly between 2 and 10 mA, and with the current-mirror
+amplifier the offset at 5 mA lies closer to that line. The mean step over codes 0 to 31 is
+2.571 mV in the model and 2.572 mV on transistors. The half step was not simulated on transistors here.
