@@ -162,14 +162,14 @@ Rules for use
   up to 50 pF of decoupling. A constant-current load has a far higher output resistance, moves the output pole
   down, and is not supported.
 - The load must change slowly. Between 2 and 10 mA, a ramp over 300 us (0.027 mA/us) keeps VOUT within 1% at
-  every corner (dip at most 0.65 mV, rise at most 8.9 mV), and a ramp over 100 us within 5% (dip at most
-  13.6 mV, rise at most 26.9 mV, 1.9%). Over 30 us the rise reaches 88.9 mV (6.3%) and over 10 us the dip
-  227 mV, both at ss_hot. With a 100 ns edge the output dips by about 1 V at tt, ss_cold and ff_hot (the
-  load-step curve). The hot corners are the worst,
-  because the loop's bandwidth at 2 mA is least there. The dip is set by that bandwidth and not by slewing: a
-  0.5 mA step at tt with 10 us edges dips 8.4 mV. These figures come from ``make load-slew``
-  (benches/load_step.sp in records/records.toml, edges of 3 to 300 us at the five corners) run on the circuit and
-  layout of commit e91b621 with the extracted core.
+  every corner (dip at most 7.0 mV, rise at most 8.5 mV), and a ramp over 100 us within 5% (dip at most
+  22.3 mV, rise at most 25.5 mV, 1.8%). Over 30 us the rise reaches 83.8 mV (6.0%) and over 10 us the dip
+  235 mV, both at ss_hot. With a 3 us edge the output dips by 380 to 682 mV, and with a 100 ns edge it
+  collapses (the load-step curve). The hot corners are the worst, because the loop's bandwidth at 2 mA is least
+  there. The dip is set by that bandwidth and not by slewing: a 0.5 mA step at tt with 10 us edges dips
+  8.6 mV, and sixteen times that is most of the 151 mV that the 8 mA step with 10 us edges gives there. These
+  figures come from ``make load-slew`` (benches/load_step.sp in records/records.toml, edges of 3 to 300 us at
+  the five corners) run on the circuit and layout of commit 9d33d38 with the extracted core.
 - The gate drive limits the sink current, which limits the output into a 1 Ohm short to 16.2 to 17.3 mA at
   tt, ss_cold and ff_hot (16.7 mA at tt, from the curves run below). The limit protects the pass device against a
   fault and is not a second operating point.
