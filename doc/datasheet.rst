@@ -182,10 +182,10 @@ Power-up with EN high
 
 ``make vin-ramp`` ramps VIN from 0 V to the corner's supply in 30 us, 300 us and 1 ms with EN held high through
 1 kOhm to VIN and code 16 forced (benches/vin_ramp.sp, records/records.toml). The table is from its run on the
-circuit and layout of commit e91b621 with the extracted core, at tt, ss_cold and ff_hot. Settled is the last
+circuit and layout of commit 9d33d38 with the extracted core, at tt, ss_cold and ff_hot. Settled is the last
 time VOUT leaves a 1% band about its final value, counted from the end of the ramp, so a negative time means
 that the output had settled while VIN was still rising. VIN at settling is the input at that moment. With slow
-ramps the output regulates once VIN passes about 1.41 to 1.60 V, and the largest overshoot is 17.4 mV, at
+ramps the output regulates once VIN passes about 1.40 to 1.55 V, and the largest overshoot is 35.0 mV (2.5%), at
 ff_hot and 2 mA with the 300 us ramp. The wind-up of 160 to 280 mV that the design review feared for this case
 did not appear. The rule that EN follows a valid VIN still stands, because these runs cover three ramps and not
 every supply sequence.
@@ -203,129 +203,129 @@ every supply sequence.
    * - 30 us
      - 2 mA
      - tt
-     - 1.4047
-     - 0.0
-     - 28
+     - 1.3964
+     - 1.2
+     - 18
      - 1.799
    * - 30 us
      - 2 mA
      - ss_cold
-     - 1.4003
-     - 0.0
-     - 31
+     - 1.3983
+     - 11.5
+     - 21
      - 1.709
    * - 30 us
      - 2 mA
      - ff_hot
-     - 1.4149
-     - 0.0
-     - 19
+     - 1.3947
+     - 1.6
+     - 13
      - 1.979
    * - 30 us
      - 10 mA
      - tt
-     - 1.3966
-     - 0.0
-     - 32
+     - 1.3953
+     - 0.5
+     - 22
      - 1.795
    * - 30 us
      - 10 mA
      - ss_cold
-     - 1.3944
-     - 0.0
-     - 36
+     - 1.3973
+     - 0.1
+     - 24
      - 1.705
    * - 30 us
      - 10 mA
      - ff_hot
-     - 1.4005
-     - 0.0
-     - 29
+     - 1.3934
+     - 1.1
+     - 17
      - 1.975
    * - 300 us
      - 2 mA
      - tt
-     - 1.4047
-     - 13.4
-     - -64
-     - 1.415
-   * - 300 us
-     - 2 mA
-     - ss_cold
-     - 1.4003
-     - 5.1
+     - 1.3964
+     - 24.2
      - -49
-     - 1.427
+     - 1.504
+   * - 300 us
+     - 2 mA
+     - ss_cold
+     - 1.3983
+     - 22.1
+     - -40
+     - 1.483
    * - 300 us
      - 2 mA
      - ff_hot
-     - 1.4149
-     - 17.4
+     - 1.3947
+     - 35.0
+     - -67
+     - 1.536
+   * - 300 us
+     - 10 mA
+     - tt
+     - 1.3953
+     - 0.1
+     - -45
+     - 1.524
+   * - 300 us
+     - 10 mA
+     - ss_cold
+     - 1.3973
+     - 0.1
+     - -28
+     - 1.546
+   * - 300 us
+     - 10 mA
+     - ff_hot
+     - 1.3934
+     - 1.4
      - -68
-     - 1.527
-   * - 300 us
-     - 10 mA
-     - tt
-     - 1.3966
-     - 0.0
-     - -38
-     - 1.567
-   * - 300 us
-     - 10 mA
-     - ss_cold
-     - 1.3944
-     - 0.0
-     - -20
-     - 1.591
-   * - 300 us
-     - 10 mA
-     - ff_hot
-     - 1.4006
-     - 0.0
-     - -57
-     - 1.598
+     - 1.525
    * - 1 ms
      - 2 mA
      - tt
-     - 1.4047
-     - 0.4
-     - -216
-     - 1.411
+     - 1.3964
+     - 9.3
+     - -221
+     - 1.401
    * - 1 ms
      - 2 mA
      - ss_cold
-     - 1.4003
-     - 0.0
-     - -174
-     - 1.411
+     - 1.3983
+     - 7.5
+     - -178
+     - 1.405
    * - 1 ms
      - 2 mA
      - ff_hot
-     - 1.4149
-     - 0.0
-     - -280
-     - 1.424
+     - 1.3947
+     - 13.9
+     - -292
+     - 1.401
    * - 1 ms
      - 10 mA
      - tt
-     - 1.3966
+     - 1.3953
      - 0.0
-     - -155
-     - 1.516
+     - -157
+     - 1.512
    * - 1 ms
      - 10 mA
      - ss_cold
-     - 1.3944
+     - 1.3973
      - 0.0
      - -104
      - 1.527
    * - 1 ms
      - 10 mA
      - ff_hot
-     - 1.4006
-     - 0.0
-     - -228
-     - 1.524
+     - 1.3934
+     - 0.4
+     - -234
+     - 1.511
 
 Typical curves
 --------------
