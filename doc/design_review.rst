@@ -210,7 +210,9 @@ names the bench, make target or run that shows the case; the figures are in the 
        mirror that is half the sink over half its limiter, so both copies see EA_OUT's drain level. XD7 has two
        units fewer than XD8 to keep the load-following tail's own loop negative. The soft start is 75 kOhm and
        200 pF, so the pair's Cgd moves VREF_SS half as much, and the filter is back to four bars (design notes,
-       "Amplifier following its own supply" and the notes after it).
+       "Amplifier following its own supply" and the notes after it). In the CI run of commit d7b60c0 the own path
+       is at most -68.1 dB at 2 mA and -62.1 dB at 10 mA, the rejection at 100 Hz at least 54.4 dB, and the
+       filter's pole 8.55 kHz at tt.
      - ``psrr`` bench at the 20 combinations of each load, printing VOUT/VFILT at 10 kHz (a current into VFILT,
        VIN held) and the rejection at 100 Hz, tabled in the CI log by tools/psrr_table.py.
    * - R15
@@ -219,7 +221,9 @@ names the bench, make target or run that shows the case; the figures are in the 
      - moderate
      - The model bench took its block values from the schematic blocks even when the transistor reference
        simulated the extracted core, so the drawn wiring's capacitance was missing from the model. The
-       opened-loop deck now instantiates ldo_core and probes EA_OUT and VFILT inside it.
+       opened-loop deck now instantiates ldo_core and probes EA_OUT and VFILT inside it, and the model carries
+       VFILT's coupling into VREF_SS. At tt the model agrees within 1.6 dB from 100 Hz to 125 MHz and within
+       0.06 dB at 100 and 125 MHz.
      - ``make model-records`` at tt on the extracted core (doc/model.rst); ``model`` bench at every corner.
    * - R16
      - XT3, a 1 um wide device beside 2 um tail units, is half a unit in current only roughly.
@@ -238,7 +242,9 @@ names the bench, make target or run that shows the case; the figures are in the 
        before the soft start took over.
      - moderate
      - EA_OUT is parked at VSS, so the sink is off at enable. The start-up bench prints the largest fall of VOUT
-       below its own running maximum after EN (fall_mv).
+       below its own running maximum after EN (fall_mv). In the CI run of commit d7b60c0 it is at most 16.8 mV
+       (ss_cold, 2 mA, -40 C, 1.98 V), and the output stays near zero for 21 to 44 us after EN before it
+       catches up with the soft start.
      - ``startup`` bench at both loads and the 20 combinations (fall_mv in each run's log).
 
 Trim steps at tt

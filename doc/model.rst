@@ -187,28 +187,25 @@ code 16, benches/model/psrr_reference.sp). It prints ``psrr_10k_error_db``, the 
 both sides' values and the parameters. A parameter that can't be extracted, or a failed simulation, fails the
 run. It takes about 60 s a corner.
 
-The same bench at the five corners in the CI run of commit f0c7f63 (schematic blocks with the extracted
-ldo_core):
+The same bench at the five corners in the CI run of commit d7b60c0 (the extracted ldo_core with the bias cell,
+ladder and comparator as schematics):
 
 ========= ================== ======================= ================== ======================= ===========
 Corner    model 2 mA (dB)    transistors 2 mA (dB)   model 10 mA (dB)   transistors 10 mA (dB)  error (dB)
 ========= ================== ======================= ================== ======================= ===========
-tt        48.51              48.04                   44.79              45.04                   0.48
-ss_cold   45.65              45.97                   41.47              41.74                   0.33
-ss_hot    42.67              41.38                   45.21              45.12                   1.29
-ff_cold   45.86              46.39                   43.75              43.99                   0.53
-ff_hot    45.36              43.72                   46.53              46.70                   1.64
+tt        46.82              46.98                   60.59              59.86                   0.73
+ss_cold   48.30              48.48                   54.70              54.87                   0.18
+ss_hot    40.21              40.31                   51.00              51.47                   0.47
+ff_cold   53.46              53.74                   57.25              56.60                   0.65
+ff_hot    44.60              44.77                   59.05              57.89                   1.15
 ========= ================== ======================= ================== ======================= ===========
 
-The error is largest at the hot corners at 2 mA, where the model reads 1.3 to 1.6 dB more rejection than the
-transistors. On the earlier schematic core (zero resistor of l=9, no extra tail unit) the same bench read 1.15 dB
-at ff_hot, and the model without Rz and the paths above the PG pole 1.09 dB on that netlist, so those paths add
-0.06 dB there. They barely act at 10 kHz, and the rest of the error at ff_hot and 2 mA was there before them.
-
-At 10 mA the amplifier's VFILT path is about 2 dB above the feed-through at tt (from the extracted values, with
-the loop open) and lags it by about 110 degrees, so the sum depends on both paths' phase. The model needs the
-filter's floor, the split of the amplifier's supply current and the ladder's coupling to get that sum right: a
-first version with a single-pole filter and without the coupling read 2.1 dB high at 10 mA.
+The error is largest at 10 mA, where the amplifier's own VFILT path, its coupling into VREF_SS and the
+feed-through are all small and of similar size, so the sum depends on their phases. At 2 mA the rejection at
+10 kHz is set by the loop gain and the feed-through, and the model holds within 0.3 dB. With the 5T amplifier
+of the earlier core the amplifier's VFILT path dominated at 10 mA, and the model needed the filter's floor, the
+split of the amplifier's supply current and the ladder's coupling to get that sum right (a first version with a
+single-pole filter and without the coupling read 2.1 dB high at 10 mA).
 
 Records
 -------

@@ -71,7 +71,7 @@ Sequence
      -
 
 The 300 us after EN cover start-up and the reference's soft start. Start-up took at most 105.8 us over the five
-sign-off corners and their temperature and supply sweeps in the CI run of commit f0c7f63 (extracted core). A search
+sign-off corners and their temperature and supply sweeps in the CI run of commit d7b60c0 (extracted core). A search
 that starts earlier compares a rising output and ends with done high on a wrong code, and the check in step 7 is
 what catches it. A start pulse longer than the search (80 clocks) starts a second search when the first one ends,
 so keep it short.
@@ -88,10 +88,9 @@ A part is accepted when the measured VOUT at the forced code lies within 4.5 mV 
 code step (at most 1.36 mV, at the top codes) plus an allowance of 3.1 mV for the comparator's offset. It was set
 from the CI run of commit 496d914, where the largest trim error over 36 mismatch samples was 3.2 mV and the worst
 trimmed error over line, load and temperature 1.29% against 1.5%, a margin of 0.21% (2.9 mV) on top of that
-sample's own 1.8 mV trim error. In the CI run of commit f0c7f63 (36 samples at tt, ss_cold and ff_hot, extracted
-core with schematic bias, ladder and comparator) the largest trim error was 2.05 mV and the worst trimmed error
-1.18%, with 1.4 mV of trim error in that sample, so the window keeps more margin than it was set for and stays at
-4.5 mV. The measurement itself must be good to 0.2 mV. The code steps and the trim range below are from the
+sample's own 1.8 mV trim error. In the CI run of commit d7b60c0 (36 samples at tt, ss_cold and ff_hot, extracted
+core with schematic bias, ladder and comparator) the largest trim error was 2.67 mV and the worst trimmed error
+0.36%, in the same sample, so the window keeps more margin than it was set for and stays at 4.5 mV. The measurement itself must be good to 0.2 mV. The code steps and the trim range below are from the
 output-against-code curve of ``make plots`` at tt (doc/datasheet.rst).
 
 A code of 0 or 31 is acceptable if VOUT meets the window. It means that the untrimmed output sat near the end of

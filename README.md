@@ -38,50 +38,54 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 ## Results
 
 The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-25,
-`.ci/run` on a clean clone with an empty HOME, of commit f0c7f63; the Netlist column is added here. Every
+`.ci/run` on a clean clone with an empty HOME, of commit d7b60c0; the Netlist column is added here. Every
 transistor row simulates the extracted matched core (capacitance only) with the bias cell, ladder and comparator as
 schematics, which are not drawn; signoff words the status "on the schematic" for that reason. The verdict of that
 run was SIGNOFF PASS, with the two stretch rows (rejection at 1 MHz and noise below 40 uV) printed as missed. The
-same run gave SIGNOFF PASS for signoff/ldo_core.toml (DRC, LVS, extraction, the core's own rejection row at 43.05
-to 50.75 dB against 40 over the five corners and their sweeps, and its planted layout fault caught). All three
+same run gave SIGNOFF PASS for signoff/ldo_core.toml (DRC, LVS, extraction, the core's own rejection row at 44.03
+to 58.89 dB against 40 over the five corners and their sweeps, and its planted layout fault caught). All three
 planted faults of signoff/ldo.toml were caught (see Planted faults below). The rows run at five corners, and the
 rejection, phase-margin, noise and start-up rows sweep -40 and 125 C and 1.71 and 1.98 V at each, so their worst
 case names the combination. The accuracy rows are 12 mismatch samples at tt, ss_cold and ff_hot; each sample is
 trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply, temperature and load. The
 crossings that the corners and sweeps leave out (sf, fs, and typical passives at 27 C) meet every row
-(doc/crossings.rst). signoff/pending holds four rows of the project's own, none of which changes the verdict: the
-supply filter's pole, which the specification puts near 8 kHz and which is built at 4.47 kHz at tt (3.5 to 5.9 kHz
-over the passives, from the model bench with the schematic filter in the same run) so that the 10 mA rejection
-holds at ss_cold, -40 C and 1.71 V; the two stretch rows above with their best figures; and the layout of the whole
-macro, since the bias cell, ladder and comparator are not drawn.
+(doc/crossings.rst). signoff/pending holds three rows of the project's own, none of which changes the verdict: the
+two stretch rows above with their figures, and the layout of the whole macro, since the bias cell, ladder and
+comparator are not drawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| \|VOUT - VTARGET\| after the successive-approximation trim, whole circuit on transistors with the trim logic acting | at most 3 | 0.075 | mV | tt | 0.075 | 0.075 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| \|VOUT - VTARGET\| after the trim, run at the corner's own supply and temperature | at most 3 | 1.111 | mV | ff_cold | 0.075 | 1.111 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| worst \|VOUT/1.400 V - 1\| after trim over 1.71 to 1.98 V, -40 to 125 C and 2 to 10 mA, comparator offset included | at most 1.5 | 1.181 | % | ff_hot sample 5 | 0.6721 | 1.181 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| reported before trim: worst \|VOUT/1.400 V - 1\| at the mid code over the same range | no limit | 0.6214 | % | tt sample 1 | 0.6214 | 1.304 | measured on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
-| output ripple p-p, 10 mA load with 50 pF of clock-tree decoupling | at most 10 | 4.1598 | mV | ff_cold | 2.7703 | 4.1598 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply rejection at 10 kHz, 2 mA load | at least 36 | 39.329 | dB | ff_hot temp=125 vdd=1.71 | 39.329 | 51.317 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply rejection at 10 kHz, 10 mA load | at least 40 | 41.735 | dB | ss_cold temp=-40 vdd=1.71 | 41.735 | 46.873 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply rejection at 1 MHz, 10 mA load | at least 20 | 12.66 | dB | ss_cold temp=125 vdd=1.71 | 12.66 | 25.031 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
-| loop phase margin at the load current iload (A), resistive load with 50 pF | at least 50 | 53.37 | deg | ff_cold iload=0.002 temp=-40 vdd=1.98 | 53.37 | 102.2 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| output noise from 100 Hz to 1 MHz at 10 mA, from .noise with a noiseless reference | at most 60 | 53.365 | uV | ss_cold temp=125 vdd=1.71 | 30.595 | 53.365 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 53.365 | uV | ss_cold temp=125 vdd=1.71 | 30.595 | 53.365 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
-| enable to within 1% of the final output at the load current iload (A) | at most 200 | 105.8 | us | ff_hot iload=0.002 temp=125 vdd=1.71 | 53.99 | 105.8 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 38.639 | uA | tt | 38.639 | 38.639 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 | 1.643 | dB | ff_hot | 0.3266 | 1.643 | met on the schematic | model from schematic blocks and extracted ldo_core, against the transistor rows' netlist |
+| \|VOUT - VTARGET\| after the successive-approximation trim, whole circuit on transistors with the trim logic acting | at most 3 | 1.092 | mV | tt | 1.092 | 1.092 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| \|VOUT - VTARGET\| after the trim, run at the corner's own supply and temperature | at most 3 | 1.092 | mV | tt | 0.524 | 1.092 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| worst \|VOUT/1.400 V - 1\| after trim over 1.71 to 1.98 V, -40 to 125 C and 2 to 10 mA, comparator offset included | at most 1.5 | 0.3636 | % | ss_cold sample 8 | 0.125 | 0.3636 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| reported before trim: worst \|VOUT/1.400 V - 1\| at the mid code over the same range | no limit | 0.7271 | % | tt sample 1 | 0.125 | 0.7893 | measured on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
+| output ripple p-p, 10 mA load with 50 pF of clock-tree decoupling | at most 10 | 4.0713 | mV | ff_cold | 2.7216 | 4.0713 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply rejection at 10 kHz, 2 mA load | at least 36 | 40.312 | dB | ss_hot temp=125 vdd=1.71 | 40.312 | 53.741 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply rejection at 10 kHz, 10 mA load | at least 40 | 51.473 | dB | ss_hot temp=125 vdd=1.71 | 51.473 | 62.384 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply rejection at 1 MHz, 10 mA load | at least 20 | 12.631 | dB | ss_cold temp=125 vdd=1.71 | 12.631 | 25.376 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
+| loop phase margin at the load current iload (A), resistive load with 50 pF | at least 50 | 53.89 | deg | ff_cold iload=0.002 temp=-40 vdd=1.98 | 53.89 | 102.7 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| output noise from 100 Hz to 1 MHz at 10 mA, from .noise with a noiseless reference | at most 60 | 55.418 | uV | ss_cold temp=125 vdd=1.71 | 31.762 | 55.418 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 55.418 | uV | ss_cold temp=125 vdd=1.71 | 31.762 | 55.418 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
+| enable to within 1% of the final output at the load current iload (A) | at most 200 | 105.8 | us | ff_hot iload=0.002 temp=125 vdd=1.71 | 54.03 | 105.8 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 43.735 | uA | tt | 43.735 | 43.735 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
+| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 | 1.152 | dB | ff_hot | 0.1775 | 1.152 | met on the schematic | model from the extracted ldo_core, against the transistor rows' netlist |
 | failed checks of the self-checking trim-logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model in Icarus |
 | outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | worst setup slack of the routed trim logic over the slow and fast corners | at least 0 | 956.47 |  | tt | 956.47 | 956.47 | met | routed trim logic (OpenROAD, sky130hd) |
 | worst hold slack of the routed trim logic over the slow and fast corners | at least 0 | 0.1984 |  | tt | 0.1984 | 0.1984 | met | routed trim logic (OpenROAD, sky130hd) |
 | detailed-routing violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed trim logic (OpenROAD, sky130hd) |
 
-The loop's crossover over the 20 combinations at each load is printed after the sign-off run by
-tools/crossover_table.py. In that run it spread 2.41 times at 2 mA (250.9 kHz at ss_hot, 125 C, 1.71 V to 604.8 kHz
-at ff_cold, -40 C, 1.98 V) and 4.36 times at 10 mA (0.997 to 4.35 MHz). The zero resistor in series with C_EA holds
-the margin where the crossover is widest, so the spread is wider than the 1.5 times that the loop work aimed at,
-and the rows do not depend on it (doc/design_notes.rst).
+After the sign-off run the CI log prints two tables over the 20 combinations of each load. tools/psrr_table.py
+gives the error amplifier's own supply path (VOUT/VFILT at 10 kHz, a current into VFILT with VIN held) and the
+rejection at 100 Hz. In that run the own path was at most -68.07 dB at 2 mA and -62.14 dB at 10 mA (ss_hot,
+-40 C, 1.71 V), and the rejection at 100 Hz at least 64.01 dB at 2 mA and 54.43 dB at 10 mA (ss_cold, 125 C,
+1.71 V). The supply filter's pole, from the model bench of the same run, is 8.55 kHz at tt (6.67 kHz with high
+and 11.28 kHz with low passives). tools/crossover_table.py gives the loop's crossover and margin. The crossover
+spread 2.43 times at 2 mA (262.6 kHz at ss_hot, 125 C, 1.71 V to 637.2 kHz at ff_cold, -40 C, 1.98 V) and
+4.89 times at 10 mA (1.00 to 4.91 MHz). The zero resistor in series with C_EA holds the margin where the
+crossover is widest, so the spread is wider than the 1.5 times that the loop work aimed at, and the rows do not
+depend on it (doc/design_notes.rst). The least margin is 53.89 degrees at 2 mA and 59.02 degrees at 10 mA, below
+the 55 degrees that the design aims at for 2 mA (doc/design_notes.rst, "Margin and noise aims").
 
 ## Use
 
@@ -156,25 +160,25 @@ which stands for the forced logic's outputs.
 
 Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread (or the bench's
 own command), timed from its deck being written to its last log line, and the seconds are summed over the
-bench's runs. They sum to 4473 s, 75 CPU-minutes against the budget of 150. Earlier CI runs on the same machine,
-with the same circuit and figures, summed 4085 s (commit 3912f9c) and 5785 s (commit dd003b1), so the times vary
-by about 40% from run to run. The spec check of signoff/ldo.toml took 629 s of wall time on 8 cores, the faults
-106 s, and the whole of `.ci/run` 14 min. In signoff/ldo_core.toml the DRC took 87 s, LVS 15 s, extraction 14 s
-and the core's bench 20 s.
+bench's runs. They sum to 5627 s, 94 CPU-minutes against the budget of 150. Earlier CI runs of the
+5T amplifier summed 4085 to 5785 s, so the times vary by about 40% from run to run; the accuracy samples take
+longer with the current-mirror amplifier (93 s a run against 65 s). The spec check of signoff/ldo.toml took 770 s
+of wall time on 8 cores, the faults 149 s, and the whole of `.ci/run` about 19 min. In signoff/ldo_core.toml the
+DRC took 80 s, LVS 17 s, extraction 15 s and the core's bench 24 s.
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| accuracy | 36 | 2322 | 65 |
-| startup | 40 | 683 | 17 |
-| ripple | 5 | 450 | 90 |
-| model | 5 | 261 | 52 |
-| loop | 40 | 215 | 5 |
-| trim | 5 | 180 | 36 |
-| psrr | 20 | 151 | 8 |
+| accuracy | 36 | 3335 | 93 |
+| startup | 40 | 696 | 17 |
+| ripple | 5 | 426 | 85 |
+| model | 5 | 299 | 60 |
+| psrr | 20 | 230 | 12 |
+| loop | 40 | 222 | 6 |
+| trim | 5 | 221 | 44 |
 | flow | 1 | 97 | 97 |
-| noise | 20 | 90 | 5 |
+| noise | 20 | 76 | 4 |
 | logic | 1 | 18 | 18 |
-| iq | 1 | 6 | 6 |
+| iq | 1 | 7 | 7 |
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
 are in doc/design_review.rst.
