@@ -325,10 +325,11 @@ Rejection at ss_cold with low passives
   ============ ===================== ========================
 
   An lvt mirror of 320/8 um instead of 160/4 um, with four bars, gave 39.6 dB, which is not enough and costs four
-  times the mirror's area. The filter now has eight bars (about 1.8 MOhm at tt) on its 20 pF, so its pole is near
-  4.5 kHz at tt and 6 kHz with low passives instead of near 8 kHz. The follower draws no gate current, so the
-  larger resistor moves no operating point, and the filter's start from a cold VIN takes about twice as long. A
-  pole that far below the specification's 8 kHz is a departure from it, and it stands in signoff/pending.
+  times the mirror's area. The filter then got eight bars (about 1.8 MOhm at tt) on its 20 pF, so its pole was
+  near 4.5 kHz at tt and 6 kHz with low passives instead of near 8 kHz. The follower draws no gate current, so the
+  larger resistor moved no operating point, and the filter's start from a cold VIN took about twice as long. A
+  pole that far below the specification's 8 kHz was a departure from it, and it stood in signoff/pending until
+  the amplifier was changed (see "Supply filter back near 8 kHz").
 
 Filter resistor noise by hand
   In the kit's ngspice model the body of res_xhigh_po makes no noise, so the noise bench leaves out the filter
@@ -338,7 +339,9 @@ Filter resistor noise by hand
   10 mA (schematic, all five corners at -40 and 125 C) R is 1.50 to 2.03 MOhm, the density at VOUT at 100 Hz
   is 1.1 to 2.2 nV/rtHz, and the integrated figure is 0.10 to 0.18 uV, worst at ss_cold and 125 C. That adds
   less than 0.001 uV to a 55 uV total in quadrature. The run also shows that the modelled resistance does not
-  change with temperature (1.7678 and 1.7681 MOhm at tt at 125 and -40 C).
+  change with temperature (1.7678 and 1.7681 MOhm at tt at 125 and -40 C). These figures are for the eight-bar
+  filter and the 5T amplifier. The hand calculation was not repeated for the four-bar filter, because the
+  current-mirror amplifier passes VFILT to VOUT about 25 dB less at 10 kHz and the term was already negligible.
 
 Cell outlines at half size
   The amplifier's and gate drive's outlines came out half size in the GDS (54.95 by 37.945 um against a cell of
