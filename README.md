@@ -93,8 +93,8 @@ Two commands cover normal work:
 
 - `make` runs the main job: it draws the matched core (the trim bench simulates its extracted netlist), then runs the trim search on transistors at tt and prints the code and the trimmed output.
 - `make test` runs what CI runs: the project's own tests, the logic smoke test, the core's layout, then
-  `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml` whole, followed by the time of each bench
-  and the open items in signoff/pending.
+  `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml` whole, followed by the loop's crossover
+  table, the amplifier's supply-path table, the time of each bench and the open items in signoff/pending.
 
 Other targets, none of them in CI:
 
