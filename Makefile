@@ -144,7 +144,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/ldo_core.gds
 
-build/layout/ldo_core.gds: layout/ldo_core.tcl
+build/layout/ldo_core.gds: layout/ldo_core.tcl layout/geometry.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/ldo_core.tcl > magic.log 2>&1 </dev/null
 	test -s $@

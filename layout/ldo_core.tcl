@@ -1,157 +1,7 @@
 # ldo_core layout: pass array, capacitor arrays, supply filter, amplifier and gate drive, wired at the top
 # make layout runs it in build/layout, where it writes ldo_core.gds
 
-# --- geometry helpers for every part
-
-set part ""
-set ports {}
-set origins {}
-set vias {}
-
-proc on_grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc um {value} {
-    return [format %.3fum [on_grid $value]]
-}
-
-proc set_box {x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# one of the kit's draw procedures (nwell, subconn, subconn_guard) over a box
-proc kit {kind x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    sky130::${kind}_draw
-}
-
-proc middle {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-# Ports are recorded with their boxes, so that the top level can wire to a placed part.
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
-    dict set ::ports $::part $name [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-}
-
-# contacts
-
-# Each kind has its smallest cut and the growth of its two metals past the cut in x and y, as
-# the kit's draw procedures paint them. A cut on a vertical wire takes the growth turned.
-set contact_rules {
-    mcon {0.17 {m1 0.06 0.03}}
-    via1 {0.26 {m1 0.05 0 m2 0 0.05}}
-    via2 {0.28 {m2 0 0.05 m3 0.05 0.025}}
-    via3 {0.32 {m3 0.05 0 m4 0.005 0.005}}
-}
-
-# A contact centred on (x, y), of the smallest cut unless a width and height are given, with
-# "vertical" last for the turned growth
-proc via {kind x y args} {
-    set vertical [expr {[lindex $args end] eq "vertical"}]
-    if {$vertical} {
-        set args [lrange $args 0 end-1]
-    }
-    set size [lindex [dict get $::contact_rules $kind] 0]
-    lassign [concat $args $size $size] width height
-    set x [on_grid $x]
-    set y [on_grid $y]
-    via_box $kind [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}] $vertical
-}
-
-# Contacts are queued and painted when the part is finished, so that no later metal paint
-# lands on a finished contact.
-proc via_box {kind x1 y1 x2 y2 {vertical 0}} {
-    lappend ::vias [list $kind $x1 $y1 $x2 $y2 $vertical]
-}
-
-proc flush_vias {} {
-    foreach item $::vias {
-        lassign $item kind x1 y1 x2 y2 vertical
-        if {$kind eq "mcon" && $x2 - $x1 < $y2 - $y1} {
-            set vertical 1
-        }
-        rect $kind $x1 $y1 $x2 $y2
-        foreach {layer grow_x grow_y} [lindex [dict get $::contact_rules $kind] 1] {
-            if {$vertical} {
-                lassign [list $grow_y $grow_x] grow_x grow_y
-            }
-            rect $layer [expr {$x1 - $grow_x}] [expr {$y1 - $grow_y}] [expr {$x2 + $grow_x}] [expr {$y2 + $grow_y}]
-        }
-    }
-    set ::vias {}
-}
-
-# devices and parts
-
-proc bbox {name} {
-    select cell $name
-    set scale [magic::i2u 1]
-    return [lmap value [box values] {expr {$value * $scale}}]
-}
-
-# A generator cell, turned first if asked (rotate 90, sideways), with the anchor of its box
-# (sw, w, e or c) moved to (x, y); returns the placed box in um. Magic refuses a generator
-# cell made exactly on an identical one, so each device leaves the origin before the next.
-proc place {name device parameters x y {anchor sw} {turn ""}} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$device $name {*}$parameters
-    select cell $name
-    if {$turn ne ""} {
-        {*}$turn
-    }
-    lassign [bbox $name] x1 y1 x2 y2
-    lassign [dict get {sw {0 0} w {0 0.5} e {1 0.5} c {0.5 0.5}} $anchor] fx fy
-    move to [um [expr {$x - $fx * ($x2 - $x1)}]] [um [expr {$y - $fy * ($y2 - $y1)}]]
-    set placed [bbox $name]
-    select clear
-    return $placed
-}
-
-proc part {name} {
-    load $name -force
-    box 0um 0um 0um 0um
-    set ::part $name
-    set ::vias {}
-}
-
-proc finish_part {} {
-    flush_vias
-    select clear
-    box 0um 0um 0um 0um
-}
-
-# FIXED_BBOX becomes the cell boundary in the GDS. It is read in the current units, lambda (0.01 um)
-# by default, and "snap internal" switches the units as well, so no part changes the snap.
-proc outline {width height} {
-    property FIXED_BBOX "0 0 [expr {round($width / 0.01)}] [expr {round($height / 0.01)}]"
-}
-
-# A placed part's port as its box in the top cell
-proc part_port {cell name} {
-    lassign [dict get $::origins $cell] dx dy
-    lassign [dict get $::ports $cell $name] x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-proc put_part {cell x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    dict set ::origins $cell [list $x $y]
-}
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
 
 # --- pass array with its diode and replica
 
@@ -862,261 +712,6 @@ proc core_filter {} {
 
 # --- error amplifier and gate drive
 
-namespace eval amp {
-    variable track_pitch 0.8
-    variable unit_gap 0.5
-    variable trunk_pitch 1.5
-    variable ring_inset 1.3
-    variable tracks {}
-}
-
-# Tracks
-
-proc amp::reset {} {
-    variable tracks
-    set tracks {}
-}
-
-proc amp::track {key net y} {
-    variable tracks
-    if {![dict exists $tracks $key]} {
-        dict set tracks $key [dict create net $net y $y xmin 1e9 xmax -1e9]
-    }
-}
-
-proc amp::touch {key x} {
-    variable tracks
-    dict with tracks $key {
-        set xmin [expr {min($xmin, $x)}]
-        set xmax [expr {max($xmax, $x)}]
-    }
-}
-
-proc amp::track_y {key} {
-    variable tracks
-    return [dict get $tracks $key y]
-}
-
-proc amp::draw_tracks {} {
-    variable tracks
-    dict for {key track} $tracks {
-        dict with track {
-            if {$xmax > $xmin} {
-                rect m2 [expr {$xmin - 0.25}] [expr {$y - 0.15}] [expr {$xmax + 0.25}] [expr {$y + 0.15}]
-            }
-        }
-    }
-}
-
-# A vertical metal3 trunk with a via2 on every track of its net.
-proc amp::trunk {net x {ybottom ""}} {
-    variable tracks
-    set ylow 1e9
-    set yhigh -1e9
-    dict for {key track} $tracks {
-        if {[dict get $track net] ne $net} continue
-        set y [dict get $track y]
-        touch $key $x
-        via via2 $x $y
-        set ylow [expr {min($ylow, $y)}]
-        set yhigh [expr {max($yhigh, $y)}]
-    }
-    if {$ybottom ne ""} {
-        set ylow $ybottom
-    } else {
-        set ylow [expr {$ylow - 0.2}]
-    }
-    rect m3 [expr {$x - 0.2}] $ylow [expr {$x + 0.2}] [expr {$yhigh + 0.2}]
-}
-
-# Rows of devices
-#
-# A unit is {name model w l nf gate strips}; strips lists the net of each
-# source/drain strip from left to right. Strips run down on metal1 to the
-# tracks below the row, gates run up to the tracks above it.
-# Keep units at L 0.15 to nf 1: with more fingers the generator alternates
-# their gate contacts between top and bottom, which this row does not wire.
-
-proc amp::row {band units x0 yrow below above {below_start 0.9} {above_start 0.9} {tap 0}} {
-    variable track_pitch
-    variable unit_gap
-
-    set x $x0
-    set placed {}
-    set ytop -1e9
-    foreach unit $units {
-        lassign $unit name model w l nf gate strips
-
-        # Offsets from the generator's bounding box (guard 0, botc 0) to the strip
-        # bottom, the first strip centre and the gate pad top. A pfet's box is its n-well.
-        if {[string match *pfet* $model]} {
-            set yoff 0.31
-            set xoff 0.325
-            set padoff 0.065
-        } else {
-            set yoff 0.13
-            set xoff 0.145
-            set padoff 0.05
-        }
-        set parameters [list w $w l $l nf $nf guard 0 botc 0]
-        lassign [place $name $model $parameters $x [expr {$yrow - $yoff}]] x1 y1 x2 y2
-        lappend placed [list $x1 $x2 [expr {$y2 - $padoff}] $xoff $nf $gate $strips]
-        set ytop [expr {max($ytop, $y2)}]
-        set x [expr {$x2 + $unit_gap}]
-    }
-
-    # Substrate taps under and over an nfet row keep every n-diffusion within
-    # 15 um of one (LU.2).
-    if {$tap} {
-        kit subconn $x0 [expr {$yrow - 0.635}] [expr {$x - $unit_gap}] [expr {$yrow - 0.465}]
-        kit subconn $x0 [expr {$ytop + 0.4}] [expr {$x - $unit_gap}] [expr {$ytop + 0.57}]
-    }
-
-    set index 0
-    foreach net $below {
-        track $band/below/$net $net [expr {$yrow - $below_start - $index * $track_pitch}]
-        incr index
-    }
-    set index 0
-    foreach net $above {
-        track $band/above/$net $net [expr {$ytop + $above_start + $index * $track_pitch}]
-        incr index
-    }
-
-    foreach item $placed {
-        lassign $item x1 x2 padtop xoff nf gate strips
-        set first [expr {$x1 + $xoff}]
-        set pitch [expr {($x2 - $xoff - $first) / $nf}]
-        set k 0
-        foreach net $strips {
-            set xs [expr {$first + $k * $pitch}]
-            set y [track_y $band/below/$net]
-            rect m1 [expr {$xs - 0.115}] [expr {$yrow + 0.05}] [expr {$xs + 0.115}] [expr {$y - 0.18}]
-            via via1 $xs $y vertical
-            touch $band/below/$net $xs
-            incr k
-        }
-        if {$nf > 1} {
-            rect m1 [expr {$first + $pitch / 2}] [expr {$padtop - 0.23}] \
-                [expr {$first + $pitch * ($nf - 0.5)}] $padtop
-        }
-        set xc [expr {($x1 + $x2) / 2}]
-        set y [track_y $band/above/$gate]
-        rect m1 [expr {$xc - 0.13}] [expr {$padtop - 0.23}] [expr {$xc + 0.13}] [expr {$y + 0.18}]
-        via via1 $xc $y vertical
-        touch $band/above/$gate $xc
-    }
-    return [list $x0 $yrow [expr {$x - $unit_gap}] $ytop \
-        [expr {$yrow - $below_start - ([llength $below] - 1) * $track_pitch}] \
-        [expr {$ytop + $above_start + ([llength $above] - 1) * $track_pitch}]]
-}
-
-# Source and drain nets of a unit's strips, sources outside
-proc amp::strips {nf source drain} {
-    set nets [list $source]
-    for {set i 1} {$i <= $nf} {incr i} {
-        lappend nets [expr {$i % 2 ? $drain : $source}]
-    }
-    return $nets
-}
-
-# Common-centroid order for a matched pair: AB BA AB BA ...
-proc amp::centroid {count} {
-    set order {}
-    for {set i 0} {$i < $count} {incr i} {
-        if {$i % 2 == 0} {
-            lappend order A B
-        } else {
-            lappend order B A
-        }
-    }
-    return $order
-}
-
-# Rings and ports
-
-# Trunk columns from x, one a net: {net x ...} and the x after the last
-proc amp::trunk_columns {x nets} {
-    set trunk_x {}
-    foreach net $nets {
-        dict set trunk_x $net $x
-        set x [expr {$x + $amp::trunk_pitch}]
-    }
-    return [list $trunk_x $x]
-}
-
-# Trunks, VSS ring and ports of a finished cell. South trunks run to the bottom edge and end in
-# m3 ports; the west port and the east ports are m2 on their tracks.
-proc amp::finish {trunk_x south ring_key west east inset width height} {
-    dict for {net x} $trunk_x {
-        if {$net in $south} {
-            amp::trunk $net $x 0
-        } else {
-            amp::trunk $net $x
-        }
-    }
-
-    # Guard ring on VSS
-    kit subconn_guard $inset $inset [expr {$width - $inset}] [expr {$height - $inset}]
-    amp::ring_tie [expr {[dict get $trunk_x VSS] + 0.5}] $inset $ring_key
-
-    # Ports
-    lassign $west net key
-    set y [amp::track_y $key]
-    amp::touch $key 0.25
-    pin $net m2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
-    foreach {net key} $east {
-        set y [amp::track_y $key]
-        amp::touch $key [expr {$width - 0.25}]
-        pin $net m2 [expr {$width - 1.0}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
-    }
-    foreach net $south {
-        set x [dict get $trunk_x $net]
-        pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
-    }
-
-    amp::draw_tracks
-    outline $width $height
-    finish_part
-    return [list $width $height]
-}
-
-# Units in the given order between two dummies on the dummy net. sides maps each key of the order
-# to {name gate source drain}. Single-finger units in the right half of the row are turned, so that
-# the row is mirrored about its centre.
-proc amp::interleaved_row {prefix model finger_w l nf dummy order sides} {
-    set row [list [list ${prefix}_dummy_l $model $finger_w $l 1 $dummy [list $dummy $dummy]]]
-    set middle [expr {[llength $order] / 2.0}]
-    set k 0
-    foreach key $order {
-        lassign [dict get $sides $key] name gate source drain
-        set strips [amp::strips $nf $source $drain]
-        if {$nf % 2 && $k >= $middle} {
-            set strips [lreverse $strips]
-        }
-        lappend row [list ${prefix}_${name}_$k $model $finger_w $l $nf $gate $strips]
-        incr k
-    }
-    lappend row [list ${prefix}_dummy_r $model $finger_w $l 1 $dummy [list $dummy $dummy]]
-    return $row
-}
-
-# A matched pair as one row in centroid order. Each side is {name gate source drain}.
-proc amp::matched_row {prefix model total_w finger_w l nf dummy side_a side_b} {
-    set order [amp::centroid [expr {$total_w / ($finger_w * $nf)}]]
-    return [amp::interleaved_row $prefix $model $finger_w $l $nf $dummy $order \
-        [dict create A $side_a B $side_b]]
-}
-
-# Tie a ring's bottom side at x to a track.
-proc amp::ring_tie {x yring key} {
-    set ytrack [track_y $key]
-    rect m1 [expr {$x - 0.13}] $yring [expr {$x + 0.13}] $ytrack
-    via mcon $x $yring vertical
-    via via1 $x $ytrack vertical
-    touch $key $x
-}
-
 # Error amplifier without its C_EA capacitors
 
 proc core_amp {} {
@@ -1150,11 +745,11 @@ proc core_amp {} {
     set pfet sky130_fd_pr__pfet_01v8
     set lvt sky130_fd_pr__pfet_01v8_lvt
     set x0 4.0
-    set inset $amp::ring_inset
-    set pitch $amp::track_pitch
+    set inset $rows::ring_inset
+    set pitch $rows::track_pitch
 
     part core_amp
-    amp::reset
+    rows::reset
 
     # Bias array
     # XTM is at the centre and each group goes to the side with fewer units. The tail's series
@@ -1188,7 +783,7 @@ proc core_amp {} {
     set below {VSS NTRACK tail_on th}
     set above {NBIAS NTRACK VSS}
     set yrow [expr {$inset + 1.7 + 0.9 + ([llength $below] - 1) * $pitch}]
-    set bias [amp::row bias $row $x0 $yrow $below $above]
+    set bias [rows::row bias $row $x0 $yrow $below $above]
     set rows [list $bias]
 
     # Degeneration units in two rows, the upper one the lower turned about the array's centre
@@ -1211,21 +806,21 @@ proc core_amp {} {
             }
             lappend order $key
         }
-        set row [amp::interleaved_row degeneration$r $nfet $unit_w $unit_l 1 VSS $order $sides]
+        set row [rows::interleaved_row degeneration$r $nfet $unit_w $unit_l 1 VSS $order $sides]
         set yrow [expr {[lindex $rows end 5] + 0.8 + 0.9 + ([llength $below] - 1) * $pitch}]
-        lappend rows [amp::row degeneration$r $row $x0 $yrow $below $above 0.9 0.9 1]
+        lappend rows [rows::row degeneration$r $row $x0 $yrow $below $above 0.9 0.9 1]
     }
 
     # NMOS mirror in ABBA
-    set row [amp::matched_row mirror $nfet $mirror_w $mirror_finger_w $mirror_l 1 VSS \
+    set row [rows::matched_row mirror $nfet $mirror_w $mirror_finger_w $mirror_l 1 VSS \
         {xm7 n7 s7 n7} {xm8 n7 s8 OUT}]
     set below {s7 s8 n7 OUT VSS}
     set above {n7 VSS}
     set yrow [expr {[lindex $rows end 5] + 0.8 + 0.9 + ([llength $below] - 1) * $pitch}]
-    lappend rows [amp::row mirror $row $x0 $yrow $below $above 0.9 0.9 1]
+    lappend rows [rows::row mirror $row $x0 $yrow $below $above 0.9 0.9 1]
 
     # Input pair, tail switch, output park and enable buffer nfets
-    set row [amp::matched_row pair $nfet $pair_w $pair_finger_w $pair_l $pair_nf VSS \
+    set row [rows::matched_row pair $nfet $pair_w $pair_finger_w $pair_l $pair_nf VSS \
         {xm1 INP tail d1} {xm2 INN tail d2}]
     lappend row [list xsw $nfet $switch_w $switch_l 1 en_on {tail_on tail}]
     lappend row [list xpk $nfet $park_w $park_l 1 enb {VSS OUT}]
@@ -1234,7 +829,7 @@ proc core_amp {} {
     set below {tail d1 d2 OUT VSS tail_on enb en_on}
     set above {INP INN VSS en_on enb EN}
     set yrow [expr {[lindex $rows end 5] + 0.8 + 0.9 + ([llength $below] - 1) * $pitch}]
-    set pair [amp::row pair $row $x0 $yrow $below $above 0.9 0.9 1]
+    set pair [rows::row pair $row $x0 $yrow $below $above 0.9 0.9 1]
     lappend rows $pair
 
     # PMOS diodes and copies, with the enable buffer pfets, in one n-well
@@ -1246,7 +841,7 @@ proc core_amp {} {
     }
     set sides [dict create A {xm3 d1 VFILT d1} B {xm6 d1 VFILT OUT} \
         C {xm5 d2 VFILT n7} D {xm4 d2 VFILT d2}]
-    set row [amp::interleaved_row load $lvt $load_finger_w $load_l 1 VFILT $order $sides]
+    set row [rows::interleaved_row load $lvt $load_finger_w $load_l 1 VFILT $order $sides]
     lappend row [list xenp $pfet $inv_pw $inv_l 1 EN {VFILT enb}]
     lappend row [list xebp $pfet $inv_pw $inv_l 1 enb {VFILT en_on}]
     set below {VFILT d1 d2 n7 OUT enb en_on}
@@ -1255,13 +850,13 @@ proc core_amp {} {
     set below_start [expr {0.31 + $well_gap + 1.0}]
     set above_start [expr {$well_gap + 1.0}]
     set yrow [expr {[lindex $pair 5] + 0.8 + $below_start + ([llength $below] - 1) * $pitch}]
-    set load [amp::row load $row $x0 $yrow $below $above $below_start $above_start]
+    set load [rows::row load $row $x0 $yrow $below $above $below_start $above_start]
     lappend rows $load
     lassign $load lx1 lyrow lx2 lytop
     set well_bottom [expr {$lyrow - 0.31 - $well_gap}]
     set well_right [expr {$lx2 + $well_gap}]
     kit nwell [expr {$lx1 - $well_gap}] $well_bottom $well_right [expr {$lytop + $well_gap}]
-    amp::ring_tie [expr {$well_right - 0.4}] $well_bottom load/below/VFILT
+    rows::ring_tie [expr {$well_right - 0.4}] $well_bottom load/below/VFILT
 
     # Trunks
     set right_edge 0
@@ -1269,10 +864,10 @@ proc core_amp {} {
         set right_edge [expr {max($right_edge, [lindex $placed 2])}]
     }
     set xt [expr {max($right_edge, $well_right) + 1.5}]
-    set trunk_x [amp::trunk_columns $xt {tail_on NTRACK NBIAS VSS EN en_on enb s7 s8 n7 d1 d2 OUT VFILT}]
+    set trunk_x [rows::trunk_columns $xt {tail_on NTRACK NBIAS VSS EN en_on enb s7 s8 n7 d1 d2 OUT VFILT}]
     set width [expr {[lindex $trunk_x end] + $inset + 0.6}]
     set height [expr {[lindex $load 5] + 0.9 + $inset}]
-    return [amp::finish [lindex $trunk_x 0] {VSS NTRACK NBIAS EN} bias/below/VSS {OUT pair/below/OUT} \
+    return [rows::finish [lindex $trunk_x 0] {VSS NTRACK NBIAS EN} bias/below/VSS {OUT pair/below/OUT} \
         {INP pair/above/INP INN pair/above/INN VFILT load/below/VFILT} $inset $width $height]
 }
 
@@ -1303,11 +898,11 @@ proc core_drive {} {
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
     set x0 4.0
-    set inset $amp::ring_inset
-    set pitch $amp::track_pitch
+    set inset $rows::ring_inset
+    set pitch $rows::track_pitch
 
     part core_drive
-    amp::reset
+    rows::reset
 
     # Limiter array, with a dummy at each end of every row
     set per_row [expr {$limit_units / $limit_rows}]
@@ -1324,21 +919,21 @@ proc core_drive {} {
         set below {VSS enable limit}
         set above {limit_gate VSS}
         set yrow [expr {$top + 0.8 + 0.9 + ([llength $below] - 1) * $pitch}]
-        set placed [amp::row limit$r $row $x0 $yrow $below $above 0.9 0.9 1]
+        set placed [rows::row limit$r $row $x0 $yrow $below $above 0.9 0.9 1]
         lappend rows $placed
         set top [lindex $placed 5]
     }
 
     # Sink, enable switch and buffer nfets
     set row [list [list xs $nfet [expr {$sink_w / $sink_nf}] $sink_l $sink_nf EA_OUT \
-        [amp::strips $sink_nf limit PG]]]
+        [rows::strips $sink_nf limit PG]]]
     lappend row [list xe $nfet $switch_w $switch_l 1 en_on {VSS enable}]
     lappend row [list xin1 $nfet $inv_nw $inv_l 1 EN {VSS enb}]
     lappend row [list xin2 $nfet $inv_nw $inv_l 1 enb {VSS en_on}]
     set below {limit PG enable VSS enb en_on}
     set above {EA_OUT en_on EN enb}
     set yrow [expr {$top + 0.8 + 0.9 + ([llength $below] - 1) * $pitch}]
-    set sink [amp::row sink $row $x0 $yrow $below $above 0.9 0.9 1]
+    set sink [rows::row sink $row $x0 $yrow $below $above 0.9 0.9 1]
     lappend rows $sink
 
     # Buffer and pull-up pfets in an n-well on VIN
@@ -1351,17 +946,17 @@ proc core_drive {} {
     set below_start [expr {0.31 + $well_gap + 1.0}]
     set above_start [expr {$well_gap + 1.0}]
     set yrow [expr {[lindex $sink 5] + 0.8 + $below_start + ([llength $below] - 1) * $pitch}]
-    set pull [amp::row pull $row $x0 $yrow $below $above $below_start $above_start]
+    set pull [rows::row pull $row $x0 $yrow $below $above $below_start $above_start]
     lappend rows $pull
     lassign $pull px1 pyrow px2 pytop
     set well_bottom [expr {$pyrow - 0.31 - $well_gap}]
     set well_right [expr {$px2 + $well_gap}]
     kit nwell [expr {$px1 - $well_gap}] $well_bottom $well_right [expr {$pytop + $well_gap}]
-    amp::ring_tie [expr {$well_right - 0.4}] $well_bottom pull/below/VIN
+    rows::ring_tie [expr {$well_right - 0.4}] $well_bottom pull/below/VIN
 
     # Limit bias filter strips in series
     set ytrack [expr {[lindex $pull 5] + 1.2}]
-    amp::track filter/below/NBIAS NBIAS $ytrack
+    rows::track filter/below/NBIAS NBIAS $ytrack
     set y [expr {$ytrack + 1.5}]
     lassign [place xrl sky130_fd_pr__res_high_po_0p35 [list l $filter_l nx $filter_count guard 0] \
         $x0 $y sw {rotate 90}] rx1 ry1 rx2 ry2
@@ -1378,19 +973,19 @@ proc core_drive {} {
     }
     rect m1 [expr {$right - 0.13}] [lindex $centres 0] [expr {$right + 0.13}] [expr {$ytrack + 0.18}]
     via via1 $right $ytrack vertical
-    amp::touch filter/below/NBIAS $right
+    rows::touch filter/below/NBIAS $right
 
     # Filter capacitor
     # Each unit's top plate drops on a metal4 tab to a metal3 island 1.9 um below
     # the bottom plate, outside the 1.2 um that capm.2b keeps clear of it.
     set vss_y [expr {$ry2 + 1.2}]
     set gate_y [expr {$vss_y + $pitch}]
-    amp::track cap/VSS VSS $vss_y
-    amp::track cap/limit_gate limit_gate $gate_y
+    rows::track cap/VSS VSS $vss_y
+    rows::track cap/limit_gate limit_gate $gate_y
     set free_x [expr {$filter_count % 2 ? $left : $right}]
     rect m1 [expr {$free_x - 0.13}] [lindex $centres end] [expr {$free_x + 0.13}] [expr {$gate_y - 0.18}]
     via via1 $free_x $gate_y vertical
-    amp::touch cap/limit_gate $free_x
+    rows::touch cap/limit_gate $free_x
 
     set cy [expr {$gate_y + 2.5}]
     lassign [place xcl sky130_fd_pr__cap_mim_m3_1 \
@@ -1405,11 +1000,11 @@ proc core_drive {} {
         via via3 $tab_x $tab_y
         rect m3 [expr {$tab_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$tab_x + 0.2}] $tab_y
         via via2 $tab_x $gate_y
-        amp::touch cap/limit_gate $tab_x
+        rows::touch cap/limit_gate $tab_x
         set plate_x [expr {$ux + 5.0}]
         rect m3 [expr {$plate_x - 0.2}] [expr {$vss_y - 0.2}] [expr {$plate_x + 0.2}] [expr {$cy1 + 0.5}]
         via via2 $plate_x $vss_y
-        amp::touch cap/VSS $plate_x
+        rows::touch cap/VSS $plate_x
     }
 
     # Trunks
@@ -1418,27 +1013,14 @@ proc core_drive {} {
         set right_edge [expr {max($right_edge, [lindex $part 2])}]
     }
     set xt [expr {max($right_edge, $well_right) + 1.5}]
-    set trunk_x [amp::trunk_columns $xt {PG VSS EN enable limit limit_gate en_on enb}]
+    set trunk_x [rows::trunk_columns $xt {PG VSS EN enable limit limit_gate en_on enb}]
     set width [expr {max([lindex $trunk_x end], $cx2) + $inset + 0.6}]
     set height [expr {$cy2 + 1.0 + $inset}]
-    return [amp::finish [lindex $trunk_x 0] {PG VSS EN} limit0/below/VSS {EA_OUT sink/above/EA_OUT} \
+    return [rows::finish [lindex $trunk_x 0] {PG VSS EN} limit0/below/VSS {EA_OUT sink/above/EA_OUT} \
         {VIN pull/below/VIN NBIAS filter/below/NBIAS} $inset $width $height]
 }
 
 # --- top level: parts placed by origin, wired with met2 across and met3 up to their ports
-
-# horizontal met2 and vertical met3 wires, 0.5 um wide, and the via2 where they meet
-proc h2 {y x1 x2} {
-    rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-}
-
-proc v3 {x y1 y2} {
-    rect metal3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
-}
-
-proc via23 {x y} {
-    via via2 $x $y 0.6 0.6
-}
 
 proc ldo_core {} {
     core_pass

@@ -127,7 +127,8 @@ calls `make test`.
 
 ## Layout
 
-The matched core, ldo_core, is drawn by one Magic script, layout/ldo_core.tcl, with the kit's device generators.
+The matched core, ldo_core, is drawn by one Magic script, layout/ldo_core.tcl, with the kit's device generators and
+the geometry helpers of layout/geometry.tcl, which every layout script shares.
 `make layout` runs it and writes build/layout/ldo_core.gds, which is never committed. The core is 590 by 488 um,
 and the picture below (doc/ldo_core_layout.png, from tools/plot_layout.py) shows the drawn layout.
 
