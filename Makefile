@@ -62,6 +62,7 @@ unit:
 test: rtl unit logic-smoke layout
 	mkdir -p build
 	$(SIGNOFF) run signoff/ldo_core.toml 2>&1 | tee build/signoff_core.log
+	$(SIGNOFF) run signoff/ldo_bias.toml 2>&1 | tee build/signoff_bias.log
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_run.log
 	$(PYTHON) tools/crossover_table.py build/signoff/ldo/spec
 	$(PYTHON) tools/psrr_table.py build/signoff/ldo/spec
@@ -142,11 +143,16 @@ datasheet-table:
 # the matched core, drawn by one Magic script into build/layout/ldo_core.gds
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ldo_core.gds
+layout: build/layout/ldo_core.gds build/layout/ldo_bias.gds
 
 build/layout/ldo_core.gds: layout/ldo_core.tcl layout/geometry.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/ldo_core.tcl > magic.log 2>&1 </dev/null
+	test -s $@
+
+# the bias cell, built after the core because the core's rule empties build/layout
+build/layout/ldo_bias.gds: layout/ldo_bias.tcl layout/geometry.tcl build/layout/ldo_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/ldo_bias.tcl > ldo_bias.log 2>&1 </dev/null
 	test -s $@
 
 trim-steps: rtl layout

@@ -22,7 +22,7 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 
 | Block | File | Contents |
 |---|---|---|
-| ldo_bias | cells/ldo_bias.spice | bench-current diode (NBIAS), gated comparator bias, soft start on the reference |
+| ldo_bias | cells/ldo_bias.spice, layout/ldo_bias.tcl | bench-current diode (NBIAS), gated comparator bias, soft start on the reference, drawn |
 | ldo_supply_filter | cells/ldo_supply_filter.spice | res_xhigh_po and cap_mim_m3_1 RC (pole near 8.9 kHz at tt), native follower |
 | ldo_error_amp | cells/ldo_error_amp.spice | NMOS-input current-mirror OTA (a PMOS diode on each side, both copied to the output, one through an NMOS mirror at EA_OUT's level), fixed and load-following tail, C_EA behind a zero resistor |
 | ldo_gate_drive | cells/ldo_gate_drive.spice | sink, diode, filtered current limit, enable, tracking replica |
@@ -148,6 +148,19 @@ The ladder senses VOUT at the pin, which is labelled on the pass array's VOUT ba
 DRC, LVS and extraction of the core, and one row measured on the core alone at five corners, each swept over -40
 and 125 C and 1.71 and 1.98 V: supply rejection at 10 kHz and 10 mA with a kit-resistor divider and a 2 uA bias
 unit in benches/core_psrr.sp.
+
+The bias cell, ldo_bias, is drawn by layout/ldo_bias.tcl into build/layout/ldo_bias.gds and is 334 by 212 um.
+Its devices stand in rows on tracks at the west end, inside a p+ ring. The unit diode XD, which the tails and
+limiters of ldo_core copy, has two dummy units of its own size (W 2 um, L 2 um) on each side, and the discharge
+switch and the enable and comparator-bias nfets follow in the same row, with the pfets in an n-well on VIN above
+them. The three soft-start strips (res_high_po_0p35, l 26 um) lie side by side between two dummy strips on VSS,
+with the pin resistor XRI upright beside them. The rest of the cell is the 200 pF soft-start capacitor, one array
+of 20 stacked MIM pairs (50 by 50 um) in four rows, with VREF_SS on the metal-4 middle plates and VSS on the
+metal-3 and metal-5 plates, as in the core's capacitors. NBIAS and VREF_SS are metal-2 ports side by side on the
+west edge, for short wires to the core's amplifier, and the other ports are metal-3 on the south edge.
+signoff/ldo_bias.toml judges DRC, LVS and extraction of the cell and one row measured on the cell alone at the five
+corners, each swept over -40 and 125 C and 1.71 and 1.98 V: the soft-start time constant, which must lie between
+8 and 30 us, in benches/bias_softstart.sp.
 
 ## Benches
 
