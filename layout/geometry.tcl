@@ -153,6 +153,29 @@ proc put_part {cell x y} {
     dict set ::origins $cell [list $x $y]
 }
 
+# One stacked MIM pair (cap_mim_m3_1 under cap_mim_m3_2) of w by l um centred on (x, y). Column type a
+# has the m3_2 contact column on the left and the m3_1 bottom-plate column on the right; type b is its
+# mirror image. The upper cap sits shift um towards its contact column, which keeps the lower cap's
+# plate column 1.34 um clear of cap2m (Magic cap2m.11) while cap2m still covers the lower cap's contact.
+proc stacked_mim_pair {prefix type x y w l {shift 0.2}} {
+    set size [list w $w l $l]
+
+    # the generators clip w and l at 30 um unless their limits are raised
+    if {$w > 30 || $l > 30} {
+        lappend size wmax $w lmax $l
+    }
+    set half_w [expr {$w / 2.0}]
+    set lower [list ${prefix}_lower sky130_fd_pr__cap_mim_m3_1 $size]
+    set upper [list ${prefix}_upper sky130_fd_pr__cap_mim_m3_2 $size]
+    if {$type eq "a"} {
+        place {*}$lower [expr {$x - $half_w - 0.2}] $y w
+        place {*}$upper [expr {$x + $half_w - $shift + 0.4}] $y e sideways
+    } else {
+        place {*}$lower [expr {$x + $half_w + 0.2}] $y e sideways
+        place {*}$upper [expr {$x - $half_w + $shift - 0.4}] $y w
+    }
+}
+
 # --- rows of devices on tracks
 
 namespace eval rows {

@@ -165,24 +165,11 @@ namespace eval soft {
     variable margin 1.0
 }
 
-# One stacked pair centred on (x, y), drawn as the core's capacitor pairs are. Column type a has the
-# m3_2 contact column on the left and the m3_1 bottom-plate column on the right; type b is its mirror.
 proc soft::stacked_pair {prefix type x y} {
     variable mim_w
     variable mim_l
     variable stack_shift
-
-    set size [list w $mim_w l $mim_l wmax $mim_w lmax $mim_l]
-    set half_w [expr {$mim_w / 2.0}]
-    set lower [list ${prefix}_lower sky130_fd_pr__cap_mim_m3_1 $size]
-    set upper [list ${prefix}_upper sky130_fd_pr__cap_mim_m3_2 $size]
-    if {$type eq "a"} {
-        place {*}$lower [expr {$x - $half_w - 0.2}] $y w
-        place {*}$upper [expr {$x + $half_w - $stack_shift + 0.4}] $y e sideways
-    } else {
-        place {*}$lower [expr {$x + $half_w + 0.2}] $y e sideways
-        place {*}$upper [expr {$x - $half_w + $stack_shift - 0.4}] $y w
-    }
+    stacked_mim_pair $prefix $type $x $y $mim_w $mim_l $stack_shift
 }
 
 proc soft::column_centres {x0} {

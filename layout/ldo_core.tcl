@@ -344,28 +344,11 @@ namespace eval caps {
     variable margin 1.0
 }
 
-# One stacked pair centred on (x, y). Column type a has the m3_2 contact column on the
-# left and the m3_1 bottom-plate column on the right; type b is its mirror image.
 proc caps::stacked_pair {prefix type x y} {
     variable mim_w
     variable mim_l
     variable stack_shift
-
-    set size [list w $mim_w l $mim_l]
-    set half_w [expr {$mim_w / 2.0}]
-    set lower [list ${prefix}_lower sky130_fd_pr__cap_mim_m3_1 $size]
-    set upper [list ${prefix}_upper sky130_fd_pr__cap_mim_m3_2 $size]
-
-    # The upper cap sits 0.2 um towards its contact column, which keeps the lower cap's
-    # plate column 1.34 um clear of cap2m (Magic cap2m.11) while cap2m still covers
-    # the lower cap's contact.
-    if {$type eq "a"} {
-        place {*}$lower [expr {$x - $half_w - 0.2}] $y w
-        place {*}$upper [expr {$x + $half_w - $stack_shift + 0.4}] $y e sideways
-    } else {
-        place {*}$lower [expr {$x + $half_w + 0.2}] $y e sideways
-        place {*}$upper [expr {$x - $half_w + $stack_shift - 0.4}] $y w
-    }
+    stacked_mim_pair $prefix $type $x $y $mim_w $mim_l $stack_shift
 }
 
 # One block of stacked pairs in alternating columns a b a b ...; returns the column
