@@ -92,8 +92,9 @@ the 55 degrees that the design aims at for 2 mA (doc/design_notes.rst, "Margin a
 Two commands cover normal work:
 
 - `make` runs the main job: it draws the matched core (the trim bench simulates its extracted netlist), then runs the trim search on transistors at tt and prints the code and the trimmed output.
-- `make test` runs what CI runs: the project's own tests, the logic smoke test, the core's layout, then
-  `signoff run signoff/ldo_core.toml` and `signoff run signoff/ldo.toml` whole, followed by the loop's crossover
+- `make test` runs what CI runs: the project's own tests, the logic smoke test, the core's and the ladder's layouts,
+  then `signoff run signoff/ldo_core.toml`, `signoff run signoff/ldo_ladder.toml` and `signoff run signoff/ldo.toml`
+  whole, followed by the loop's crossover
   table, the amplifier's supply-path table, the time of each bench and the open items in signoff/pending.
 
 Other targets, none of them in CI:
@@ -101,7 +102,7 @@ Other targets, none of them in CI:
 | Target | What it does |
 |---|---|
 | `make trim-steps` | steps VTARGET in 0.25 mV over one code step and beyond both ends of the code range |
-| `make layout` | draws the matched core into build/layout/ldo_core.gds |
+| `make layout` | draws the matched core and the ladder into build/layout/ldo_core.gds and build/layout/ldo_ladder.gds |
 | `make logic-bench` | the trim-logic testbench around the model and the reset test, as the `logic` bench runs them |
 | `make logic-flow` | the trim logic through the stock OpenROAD flow into build/flow |
 | `make model-params` | runs the `model` bench at tt and copies its parameters to model/params_tt.txt (generated) |
@@ -148,6 +149,26 @@ The ladder senses VOUT at the pin, which is labelled on the pass array's VOUT ba
 DRC, LVS and extraction of the core, and one row measured on the core alone at five corners, each swept over -40
 and 125 C and 1.71 and 1.98 V: supply rejection at 10 kHz and 10 mA with a kit-resistor divider and a 2 uA bias
 unit in benches/core_psrr.sp.
+
+The ladder, ldo_ladder, is drawn by layout/ldo_ladder.tcl into build/layout/ldo_ladder.gds (also by `make layout`).
+It is 426 by 83 um, a long block: one column of 12.42 um a code, which is two pieces of the string, so that each
+code's gates stand under its own two nodes. signoff/ldo.toml still simulates the ladder's schematic, since the
+ladder has no layout key there yet.
+
+| Part | Place | Matching and wiring |
+|---|---|---|
+| tapped row | middle, west to east | the 63 res_high_po_5p73 pieces (l 0.62 um) in one generator row with a dummy at each end, tied to the end node beside it (t0, t63); half-step nodes join two pieces on the south side, code nodes on the north side, and every gap between pieces carries one met3 trunk down to the gates, so every piece sees the same metal |
+| bottom section | west end of the string | four res_high_po_0p35 pieces (l 27.6 um) standing north, a dummy at each end; the VSS end returns to the VSS pin on its own met3 strap, apart from the rows' VSS trunk, and the two meet only at the pin |
+| top section | east end of the string | three res_high_po_0p35 pieces (l 13.41 um) with a dummy at each end; the VOUT end goes up on met4 into the capacitor's top-plate strap. The top pieces are the generator's shortened length, drawn as the schematic gives it and not from the bottom section's unit |
+| tap gates and select buffers | under the string, one column a code | an nfet row (the two buffer inverters' nfets, then the S, C and H gates' lvt nfets) and a pfet row in one n-well on VIN, tied to VIN in every column; the pfet row faces the string's half-step side; the half-step buffers stand in their own column at the west end |
+| XCFF | over the tapped row, east end | ten 30 by 30 um MIM units in a row, bottom plates joined on met3 and to t63's trunk, top plates tabbed on met4 to the VOUT strap along the north edge |
+| pins | south and north edges | south, west to east: VIN (met3), HALF and SEL31 to SEL0 on met2 in a row, where the trim logic's pins leave its north edge; north: VSS and FB (met3) at the west end, VOUT (met4) along the capacitor |
+
+signoff/ldo_ladder.toml judges DRC, LVS and extraction of the ladder, and three rows of the project's own measured
+on the ladder alone (benches/ladder_codes.sp: VOUT held at 1.400 V through 1 Ohm, the code lines through 2 kOhm as
+benches/bench_code.spice holds them, and the output that puts FB at 1.000 V at each code) at the five corners, each
+at -40, 27 and 125 C: the greatest step between adjacent codes at most 3.2 mV (2.53 to 2.90), the least at least
+1 mV (2.29 to 2.58), and code 0 to code 31 at least 70 mV (74.6 to 84.8). The configuration gives each limit's reason.
 
 ## Benches
 
@@ -221,6 +242,7 @@ a deliberate test bug.
 | ladder_feedforward_to_vss.patch | the ladder's feed-forward capacitor lands on VSS | phase-margin row |
 | comparator_load_digits_swapped.patch | one preamplifier load of the comparator is 105 um long, not 150 um; the trim ends 20.9 mV off and the model's extracted decision level moves to -19.8 mV (signoff sim of trim and model at tt on a patched copy, schematic comparator) | trim row at tt |
 | core_nbias_via_missing.patch (signoff/ldo_core.toml) | a via on the core's NBIAS line is missing | LVS |
+| ladder_select_via_missing.patch (signoff/ldo_ladder.toml) | the loop that joins each select pin to its trunk starts at code 1, so SEL0 does not reach its buffer | LVS |
 | trim_start_restarts_search.patch | the search takes a start pulse while busy and restarts from code 16 | logic bench |
 
 ## Documents
