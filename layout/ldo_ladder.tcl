@@ -1,16 +1,6 @@
 # ldo_ladder layout: the feedback string, its 32 tap selectors and the feed-forward capacitor
 # make layout runs it in build/layout, where it writes ldo_ladder.gds
-#
-# Floorplan, west to east along the string (bottom section, tapped row, top section), south to north:
-#   south edge  HALF and SEL31 .. SEL0 in a row on metal3, one select line under each code's column, VIN
-#   rows        one column per code, 12.42 um (two string pieces) wide, under the code's two string nodes:
-#               an nfet row (select buffer nfets and the three transmission gates' nfets) and a pfet row in
-#               one n-well on VIN; the half-step buffers in their own column at the west end
-#   string      one row of res_high_po_5p73 pieces with a dummy at each end; the half-step nodes (odd) join
-#               the pieces on the south side, the code nodes (even) on the north side; the bottom and top
-#               sections stand at the two ends as rows of res_high_po_0p35 pieces, each with its dummies
-#   capacitor   the ten MIM units of XCFF in a row over the tapped row, bottom plates on the top tap t63
-#   north edge  VSS and FB at the west end, VOUT along the capacitor's top-plate strap
+
 # The bottom of the string returns to the VSS pin on its own strap, apart from the rows' VSS.
 
 source [file join [file dirname [file normalize [info script]]] geometry.tcl]
