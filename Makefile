@@ -58,10 +58,11 @@ benches/bench_code.spice: tools/gen_bench_code.py
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# what CI runs: own tests, logic smoke test, the drawn core, then the whole sign-off
+# what CI runs: own tests, logic smoke test, the drawn cells, then the whole sign-off
 test: rtl unit logic-smoke layout
 	mkdir -p build
 	$(SIGNOFF) run signoff/ldo_core.toml 2>&1 | tee build/signoff_core.log
+	$(SIGNOFF) run signoff/ldo_comparator.toml 2>&1 | tee build/signoff_comparator.log
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_run.log
 	$(PYTHON) tools/crossover_table.py build/signoff/ldo/spec
 	$(PYTHON) tools/psrr_table.py build/signoff/ldo/spec
@@ -139,14 +140,14 @@ datasheet-table:
 	test -n "$(RUN)"
 	$(PYTHON) tools/datasheet_table.py build/signoff/ldo/spec/values.csv signoff/ldo.limits.toml "$(RUN)" > doc/datasheet_table.rst
 
-# the matched core, drawn by one Magic script into build/layout/ldo_core.gds
+# the drawn cells, each by one Magic script into build/layout/CELL.gds, with its log in build/layout/CELL.log
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ldo_core.gds
+layout: build/layout/ldo_core.gds build/layout/ldo_comparator.gds
 
-build/layout/ldo_core.gds: layout/ldo_core.tcl layout/geometry.tcl
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/ldo_core.tcl > magic.log 2>&1 </dev/null
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
+	mkdir -p build/layout && rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< > $*.log 2>&1 </dev/null
 	test -s $@
 
 trim-steps: rtl layout

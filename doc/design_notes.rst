@@ -507,3 +507,35 @@ Margin and noise aims
   and the compensation, and no change met all three aims. The design keeps its values, and the aims stay missed
   with the figures above (margin is at -40 C and 1.98 V, noise at ss_cold, 125 C, 1.71 V, rejection at
   ss_hot, 125 C, 1.71 V). Extracted figures run about 0.6 degrees and 0.7 dB lower and 1.6 uV higher.
+
+Comparator layout
+  The first drawing (layout/ldo_comparator.tcl, checked by signoff/ldo_comparator.toml) put the load resistors
+  in a column beside the matched rows and the logic below them. On its extraction the row's bench
+  (benches/cmp_decision.sp, six strobes at +-dv alternating) gave three wrong decisions at ff_cold at 0.2 mV,
+  and with VTARGET fed through 1 Ohm the comparator still decided one way at 0.15 mV. Dropping the extracted
+  capacitors net by net located it on the preamplifier outputs, whose 150 kOhm loads leave them open to
+  coupling: the trunks of the latch's output inverters (i1, i2) ran beside da and db from the logic at the
+  bottom, unequally (1.72 and 1.91 fF), and the resistor column gave db 2.4 fF more than da. At ff_cold the
+  latch decides while the strobe's kick on da and db is still decaying, so their time constants must match.
+
+  The drawing now mirrors everything from the resistors up to the latch loads about one axis: resistors as
+  d A A A B B B d in the middle at the bottom, trunks of each net and its twin at mirrored places, twins on one
+  track level wherever their strips lie on opposite sides, a VSS track between da or db and the latch outputs,
+  and the logic above the caps, reached through the gap between them. Extracted, da and db carry 14.06 and
+  14.15 fF and the latch outputs 58.52 and 58.54 fF of wiring. The level that decides, from six-strobe runs
+  at 2 uV steps through 1 Ohm and 20 uV steps through 1 kOhm:
+
+  =========== ================================ ==========================================
+  corner      through 1 Ohm (layout's own), mV through 1 kOhm, extracted (schematic), mV
+  =========== ================================ ==========================================
+  tt          under 0.002                      0.02 to 0.04 (under 0.02)
+  ss_cold     0.002 to 0.005                   0.02 to 0.04 (0.02 to 0.04)
+  ss_hot      0.002 to 0.005                   under 0.02 (under 0.02)
+  ff_cold     0.01 to 0.02                     0.12 to 0.14 (0.14 to 0.16)
+  ff_hot      under 0.002                      0.02 to 0.04 (under 0.02)
+  =========== ================================ ==========================================
+
+  ff_cold, which the latch-load table above leaves out, is where the kick through the tester's resistance
+  matters most; the row's 0.2 mV holds there with about 0.06 mV to spare. Giving db's pair track the length of
+  da's, or a ptail track on each side, matched the wires better by eye but moved the 1 Ohm level to 0.03 to
+  0.05 mV or more, because each changed the total capacitance of one node by 0.5 to 1.5 fF.

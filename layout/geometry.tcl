@@ -226,7 +226,9 @@ proc rows::trunk {net x {ybottom ""}} {
 #
 # A unit is {name model w l nf gate strips}; strips lists the net of each
 # source/drain strip from left to right. Strips run down on metal1 to the
-# tracks below the row, gates run up to the tracks above it.
+# tracks below the row, gates run up to the tracks above it. below and above
+# list the tracks from the row outwards; an entry of two nets puts both on one
+# track level, for two nets whose strips or gates lie on opposite sides.
 # Keep units at L 0.15 to nf 1: with more fingers the generator alternates
 # their gate contacts between top and bottom, which this row does not wire.
 
@@ -266,13 +268,17 @@ proc rows::row {band units x0 yrow below above {below_start 0.9} {above_start 0.
     }
 
     set index 0
-    foreach net $below {
-        track $band/below/$net $net [expr {$yrow - $below_start - $index * $track_pitch}]
+    foreach level $below {
+        foreach net $level {
+            track $band/below/$net $net [expr {$yrow - $below_start - $index * $track_pitch}]
+        }
         incr index
     }
     set index 0
-    foreach net $above {
-        track $band/above/$net $net [expr {$ytop + $above_start + $index * $track_pitch}]
+    foreach level $above {
+        foreach net $level {
+            track $band/above/$net $net [expr {$ytop + $above_start + $index * $track_pitch}]
+        }
         incr index
     }
 
