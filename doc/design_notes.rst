@@ -539,3 +539,12 @@ Comparator layout
   matters most; the row's 0.2 mV holds there with about 0.06 mV to spare. Giving db's pair track the length of
   da's, or a ptail track on each side, matched the wires better by eye but moved the 1 Ohm level to 0.03 to
   0.05 mV or more, because each changed the total capacitance of one node by 0.5 to 1.5 fF.
+
+Bias cell layout
+  Three slips of the first drawing of layout/ldo_bias.tcl, each caught by signoff/ldo_bias.toml. The MIM units
+  came out 30 by 30 um, because the generator clips w and l at its wmax and lmax (30 um by default), which the
+  shared stacked-pair helper now raises when a unit is larger. A copy of the stacked pair anchored the type-a
+  upper cap on its west edge instead of its east edge, which put every such cap past the array's end, shorted
+  VSS to VREF_SS and merged the plates in LVS; the cell now uses the helper that the core's arrays use. The
+  resistor band's NBIAS track sat 0.4 um above the pfet row's top gate track (met2.2 in both decks), and the
+  resistor tracks now start one track pitch higher.

@@ -1,17 +1,8 @@
 # ldo_comparator layout: preamplifier, StrongARM latch with its 1 pF loads, SR latch and clock gate
 # make layout runs it in build/layout, where it writes ldo_comparator.gds
-#
-# One cell of device rows on metal2 tracks and metal3 trunks (layout/geometry.tcl), mirrored about a
-# vertical axis from the load resistors up to the latch loads. From the bottom: the load resistors,
-# the tail, the input pair, the latch nfets, the latch pfets, the two 1 pF latch loads, then the logic
-# (clock gate, enable, SR latch and output buffer) in an nfet and a pfet row. Each net of the
-# preamplifier and the latch has its twin at the mirrored place: trunks at mirrored x, and the two on
-# one track level where their strips lie on opposite sides. The preamplifier outputs da and db are
-# high-impedance nodes, so their wires keep away from the latch outputs' inverters (i1, i2), which
-# reach the logic through the gap between the caps.
-#
-# Ports: INP and INN on the south edge, CLK, EN and OUT on the north edge, VIN, VSS and NBIAS_CMP on
-# the east edge (VIN and VSS as metal3 columns the height of the cell, with twins on the west).
+
+# The preamplifier outputs da and db sit behind 150 kOhm, so everything from the load resistors up to the latch
+# loads is mirrored about one vertical axis, and their wires keep away from the latch outputs' inverters.
 
 source [file join [file dirname [file normalize [info script]]] geometry.tcl]
 
