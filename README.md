@@ -50,8 +50,13 @@ case names the combination. The accuracy rows are 12 mismatch samples at tt, ss_
 trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply, temperature and load. The
 crossings that the corners and sweeps leave out (sf, fs, and typical passives at 27 C) meet every row
 (doc/crossings.rst). signoff/pending holds three rows of the project's own, none of which changes the verdict: the
-two stretch rows above with their figures, and the layout of the whole macro, since the bias cell, ladder and
-comparator are not drawn.
+two stretch rows above with their figures, and the layout of the whole macro, which is not assembled (ldo_analog
+has no layout).
+
+A later CI run, of commit ad702fb, added the drawn bias cell, ladder and comparator, each judged alone in its own
+configuration (SIGNOFF PASS for signoff/ldo_bias.toml, ldo_ladder.toml and ldo_comparator.toml, see Layout). Its
+signoff/ldo.toml table was the same as the one below in every figure, because the transistor rows still simulate
+those three blocks as schematics and the core's GDS is unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -213,7 +218,8 @@ own command), timed from its deck being written to its last log line, and the se
 bench's runs. They sum to 5627 s, 94 CPU-minutes against the budget of 150. Earlier CI runs of the
 5T amplifier summed 4085 to 5785 s, so the times vary by about 40% from run to run; the accuracy samples take
 longer with the current-mirror amplifier (93 s a run against 65 s). The spec check of signoff/ldo.toml took 770 s
-of wall time on 8 cores, the faults 149 s, and the whole of `.ci/run` about 19 min. In signoff/ldo_core.toml the
+of wall time on 8 cores, the faults 149 s, and the whole of `.ci/run` about 19 min. The run of commit ad702fb,
+with the three more drawn cells, summed 5883 s (98 CPU-minutes) and took about 25 min. In signoff/ldo_core.toml the
 DRC took 80 s, LVS 17 s, extraction 15 s and the core's bench 24 s.
 
 | Bench | Runs | Seconds in all | Seconds a run |
