@@ -10,7 +10,7 @@ XCBI cmp_on cmpb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XCBP cmp_on cmpb VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bench current into the unit diode
-* NBIAS stays biased while disabled: the amplifier parks its output on it.
+* NBIAS stays biased while disabled, so the limiter's filtered gate is charged when EN rises.
 * XD is the 2 uA unit that every tail and limiter copies; L 2 um for matching and output resistance.
 * XRI, about 1.8 kOhm, keeps the pin and NBIAS separate nodes and damps pin-side ringing on the bias line.
 XD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
