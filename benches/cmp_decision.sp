@@ -40,13 +40,21 @@ Cout out 0 5f
 .control
 * The strobe edges are breakpoints; a 0.2 ns step bound in place of 2 ns moves no decision at 0.1 to 0.16 mV.
 tran 1n 6.6u 0 2n
+
+* A failed meas keeps the value set before it, so a run that did not finish cannot read as right decisions.
+let vin_v = 0
 meas tran vin_v find v(vin) at=6.5u
+if vin_v < 1
+  echo "cmp_decision: no supply at the end of the run"
+  quit 1
+end
 let errors = 0
 let out_pos_min_v = vin_v
 let out_neg_max_v = 0
 let k = 0
 while k < 6
   let t_read = 1.45e-6 + k * 1e-6
+  let out_read = -1
   meas tran out_read find v(out) at=$&t_read
   echo "strobe $&k OUT = $&out_read"
   * strobes 1, 3 and 5 (k even) have INP above INN and must leave OUT high; 2, 4 and 6 low
@@ -61,7 +69,7 @@ while k < 6
     if out_read > out_neg_max_v
       let out_neg_max_v = out_read
     end
-    if out_read > vin_v / 2
+    if out_read > vin_v / 2 | out_read < -0.5
       let errors = errors + 1
     end
   end
