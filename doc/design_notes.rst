@@ -508,6 +508,36 @@ Margin and noise aims
   with the figures above (margin is at -40 C and 1.98 V, noise at ss_cold, 125 C, 1.71 V, rejection at
   ss_hot, 125 C, 1.71 V). Extracted figures run about 0.6 degrees and 0.7 dB lower and 1.6 uV higher.
 
+  The design's own figures at every combination, from the CI run of commit d7b60c0 (extracted core), are below.
+  They are also the stretch rows' figures for the current-mirror amplifier (noise at most 40 uV, rejection at
+  1 MHz and 10 mA at least 20 dB, both printed and missed). The attempts in the table above were run only at the
+  combinations that set each figure, on the schematic.
+
+  ========= ====== ====== ============ ============= =========== ====================
+  Corner    T, C   VIN, V PM 2 mA, deg PM 10 mA, deg noise, uV   rejection 1 MHz, dB
+  ========= ====== ====== ============ ============= =========== ====================
+  tt        -40    1.71   62.55        81.07         35.1        18.42
+  tt        -40    1.98   58.42        67.37         33.0        23.51
+  tt        125    1.71   72.27        97.60         52.3        13.74
+  tt        125    1.98   68.06        92.06         51.8        18.65
+  ss_cold   -40    1.71   58.55        82.76         37.1        17.14
+  ss_cold   -40    1.98   54.40        72.04         34.0        22.26
+  ss_cold   125    1.71   69.21        92.03         55.4        12.63
+  ss_cold   125    1.98   64.88        88.00         54.1        17.60
+  ss_hot    -40    1.71   66.28        81.38         36.2        17.91
+  ss_hot    -40    1.98   62.50        65.56         33.5        24.25
+  ss_hot    125    1.71   75.41        102.70        53.4        13.55
+  ss_hot    125    1.98   71.45        96.20         52.6        18.99
+  ff_cold   -40    1.71   58.30        77.67         33.7        19.35
+  ff_cold   -40    1.98   53.89        67.38         32.3        23.02
+  ff_cold   125    1.71   68.77        91.64         51.6        13.75
+  ff_cold   125    1.98   64.32        86.72         51.1        18.20
+  ff_hot    -40    1.71   66.15        71.48         32.9        20.39
+  ff_hot    -40    1.98   62.14        59.02         31.8        25.38
+  ff_hot    125    1.71   74.99        101.80        49.9        14.72
+  ff_hot    125    1.98   70.93        92.49         49.7        19.65
+  ========= ====== ====== ============ ============= =========== ====================
+
 Comparator layout
   The first drawing (layout/ldo_comparator.tcl, checked by signoff/ldo_comparator.toml) put the load resistors
   in a column beside the matched rows and the logic below them. On its extraction the row's bench

@@ -166,7 +166,8 @@ metal-3 and metal-5 plates, as in the core's capacitors. NBIAS and VREF_SS are m
 west edge, for short wires to the core's amplifier, and the other ports are metal-3 on the south edge.
 signoff/ldo_bias.toml judges DRC, LVS and extraction of the cell and one row measured on the cell alone at the five
 corners, each swept over -40 and 125 C and 1.71 and 1.98 V: the soft-start time constant, which must lie between
-8 and 30 us, in benches/bias_softstart.sp.
+8 and 30 us, in benches/bias_softstart.sp. In the CI run of commit ad702fb (extracted cell) it was 12.31 us
+(ss_cold, -40 C, 1.98 V) to 23.77 us (ff_hot, 125 C, 1.71 V).
 
 The ladder, ldo_ladder, is drawn by layout/ldo_ladder.tcl into build/layout/ldo_ladder.gds (also by `make layout`).
 It is 426 by 83 um, a long block: one column of 12.42 um a code, which is two pieces of the string, so that each
@@ -185,8 +186,9 @@ ladder has no layout key there yet.
 signoff/ldo_ladder.toml judges DRC, LVS and extraction of the ladder, and three rows of the project's own measured
 on the ladder alone (benches/ladder_codes.sp: VOUT held at 1.400 V through 1 Ohm, the code lines through 2 kOhm as
 benches/bench_code.spice holds them, and the output that puts FB at 1.000 V at each code) at the five corners, each
-at -40, 27 and 125 C: the greatest step between adjacent codes at most 3.2 mV (2.53 to 2.90), the least at least
-1 mV (2.29 to 2.58), and code 0 to code 31 at least 70 mV (74.6 to 84.8). The configuration gives each limit's reason.
+at -40, 27 and 125 C: the greatest step between adjacent codes at most 3.2 mV, the least at least 1 mV, and code 0
+to code 31 at least 70 mV. The configuration gives each limit's reason. In the CI run of commit ad702fb (extracted
+ladder) the greatest step was 2.53 to 2.90 mV, the least 2.29 to 2.58 mV and the range 74.6 to 84.8 mV.
 
 The comparator, ldo_comparator, is drawn by layout/ldo_comparator.tcl into build/layout/ldo_comparator.gds, 71 by
 169 um. Everything from the load resistors up to the latch loads is mirrored about one vertical axis, because the
@@ -200,8 +202,8 @@ between the caps. INP and INN leave on the south edge, CLK, EN and OUT on the no
 NBIAS_CMP on the east edge, VIN and VSS as metal3 columns the height of the cell. signoff/ldo_comparator.toml
 judges DRC, LVS and extraction, and one row on the comparator alone at the five corners: no wrong decision over
 six strobes at INP - INN = +0.2 and -0.2 mV alternating, with VTARGET through 1 kOhm, the tester clock through
-100 Ohm and a 2 uA bias unit (benches/cmp_decision.sp). The whole-regulator rows still simulate the comparator's
-schematic.
+100 Ohm and a 2 uA bias unit (benches/cmp_decision.sp). In the CI run of commit ad702fb (extracted comparator)
+it made no wrong decision at any corner. The whole-regulator rows still simulate the comparator's schematic.
 
 ## Benches
 
