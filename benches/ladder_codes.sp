@@ -5,7 +5,9 @@ ladder alone: the output that puts FB at 1.000 V at each code, from FB/VOUT with
 .include benches/bench_code.spice
 .param code=0
 
-Vsup vin 0 dc {vdd}
+* supply through the package and grid
+Vsup vsup 0 dc {vdd}
+Rsup vsup vin 0.5
 Vout vout_src 0 dc 1.4
 Rout vout_src vout 1
 
