@@ -578,3 +578,11 @@ Bias cell layout
   VSS to VREF_SS and merged the plates in LVS; the cell now uses the helper that the core's arrays use. The
   resistor band's NBIAS track sat 0.4 um above the pfet row's top gate track (met2.2 in both decks), and the
   resistor tracks now start one track pitch higher.
+
+Trim logic with no ports in a dotted folder
+  A CI run in a clone under a mktemp folder (/tmp/tmp.XXXX) failed every accuracy sample with "mismatched
+  XSPICE/co-simulator input counts: 10/0", while the trim rows of the same run passed. The accuracy command gave
+  d_cosim the compiled trim logic by its absolute path, and Icarus's loader misread a path with a dot in a folder
+  name, so the model came up with no ports. Deck benches were not affected, because signoff copies the model into
+  the run folder under a dot-free name. The accuracy command now does the same (./trim_cosim), and fails when the
+  logic netlist no longer names the model where it expects it.

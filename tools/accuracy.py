@@ -6,6 +6,7 @@ are separate runs of the same netlist and seed. Both runs check the output at co
 which shows that they drew the same mismatch.
 """
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -90,8 +91,14 @@ def main():
         trim_copy = folder / "header_trim.spice"
         trim_copy.write_text(trim_header(header.read_text()))
 
-        # trim, with the logic's model path made absolute
-        logic = (ROOT / "design/ldo_trim_logic.spice").read_text().replace("$ROOT", str(ROOT))
+        # trim, with the logic's compiled model copied beside the deck
+        # d_cosim's Icarus loader misreads a path with a dot in a folder name (such as a mktemp folder), and
+        # every port count then reads 0, so the model goes in under a dot-free name and a relative path.
+        shutil.copyfile(ROOT / "build/rtl/ldo_trim_cosim.vvp", folder / "trim_cosim")
+        logic = (ROOT / "design/ldo_trim_logic.spice").read_text().replace(
+            "$ROOT/build/rtl/ldo_trim_cosim.vvp", "./trim_cosim")
+        if "./trim_cosim" not in logic:
+            raise AccuracyError("design/ldo_trim_logic.spice: no $ROOT/build/rtl/ldo_trim_cosim.vvp to replace")
         (folder / "ldo_trim_logic.spice").write_text(logic)
         trim_body = (ROOT / "benches/trim.sp").read_text().split("\n", 1)[1]
         trim_body = trim_body.replace(".include design/ldo_trim_logic.spice", f".include {folder / 'ldo_trim_logic.spice'}")
