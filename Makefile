@@ -145,12 +145,17 @@ datasheet-table:
 # the drawn cells, each by one Magic script into build/layout/CELL.gds, with its log in build/layout/CELL.log
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ldo_core.gds build/layout/ldo_bias.gds build/layout/ldo_ladder.gds build/layout/ldo_comparator.gds
+BLOCKS := ldo_core ldo_bias ldo_ladder ldo_comparator
+
+layout: build/layout/ldo_analog.gds
 
 build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	mkdir -p build/layout && rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1 </dev/null
 	test -s $@
+
+# the macro places the blocks' GDS and writes its LEF beside its GDS
+build/layout/ldo_analog.gds: $(BLOCKS:%=build/layout/%.gds)
 
 trim-steps: rtl layout
 	mkdir -p build

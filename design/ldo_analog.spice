@@ -15,9 +15,4 @@ Xladder VOUT VSS VIN FB HALF
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31 ldo_ladder
 Xcmp VIN VSS VTARGET VOUT CMP_CLK CMP_EN NBIAS_CMP CMP_OUT ldo_comparator
 
-* wire estimates between blocks
-* Nets inside ldo_core carry their own estimates there until the core is drawn.
-Cw_fb INN VSS 30f
-Cw_nbias NBIAS VSS 80f
-Cw_vref VREF_SS VSS 40f
 .ends ldo_analog

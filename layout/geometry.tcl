@@ -454,3 +454,58 @@ proc via23 {x y} {
     via via2 $x $y 0.6 0.6
 }
 
+
+# --- drawn blocks placed whole
+
+set blocks {}
+set block_ports {}
+
+# A block's labels as boxes in its own um, read once its GDS is in
+proc read_block {cell} {
+    load $cell
+    select top cell
+    select area labels
+    set scale [magic::i2u 1]
+    foreach name [setlabel text] box [setlabel box] {
+        if {![dict exists $::block_ports $cell $name]} {
+            dict set ::block_ports $cell $name [lmap value $box {expr {$value * $scale}}]
+        }
+    }
+    select clear
+}
+
+# Magic's turns as maps of (x, y): 180 turns the block over, 90v swaps x and y
+proc turn_point {turn x y} {
+    switch $turn {
+        0 { return [list $x $y] }
+        180 { return [list [expr {-$x}] [expr {-$y}]] }
+        90v { return [list $y $x] }
+        default { error "turn_point: no map for turn $turn" }
+    }
+}
+
+# The block turned, with its own origin at (x, y)
+proc put_block {cell turn x y} {
+    box 0 0 0 0
+    getcell $cell $turn child 0 0 parent [um $x] [um $y]
+    dict set ::blocks $cell [list $turn $x $y]
+    select clear
+}
+
+proc block_port {cell name} {
+    lassign [dict get $::blocks $cell] turn dx dy
+    lassign [dict get $::block_ports $cell $name] x1 y1 x2 y2
+    lassign [turn_point $turn $x1 $y1] ax ay
+    lassign [turn_point $turn $x2 $y2] bx by
+    return [list [expr {min($ax, $bx) + $dx}] [expr {min($ay, $by) + $dy}] \
+                 [expr {max($ax, $bx) + $dx}] [expr {max($ay, $by) + $dy}]]
+}
+
+# m3 vertical and m2 horizontal of a given width
+proc v3w {x y1 y2 width} {
+    rect metal3 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc h2w {y x1 x2 width} {
+    rect metal2 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}

@@ -100,3 +100,22 @@ def test_command_without_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert accuracy.main() == 2
+
+
+def test_deck_leaves_out_the_macro_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* ldo_analog, extracted by Magic\n.subckt ldo_analog VIN VSS\n.ends\n")
+    body = ".include design/ldo_analog.spice\n.include benches/fixture.spice\n.tran 1n 1u\n"
+    lines = accuracy.deck("title", "/h.spice", netlist, body).splitlines()
+    assert lines[:3] == ["title", ".include /h.spice", f".include {netlist}"]
+    assert ".include design/ldo_analog.spice" not in lines
+    assert ".include benches/fixture.spice" in lines and ".tran 1n 1u" in lines
+
+
+def test_deck_without_the_macro_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* ldo_core\n.subckt ldo_core VIN VSS\n.ends\n")
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.deck("title", "/h.spice", netlist, ".include design/ldo_analog.spice\n")
+    with pytest.raises(OSError):
+        accuracy.deck("title", "/h.spice", tmp_path / "missing.spice", "")

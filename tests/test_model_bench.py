@@ -377,12 +377,27 @@ def test_comparator_garbled_fails():
 
 # decks and header
 
-def test_deck_text_makes_includes_absolute():
-    text = bench.deck_text("title", "/h.spice", "/n.spice", ".include benches/fixture.spice\n.include /abs/x.sp\nR1 a 0 1\n")
+def test_deck_text_makes_includes_absolute(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("* ldo_core\n.subckt ldo_core A\n.ends\n")
+    text = bench.deck_text("title", "/h.spice", netlist, ".include benches/fixture.spice\n.include /abs/x.sp\nR1 a 0 1\n")
     lines = text.splitlines()
-    assert lines[:3] == ["title", ".include /h.spice", ".include /n.spice"]
+    assert lines[:3] == ["title", ".include /h.spice", f".include {netlist}"]
     assert lines[3] == f".include {bench.ROOT / 'benches/fixture.spice'}"
     assert lines[4] == ".include /abs/x.sp"
+
+
+def test_deck_text_leaves_out_the_macro_schematic_only_beside_the_extracted_macro(tmp_path):
+    body = ".include design/ldo_analog.spice\n.include benches/fixture.spice\nR1 a 0 1\n"
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* ldo_analog, extracted by Magic\n.subckt ldo_analog VIN VSS\n.ends\n")
+    lines = bench.deck_text("title", "/h.spice", extracted, body).splitlines()
+    assert not any("design/ldo_analog.spice" in line for line in lines)
+    assert f".include {bench.ROOT / 'benches/fixture.spice'}" in lines and "R1 a 0 1" in lines
+    blocks = tmp_path / "blocks.spice"
+    blocks.write_text("* ldo_core\n.subckt ldo_core A\n.ends\n")
+    lines = bench.deck_text("title", "/h.spice", blocks, body).splitlines()
+    assert f".include {bench.ROOT / 'design/ldo_analog.spice'}" in lines
 
 
 def test_netlist_kind():
@@ -390,6 +405,8 @@ def test_netlist_kind():
     schematic = "* The cells of bench model\n* ldo_core\n.subckt ldo_core A\n.ends\n"
     assert bench.netlist_kind(extracted) == "the extracted ldo_core with schematic bias, ladder and comparator"
     assert bench.netlist_kind(schematic) == "every block as its schematic"
+    macro = extracted + "* ldo_analog, extracted by Magic\n.subckt ldo_analog VIN\n.ends\n"
+    assert bench.netlist_kind(macro) == "the extracted macro, and each block from its own extraction"
     with pytest.raises(bench.ModelError):
         bench.netlist_kind("* The cells of bench model\n* ldo_bias\n")
 

@@ -19,6 +19,7 @@ TRIM_VDD = 1.8
 CHECK_LIMIT = 0.5e-3
 DONE_BY_US = 122.0  # the trim deck reads the code and output from 127 us
 ROOT = Path(__file__).resolve().parent.parent
+MACRO_INCLUDE = ".include design/ldo_analog.spice"
 
 
 class AccuracyError(Exception):
@@ -78,6 +79,10 @@ def trimmed_code(trim):
 
 
 def deck(title, header, netlist, body):
+    """The netlist brings the extracted macro, so the body's include of its schematic is left out."""
+    if not re.search(r"(?mi)^\.subckt ldo_analog\s", Path(netlist).read_text()):
+        raise AccuracyError(f"{netlist}: no ldo_analog")
+    body = "\n".join(line for line in body.split("\n") if line.strip() != MACRO_INCLUDE)
     return f"{title}\n.include {header}\n.include {netlist}\n" + body
 
 

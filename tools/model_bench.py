@@ -363,7 +363,11 @@ def at_time(times, values, time):
 # runs
 
 def deck_text(title, header, netlist, body):
-    """A deck with the corner's header and cells; the body's relative includes point into the project."""
+    """A deck with the corner's header and cells; the body's relative includes point into the project.
+    Where the netlist brings the extracted macro, the body's include of its schematic is left out."""
+    if re.search(r"(?mi)^\.subckt ldo_analog\s", Path(netlist).read_text()):
+        body = re.sub(r"(?m)^\.include\s+design/ldo_analog\.spice[ \t]*\n?", "", body)
+
     def absolute(match):
         path = match[1]
         return f".include {path if os.path.isabs(path) else ROOT / path}"
@@ -448,6 +452,8 @@ def transistor_rejection(folder, header, netlist):
 
 def netlist_kind(text):
     """How signoff's netlist gives ldo_core, for the parameter file's first lines."""
+    if re.search(r"(?m)^\* ldo_analog, extracted by Magic$", text):
+        return "the extracted macro, and each block from its own extraction"
     if re.search(r"(?m)^\* ldo_core, extracted by Magic$", text):
         return "the extracted ldo_core with schematic bias, ladder and comparator"
     if re.search(r"(?m)^\* ldo_core$", text):
