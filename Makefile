@@ -65,6 +65,7 @@ test: rtl unit logic-smoke layout
 	$(SIGNOFF) run signoff/ldo_bias.toml 2>&1 | tee build/signoff_bias.log
 	$(SIGNOFF) run signoff/ldo_ladder.toml 2>&1 | tee build/signoff_ladder.log
 	$(SIGNOFF) run signoff/ldo_comparator.toml 2>&1 | tee build/signoff_comparator.log
+	$(SIGNOFF) run signoff/ldo_analog.toml 2>&1 | tee build/signoff_analog.log
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_run.log
 	$(PYTHON) tools/crossover_table.py build/signoff/ldo/spec
 	$(PYTHON) tools/psrr_table.py build/signoff/ldo/spec

@@ -328,6 +328,60 @@ every supply sequence.
      - -234
      - 1.511
 
+Layout
+------
+
+The analog part of the IP is one hard macro, ldo_analog, 832.0 by 581.0 um (0.483 mm\ :sup:`2`), as the LEF
+written by Magic with the macro (build/layout/ldo_analog.lef, from ``make layout``) gives it. The trim logic is a
+separate block of standard cells placed against the south edge, where the select lines, HALF and the comparator's
+lines end. FB and INN are separate pins so that the loop can be opened on a bench; the SoC joins them with a short
+stub between the two adjacent pins. Every pin is at the boundary, on the metal given below, with positions in um
+from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 58
+
+   * - Pin
+     - Edge
+     - Metal
+     - Place
+   * - VSS
+     - west
+     - met3
+     - y 92.0 to 98.0
+   * - VIN
+     - west
+     - met4
+     - y 107.0 to 115.0, into the pass array's input bar
+   * - VOUT
+     - west
+     - met4
+     - y 176.0 to 187.5, where the ladder and the comparator sense the output
+   * - HALF
+     - south
+     - met2
+     - x 19.2 to 19.8
+   * - SEL31 to SEL0
+     - south
+     - met2
+     - 0.6 um wide at a pitch of 12.42 um, SEL31 at x 34.26 and SEL0 at x 419.28
+   * - CMP_OUT, CMP_EN, CMP_CLK
+     - south
+     - met3
+     - 0.4 um wide at x 646.86, 648.36 and 649.86
+   * - VTARGET, IBIAS, VREF, EN, FB, INN
+     - east
+     - met2
+     - 0.5 um wide, centred at y 175.5, 177.0, 178.5, 180.0, 181.5 and 183.0
+
+The VIN and VOUT straps from the pins to the pass array are below 0.2 Ohm each (by hand, doc/design_notes.rst,
+"Macro floorplan and straps"), and the ladder's top and bottom return to the VOUT and VSS pins on lines of their
+own. Every transistor row of the electrical table is simulated on the macro extracted from this layout
+(capacitance only).
+
+.. image:: ldo_analog_layout.png
+
 Typical curves
 --------------
 

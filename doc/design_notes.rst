@@ -586,3 +586,43 @@ Trim logic with no ports in a dotted folder
   name, so the model came up with no ports. Deck benches were not affected, because signoff copies the model into
   the run folder under a dot-free name. The accuracy command now does the same (./trim_cosim), and fails when the
   logic netlist no longer names the model where it expects it.
+
+Macro floorplan and straps
+  layout/ldo_analog.tcl places the four drawn blocks (832 by 581 um). VIN, VOUT and VSS leave on the west
+  edge beside the pass array, the ladder runs along the south edge so that its select lines and HALF are pins
+  where they end, the comparator stands at the south edge east of the core with its three lines beside them,
+  and the bias cell (turned so that its ports face the core) stands above it, next to the amplifier's NBIAS and
+  VREF_SS. The analog inputs and FB enter on the east edge between the two, with FB beside INN so that
+  ldo_top can join them with a short stub. Wiring between blocks is m3 up a column of risers east of the core
+  and m2 across, with the supplies of the comparator and the bias cell taken from the core's VSS bus and VIN
+  run on m4.
+
+  Extraction gives capacitance only, so the straps are sized by hand, with 0.047 Ohm/sq for m3 and m4 and
+  0.125 Ohm/sq for m2 (the kit's typical values). Each strap is a lead from the pin to the pass array, then a
+  bar that the 200 pass units draw from evenly, which counts as a third of its end-to-end resistance:
+
+  ====== ========================================== ============================================ ========
+  strap  lead                                       bar, drawn from evenly                       total
+  ====== ========================================== ============================================ ========
+  VIN    m4, 20 um long, 8 um wide: 0.12 Ohm        m4 8 um and m3 10 um over 66 um: 0.06 Ohm    0.18 Ohm
+  VOUT   m4, 20 um long, 11.5 um wide: 0.08 Ohm     m4 12 um and m3 10 um over 66 um: 0.05 Ohm   0.13 Ohm
+  ====== ========================================== ============================================ ========
+
+  At the 18 mA that the current limit allows they drop 3.2 and 2.3 mV, within the 9 mV that the headroom
+  budget gives each. The VOUT drop is inside the loop, because the ladder senses at the pin. Its sense line
+  (1 um of m2 for 93 um, then 1 um of m4 for 105 um) is about 17 Ohm, so the ladder's 10 uA moves its top by
+  0.17 mV, and the comparator has a line of its own that carries no current. The ladder's bottom rises on its
+  own 2.2 um of m3 into the VSS pin (0.2 Ohm).
+
+Comparator input left open in the macro
+  The first LVS of ldo_analog found the comparator's INN side of the pair on a net of its own. The band track
+  that carries the VOUT sense line over the comparator had its via only at the comparator's end, not on its
+  riser, because that one track was drawn with a bare m2 wire where the others use the riser helper. It now
+  uses the helper too.
+
+Chip-top marker in the macro's GDS
+  Magic writes its LOWTAPDENSITY marker (81/14) over the top cell's box shrunk by 250 um, which for the 832 by
+  581 um macro is a strip from (250, 250) to (582, 331) um. The marker is meant for a chip's top level, where it
+  relaxes the latch-up rule on tap distance inside it. The macro does not depend on it: with the marker taken out
+  of the GDS, signoff's DRC of the macro (KLayout deck and Magic's full rules) passed as well, on 2026-12-25 at
+  commit b5a9585. An SoC that merges the GDS can drop the shape.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner
 (headroom, stability, supply rejection, noise, trim sequence and CPU time). A second reading of the plan and the
 specification followed, with three more cases (T1 to T3). A review of the first complete circuit added R1 to R4,
-a review of the landed work with the model, the trim logic and the drawn core added R5 to R13, and a review of
-the five-corner sign-off added R14 to R18.
+a review of the landed work with the model, the trim logic and the drawn core added R5 to R13, a review of
+the five-corner sign-off added R14 to R18, and the plan review of the drawn macro added DR13 and DR14.
 Each finding below was checked against the plan's own numbers, and no limit was eased. The "Covered by" column
 names the bench, make target or run that shows the case; the figures are in the README's results table.
 
@@ -246,6 +246,20 @@ names the bench, make target or run that shows the case; the figures are in the 
        (ss_cold, 2 mA, -40 C, 1.98 V), and the output stays near zero for 21 to 44 us after EN before it
        catches up with the soft start.
      - ``startup`` bench at both loads and the 20 combinations (fall_mv in each run's log).
+   * - DR13
+     - Once ldo_analog is drawn, the ladder and comparator fault patches of signoff/ldo.toml would edit only the
+       schematics with no build step, so the rows would simulate the unpatched extraction and both faults would
+       read as not caught (or fail LVS instead of the rows they aim at).
+     - serious
+     - Each patch draws the same slip in the block's layout script as in its schematic (the feed-forward
+       capacitor's bottom plate wired to the string's VSS strap; the second load resistor drawn as three 35 um
+       bars), and the fault's entry rebuilds the layout with ``make layout``, as the core's via fault does.
+     - The faults check of ``signoff run signoff/ldo.toml`` in CI (phase margin row and trim row).
+   * - DR14
+     - design/ldo_analog.spice held three ideal wire-estimate capacitors, which LVS of the drawn macro refuses.
+     - moderate
+     - The estimates are gone; the macro's extraction gives those wires.
+     - LVS of ldo_analog in ``signoff run signoff/ldo_analog.toml`` and ``signoff run signoff/ldo.toml``.
 
 Trim steps at tt
 ----------------

@@ -107,8 +107,8 @@ a comment. No plusarg, an unreadable file, a missing or unknown name, or a garbl
 with ``$fatal``. model/params_tt.txt is the typical corner's file, written by ``make model-params``, which runs
 the model bench at tt and copies its parameter file.
 
-tools/model_bench.py extracts every value at one corner, from the corner's own header, with the blocks as
-schematics and ldo_core extracted (capacitance only), as signoff supplies them. Its block decks are in
+tools/model_bench.py extracts every value at one corner, from the corner's own header, with each block
+extracted from its own layout (capacitance only), as signoff supplies them. Its block decks are in
 benches/model/:
 
 core_open.sp
@@ -140,9 +140,9 @@ comparator.sp
     OUT and at the strobe before it. The wide first run lets a comparator with a large systematic offset be
     measured rather than fail the bench (the planted fault of the comparator's load gives -19.8 mV).
 
-Extracted values at tt (1.80 V, 27 C), from ``make model-params`` (the bench ``model`` at tt, the extracted
-ldo_core with the bias cell, ladder and comparator as schematics) run on 2026-12-25 on the circuit and layout of
-commit 9d33d38. model/params_tt.txt holds the same file:
+Extracted values at tt (1.80 V, 27 C), from ``make model-params`` (the bench ``model`` at tt, every block from
+its own extraction) run on 2026-12-25 on the circuit and layout of commit b5a9585. model/params_tt.txt holds the
+same file:
 
 =========================== ================ ================ =============================================
 Parameter                   2 mA             10 mA            Note
@@ -155,27 +155,29 @@ C_EA                        175 pF           180 pF           with the sink's ga
 zero resistor Rz            635 Ohm                           read at 2 mA (644 Ohm at 10 mA)
 amplifier VFILT gm          4.9 nS           -157 nS          the OTA's residue, against 0.6 and 5.8 uS of the 5T form
 amplifier VIN gm            1.3 nS           -109 nS
-VREF_SS coupling k_ref      2.01e-4                           VFILT into VREF_SS through the pair's Cgd
+VREF_SS coupling k_ref      2.02e-4                           VFILT into VREF_SS through the pair's Cgd
 input offset                0.75 mV          1.53 mV          VREF - INN with the loop closed
 EA_OUT                      0.705 V          0.980 V
 drive gm (EA_OUT to Iout)   21.0 mS          29.3 mS
 drive VIN gm                0.683 mS         3.22 mS          pass gds and the sink's gds mirrored
 PG pole                     3.38 MHz         11.0 MHz
 PG tracking of VIN          2.14 mS          6.09 mS          g_PG,vin, above the PG pole
-PG pull from VOUT           2.11 mS          6.07 mS          g_PG,vout, above the PG pole
+PG pull from VOUT           2.14 mS          6.10 mS          g_PG,vout, above the PG pole
 pass gds (VOUT)             0.585 mS         2.49 mS
 VOUT at code 16             1.3964 V         1.3953 V
 Cout                        321 pF                            without the 50 pF load, with PG let go
 C_vin,out                   2.58 pF                           VIN to VOUT directly
-ladder coupling tau         36.1 ns                           slope of FB/VIN at low frequency
-ladder coupling pole        216 kHz
+ladder coupling tau         44.4 ns                           slope of FB/VIN at low frequency
+ladder coupling pole        205 kHz
 ladder step at code 16      2.58 mV
-comparator decision level   0.030 mV                          no mismatch at the corner
+comparator decision level   0.028 mV                          no mismatch at the corner
 =========================== ================ ================ =============================================
 
-The block values now come from inside the extracted core, so the drawn wiring's capacitance is in them. PG's
+The block values come from inside the extracted blocks, so the drawn wiring's capacitance is in them. PG's
 tracking and pull above its pole are 1.3 to 1.6 times the values that the schematic blocks gave on the earlier
-core (1.38 and 1.59 mS at 2 mA), and Cout is 15 pF larger with the extracted array.
+core (1.38 and 1.59 mS at 2 mA), and Cout is 15 pF larger with the extracted array. The drawn ladder couples VIN
+into FB with a 23% longer time constant than its schematic did (36.1 ns), through the wiring between its tap
+gates and the string.
 
 The sign-off bench
 ------------------

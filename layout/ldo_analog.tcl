@@ -104,8 +104,8 @@ proc ldo_analog {} {
         via via3 $x $sense_y 0.6 0.6
     }
 
-    # The ladder's sense line is 1 um of m4 along the channel, about 12 Ohm, so its 10 uA moves the
-    # ladder's top by 0.1 mV. The comparator's own line carries no current.
+    # The ladder's sense line is about 17 Ohm, so its 10 uA moves the ladder's top by 0.17 mV. The
+    # comparator's own line carries no current.
     set ladder_vout [block_port ldo_ladder VOUT]
     set drop_x [expr {[lindex $ladder_vout 0] + 4.0}]
     set track $macro::track_sense_ladder

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Render build/layout/ldo_core.gds to doc/ldo_core_layout.png with the kit's layer colours."""
+"""Render a drawn cell's GDS to a PNG with the kit's layer colours (by default the core's, for the README)."""
 import os
 import sys
 from pathlib import Path
