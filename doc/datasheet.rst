@@ -7,7 +7,7 @@ output stays within 1.5% of 1.400 V over that whole range.
 
 The error amplifier runs from its own filtered supply (VFILT), the source of a native follower whose gate sits on a
 0.9 MOhm, 20 pF RC from VIN (pole 8.55 kHz at tt, 6.67 to 11.28 kHz over the passives, from the model bench on the
-extracted core in the CI run of commit d7b60c0). The amplifier is a current-mirror OTA whose output does not follow
+extracted blocks in the CI run of commit 9c16f66). The amplifier is a current-mirror OTA whose output does not follow
 its own supply, so VFILT reaches the output at -62 dB or less at 10 kHz. The pass device is a 200:1
 mirror of a diode-connected PMOS on VIN, so supply ripple moves the pass gate together with its source. A 5-bit
 resistor ladder with half-step taps sets the output in steps of about 2.6 mV, and a successive-approximation search
@@ -121,7 +121,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit d7b60c0
+The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit 9c16f66
 (``.ci/run`` on a clean clone, 2026-12-25, verdict SIGNOFF PASS), regrouped by ``make datasheet-table``
 (tools/datasheet_table.py). Min and max are taken over the five sign-off corners: tt (1.80 V, 27 C, typical
 passives), ss_cold and ss_hot (ss, 1.71 V, -40 C with low resistor and capacitor values and 125 C with high ones),
@@ -129,9 +129,8 @@ and ff_cold and ff_hot (ff, 1.98 V, the same pairing of temperature and passives
 mismatch samples at tt, ss_cold and ff_hot. The rejection, phase margin, noise and start-up rows also sweep -40 and
 125 C and 1.71 and 1.98 V at every corner, and their Typ is the mean of the tt figures over that sweep, not a
 figure at 27 C. For the other rows Typ is the tt figure (the mean of its samples for the mismatch rows). Every
-transistor figure simulates the matched core extracted from its layout (capacitance only), with the bias cell,
-ladder and comparator as schematics because they are not drawn. The trim rows run the trim logic in Icarus inside
-ngspice.
+transistor figure simulates the whole macro extracted from its layout (capacitance only). The trim rows run the
+trim logic in Icarus inside ngspice.
 
 .. include:: datasheet_table.rst
 
@@ -175,8 +174,7 @@ Rules for use
   tt, ss_cold and ff_hot (16.7 mA at tt, from the curves run below). The limit protects the pass device against a
   fault and is not a second operating point.
 - Keep code_in at the stored code and force high from power-up. Without force the reset code (16) applies, which
-  leaves the untrimmed error (up to 0.79% in the CI run of commit d7b60c0, extracted core with schematic bias,
-  ladder and comparator).
+  leaves the untrimmed error (up to 0.97% in the CI run of commit 9c16f66, extracted macro).
 
 Power-up with EN high
 ---------------------

@@ -500,12 +500,3 @@ proc block_port {cell name} {
     return [list [expr {min($ax, $bx) + $dx}] [expr {min($ay, $by) + $dy}] \
                  [expr {max($ax, $bx) + $dx}] [expr {max($ay, $by) + $dy}]]
 }
-
-# m3 vertical and m2 horizontal of a given width
-proc v3w {x y1 y2 width} {
-    rect metal3 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc h2w {y x1 x2 width} {
-    rect metal2 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}

@@ -38,42 +38,40 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 ## Results
 
 The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-25,
-`.ci/run` on a clean clone with an empty HOME, of commit d7b60c0; the Netlist column is added here. Every
-transistor row simulates the extracted matched core (capacitance only) with the bias cell, ladder and comparator as
-schematics, which are not drawn; signoff words the status "on the schematic" for that reason. The verdict of that
-run was SIGNOFF PASS, with the two stretch rows (rejection at 1 MHz and noise below 40 uV) printed as missed. The
-same run gave SIGNOFF PASS for signoff/ldo_core.toml (DRC, LVS, extraction, the core's own rejection row at 44.03
-to 58.89 dB against 40 over the five corners and their sweeps, and its planted layout fault caught). All three
-planted faults of signoff/ldo.toml were caught (see Planted faults below). The rows run at five corners, and the
-rejection, phase-margin, noise and start-up rows sweep -40 and 125 C and 1.71 and 1.98 V at each, so their worst
-case names the combination. The accuracy rows are 12 mismatch samples at tt, ss_cold and ff_hot; each sample is
-trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply, temperature and load. The
-crossings that the corners and sweeps leave out (sf, fs, and typical passives at 27 C) meet every row
-(doc/crossings.rst). signoff/pending holds three rows of the project's own, none of which changes the verdict: the
-two stretch rows above with their figures, and the layout of the whole macro, which is not assembled (ldo_analog
-has no layout).
+`.ci/run` on a clean clone under a mktemp folder with an empty HOME, of commit 9c16f66; the Netlist column is added
+here. Every transistor row simulates ldo_analog extracted from its layout (capacitance only), so every block is on
+its drawn wiring. The verdict of that run was SIGNOFF PASS, with the two stretch rows (rejection at 1 MHz and noise
+below 40 uV) printed as missed. The same run gave SIGNOFF PASS for signoff/ldo_core.toml, ldo_bias.toml,
+ldo_ladder.toml, ldo_comparator.toml and ldo_analog.toml (see Layout), with the core's and the ladder's planted
+layout faults caught. All three planted faults of signoff/ldo.toml were caught, the ladder's and the comparator's
+drawn in their layouts as well (see Planted faults below). The rows run at five corners, and the rejection,
+phase-margin, noise and start-up rows sweep -40 and 125 C and 1.71 and 1.98 V at each, so their worst case names
+the combination. The accuracy rows are 12 mismatch samples at tt, ss_cold and ff_hot; each sample is trimmed at
+27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply, temperature and load. The crossings
+that the corners and sweeps leave out (sf, fs, and typical passives at 27 C) met every row in their last run, on
+the extracted core with schematic blocks (doc/crossings.rst). signoff/pending holds the two stretch rows above
+with their figures, which do not change the verdict.
 
-A later CI run, of commit ad702fb, added the drawn bias cell, ladder and comparator, each judged alone in its own
-configuration (SIGNOFF PASS for signoff/ldo_bias.toml, ldo_ladder.toml and ldo_comparator.toml, see Layout). Its
-signoff/ldo.toml table was the same as the one below in every figure, because the transistor rows still simulate
-those three blocks as schematics and the core's GDS is unchanged.
+Against the previous CI run (commit d7b60c0, extracted core with the bias cell, ladder and comparator as
+schematics), the drawn blocks' wiring moved the phase margin from 53.89 to 53.19 degrees, the noise from 55.4 to
+56.6 uV, the start-up from 105.8 to 109.6 us and the trimmed accuracy from 0.364 to 0.287%.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| \|VOUT - VTARGET\| after the successive-approximation trim, whole circuit on transistors with the trim logic acting | at most 3 | 1.092 | mV | tt | 1.092 | 1.092 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| \|VOUT - VTARGET\| after the trim, run at the corner's own supply and temperature | at most 3 | 1.092 | mV | tt | 0.524 | 1.092 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| worst \|VOUT/1.400 V - 1\| after trim over 1.71 to 1.98 V, -40 to 125 C and 2 to 10 mA, comparator offset included | at most 1.5 | 0.3636 | % | ss_cold sample 8 | 0.125 | 0.3636 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| reported before trim: worst \|VOUT/1.400 V - 1\| at the mid code over the same range | no limit | 0.7271 | % | tt sample 1 | 0.125 | 0.7893 | measured on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
-| output ripple p-p, 10 mA load with 50 pF of clock-tree decoupling | at most 10 | 4.0713 | mV | ff_cold | 2.7216 | 4.0713 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply rejection at 10 kHz, 2 mA load | at least 36 | 40.312 | dB | ss_hot temp=125 vdd=1.71 | 40.312 | 53.741 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply rejection at 10 kHz, 10 mA load | at least 40 | 51.473 | dB | ss_hot temp=125 vdd=1.71 | 51.473 | 62.384 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply rejection at 1 MHz, 10 mA load | at least 20 | 12.631 | dB | ss_cold temp=125 vdd=1.71 | 12.631 | 25.376 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
-| loop phase margin at the load current iload (A), resistive load with 50 pF | at least 50 | 53.89 | deg | ff_cold iload=0.002 temp=-40 vdd=1.98 | 53.89 | 102.7 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| output noise from 100 Hz to 1 MHz at 10 mA, from .noise with a noiseless reference | at most 60 | 55.418 | uV | ss_cold temp=125 vdd=1.71 | 31.762 | 55.418 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 55.418 | uV | ss_cold temp=125 vdd=1.71 | 31.762 | 55.418 | missed on the schematic (stretch) | ldo_core extracted, bias, ladder and comparator schematic |
-| enable to within 1% of the final output at the load current iload (A) | at most 200 | 105.8 | us | ff_hot iload=0.002 temp=125 vdd=1.71 | 54.03 | 105.8 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 43.735 | uA | tt | 43.735 | 43.735 | met on the schematic | ldo_core extracted, bias, ladder and comparator schematic |
-| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 | 1.152 | dB | ff_hot | 0.1775 | 1.152 | met on the schematic | model from the extracted ldo_core, against the transistor rows' netlist |
+| \|VOUT - VTARGET\| after the successive-approximation trim, whole circuit on transistors with the trim logic acting | at most 3 | 1.093 | mV | tt | 1.093 | 1.093 | met | ldo_analog extracted |
+| \|VOUT - VTARGET\| after the trim, run at the corner's own supply and temperature | at most 3 | 1.093 | mV | tt | 0.526 | 1.093 | met | ldo_analog extracted |
+| worst \|VOUT/1.400 V - 1\| after trim over 1.71 to 1.98 V, -40 to 125 C and 2 to 10 mA, comparator offset included | at most 1.5 | 0.2871 | % | ss_cold sample 6 | 0.1071 | 0.2871 | met | ldo_analog extracted |
+| reported before trim: worst \|VOUT/1.400 V - 1\| at the mid code over the same range | no limit | 0.5557 | % | tt sample 1 | 0.1443 | 0.9664 | measured (stretch) | ldo_analog extracted |
+| output ripple p-p, 10 mA load with 50 pF of clock-tree decoupling | at most 10 | 4.0908 | mV | ff_cold | 2.7256 | 4.0908 | met | ldo_analog extracted |
+| supply rejection at 10 kHz, 2 mA load | at least 36 | 41.105 | dB | ss_hot temp=125 vdd=1.71 | 41.105 | 56.823 | met | ldo_analog extracted |
+| supply rejection at 10 kHz, 10 mA load | at least 40 | 50.763 | dB | ff_hot temp=-40 vdd=1.98 | 50.763 | 59.827 | met | ldo_analog extracted |
+| supply rejection at 1 MHz, 10 mA load | at least 20 | 12.43 | dB | ss_cold temp=125 vdd=1.71 | 12.43 | 25.041 | missed (stretch) | ldo_analog extracted |
+| loop phase margin at the load current iload (A), resistive load with 50 pF | at least 50 | 53.19 | deg | ff_cold iload=0.002 temp=-40 vdd=1.98 | 53.19 | 101.5 | met | ldo_analog extracted |
+| output noise from 100 Hz to 1 MHz at 10 mA, from .noise with a noiseless reference | at most 60 | 56.601 | uV | ss_cold temp=125 vdd=1.71 | 32.255 | 56.601 | met | ldo_analog extracted |
+| output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 56.601 | uV | ss_cold temp=125 vdd=1.71 | 32.255 | 56.601 | missed (stretch) | ldo_analog extracted |
+| enable to within 1% of the final output at the load current iload (A) | at most 200 | 109.6 | us | ff_hot iload=0.002 temp=125 vdd=1.98 | 56.55 | 109.6 | met | ldo_analog extracted |
+| supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 43.735 | uA | tt | 43.735 | 43.735 | met | ldo_analog extracted |
+| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 | 0.7917 | dB | tt | 0.2217 | 0.7917 | met | model from each block's extraction, against the extracted macro |
 | failed checks of the self-checking trim-logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model in Icarus |
 | outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | worst setup slack of the routed trim logic over the slow and fast corners | at least 0 | 956.47 |  | tt | 956.47 | 956.47 | met | routed trim logic (OpenROAD, sky130hd) |
@@ -82,21 +80,21 @@ those three blocks as schematics and the core's GDS is unchanged.
 
 After the sign-off run the CI log prints two tables over the 20 combinations of each load. tools/psrr_table.py
 gives the error amplifier's own supply path (VOUT/VFILT at 10 kHz, a current into VFILT with VIN held) and the
-rejection at 100 Hz. In that run the own path was at most -68.07 dB at 2 mA and -62.14 dB at 10 mA (ss_hot,
--40 C, 1.71 V), and the rejection at 100 Hz at least 64.01 dB at 2 mA and 54.43 dB at 10 mA (ss_cold, 125 C,
+rejection at 100 Hz. In that run the own path was at most -68.11 dB at 2 mA and -62.17 dB at 10 mA (ss_hot,
+-40 C, 1.71 V), and the rejection at 100 Hz at least 64.03 dB at 2 mA and 54.43 dB at 10 mA (ss_cold, 125 C,
 1.71 V). The supply filter's pole, from the model bench of the same run, is 8.55 kHz at tt (6.67 kHz with high
 and 11.28 kHz with low passives). tools/crossover_table.py gives the loop's crossover and margin. The crossover
-spread 2.43 times at 2 mA (262.6 kHz at ss_hot, 125 C, 1.71 V to 637.2 kHz at ff_cold, -40 C, 1.98 V) and
-4.89 times at 10 mA (1.00 to 4.91 MHz). The zero resistor in series with C_EA holds the margin where the
+spread 2.42 times at 2 mA (256.8 kHz at ss_hot, 125 C, 1.71 V to 620.7 kHz at ff_cold, -40 C, 1.98 V) and
+4.86 times at 10 mA (0.95 to 4.61 MHz). The zero resistor in series with C_EA holds the margin where the
 crossover is widest, so the spread is wider than the 1.5 times that the loop work aimed at, and the rows do not
-depend on it (doc/design_notes.rst). The least margin is 53.89 degrees at 2 mA and 59.02 degrees at 10 mA, below
+depend on it (doc/design_notes.rst). The least margin is 53.19 degrees at 2 mA and 58.95 degrees at 10 mA, below
 the 55 degrees that the design aims at for 2 mA (doc/design_notes.rst, "Margin and noise aims").
 
 ## Use
 
 Two commands cover normal work:
 
-- `make` runs the main job: it draws the matched core (the trim bench simulates its extracted netlist), then runs the trim search on transistors at tt and prints the code and the trimmed output.
+- `make` runs the main job: it draws the four blocks and the macro (the trim bench simulates the extracted macro), then runs the trim search on transistors at tt and prints the code and the trimmed output.
 - `make test` runs what CI runs: the project's own tests, the logic smoke test, the drawn cells' layouts, then
   `signoff run` whole on signoff/ldo_core.toml, ldo_bias.toml, ldo_ladder.toml, ldo_comparator.toml and ldo.toml,
   followed by the loop's crossover table, the amplifier's supply-path table, the time of each bench and the open
@@ -107,7 +105,7 @@ Other targets, none of them in CI:
 | Target | What it does |
 |---|---|
 | `make trim-steps` | steps VTARGET in 0.25 mV over one code step and beyond both ends of the code range |
-| `make layout` | draws the matched core, the bias cell, the ladder and the comparator into build/layout/CELL.gds |
+| `make layout` | draws the matched core, the bias cell, the ladder and the comparator into build/layout/CELL.gds, then the macro into build/layout/ldo_analog.gds with its LEF |
 | `make logic-bench` | the trim-logic testbench around the model and the reset test, as the `logic` bench runs them |
 | `make logic-flow` | the trim logic through the stock OpenROAD flow into build/flow |
 | `make model-params` | runs the `model` bench at tt and copies its parameters to model/params_tt.txt (generated) |
@@ -149,8 +147,8 @@ and the picture below (doc/ldo_core_layout.png, from tools/plot_layout.py) shows
 | error amplifier | middle of the column | rows from the bottom: tail and bias units with XTM at the centre and the tail's two series units side by side, the 48 degeneration units in two rows with XD7 and XD8 interleaved and the upper row the lower one turned about the centre, the NMOS mirror in ABBA, the pair in ABBAABBA, and the lvt diodes and copies as ABCDDCBA twice with each copy beside its diode. Every row ends in dummies. The amplifier has a p+ ring, and its PMOS row an n-tap ring on VFILT |
 | gate drive | bottom of the column | limiter as two rows of 25 units with end dummies, sink, limiter bias filter, enable |
 
-The VIN and VOUT straps are sized by hand for the 15 mA current limit, because extraction gives capacitance only.
-The ladder senses VOUT at the pin, which is labelled on the pass array's VOUT bar. signoff/ldo_core.toml judges
+The VIN and VOUT bars and straps inside the core are sized by hand, because extraction gives capacitance only;
+the macro's straps to its pins are given below. signoff/ldo_core.toml judges
 DRC, LVS and extraction of the core, and one row measured on the core alone at five corners, each swept over -40
 and 125 C and 1.71 and 1.98 V: supply rejection at 10 kHz and 10 mA with a kit-resistor divider and a 2 uA bias
 unit in benches/core_psrr.sp.
@@ -216,8 +214,10 @@ another, and the ladder's bottom rises into the VSS pin on its own strap (doc/de
 and straps"; the datasheet gives the pin map). signoff/ldo_analog.toml judges DRC, LVS, extraction and the LEF,
 and one row on the whole drawn macro at the five corners, each swept over -40 and 125 C and 1.71 and 1.98 V: the
 output at code 16 and 10 mA before trimming must lie within 35 mV of 1.400 V, the reach of the trim
-(benches/macro_dc.sp). signoff/ldo.toml lists the drawn macro as its cell, so every whole-regulator row simulates
-the macro's extraction, and the model bench takes each block from its own.
+(benches/macro_dc.sp). In the CI run of commit 9c16f66 (extracted macro) it was 2.55 to 6.72 mV, the worst at
+ff_hot, 125 C, 1.71 V. signoff/ldo.toml lists the drawn macro as its cell, so every whole-regulator row simulates
+the macro's extraction, and the model bench takes each block from its own. Magic adds its chip-top marker
+LOWTAPDENSITY (81/14) to the macro's GDS; the macro passes DRC without it as well (doc/design_notes.rst).
 
 ![ldo_analog layout](doc/ldo_analog_layout.png)
 
