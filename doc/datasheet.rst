@@ -146,7 +146,7 @@ within 1% of 8 mA. A negative load regulation means that VOUT falls as the load 
 greatest magnitude over the corners.
 
 The table below is written by ``make regulation`` (records/records.toml) and names the commit of its run. That
-run simulated the matched core extracted from its layout, with the bias cell, ladder and comparator as schematics.
+run simulated the whole macro extracted from its layout.
 
 .. include:: datasheet_regulation.rst
 

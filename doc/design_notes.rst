@@ -538,6 +538,11 @@ Margin and noise aims
   ff_hot    125    1.98   70.93        92.49         49.7        19.65
   ========= ====== ====== ============ ============= =========== ====================
 
+  On the extracted macro (CI run of commit 9c16f66) the same worst cases are 53.19 degrees (ff_cold, 2 mA, -40 C,
+  1.98 V), 56.6 uV (ss_cold, 125 C, 1.71 V) and 12.43 dB at 1 MHz (same combination), so the drawn bias cell,
+  ladder and comparator cost 0.7 degrees, 1.2 uV and 0.2 dB. Both aims stay missed, and no further attempt was
+  made on the drawn macro.
+
 Comparator layout
   The first drawing (layout/ldo_comparator.tcl, checked by signoff/ldo_comparator.toml) put the load resistors
   in a column beside the matched rows and the logic below them. On its extraction the row's bench

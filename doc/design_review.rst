@@ -254,12 +254,14 @@ names the bench, make target or run that shows the case; the figures are in the 
      - Each patch draws the same slip in the block's layout script as in its schematic (the feed-forward
        capacitor's bottom plate wired to the string's VSS strap; the second load resistor drawn as three 35 um
        bars), and the fault's entry rebuilds the layout with ``make layout``, as the core's via fault does.
-     - The faults check of ``signoff run signoff/ldo.toml`` in CI (phase margin row and trim row).
+     - The faults check of ``signoff run signoff/ldo.toml`` (phase margin row and trim row), 3 of 3 caught in the CI
+       run of commit 9c16f66.
    * - DR14
      - design/ldo_analog.spice held three ideal wire-estimate capacitors, which LVS of the drawn macro refuses.
      - moderate
      - The estimates are gone; the macro's extraction gives those wires.
-     - LVS of ldo_analog in ``signoff run signoff/ldo_analog.toml`` and ``signoff run signoff/ldo.toml``.
+     - LVS of ldo_analog in ``signoff run signoff/ldo_analog.toml`` and ``signoff run signoff/ldo.toml``, both
+       passed in the CI run of commit 9c16f66.
 
 Trim steps at tt
 ----------------

@@ -189,17 +189,17 @@ code 16, benches/model/psrr_reference.sp). It prints ``psrr_10k_error_db``, the 
 both sides' values and the parameters. A parameter that can't be extracted, or a failed simulation, fails the
 run. It takes about 60 s a corner.
 
-The same bench at the five corners in the CI run of commit d7b60c0 (the extracted ldo_core with the bias cell,
-ladder and comparator as schematics):
+The same bench at the five corners in the CI run of commit 9c16f66 (every block from its own extraction, against
+the extracted macro):
 
 ========= ================== ======================= ================== ======================= ===========
 Corner    model 2 mA (dB)    transistors 2 mA (dB)   model 10 mA (dB)   transistors 10 mA (dB)  error (dB)
 ========= ================== ======================= ================== ======================= ===========
-tt        46.82              46.98                   60.59              59.86                   0.73
-ss_cold   48.30              48.48                   54.70              54.87                   0.18
-ss_hot    40.21              40.31                   51.00              51.47                   0.47
-ff_cold   53.46              53.74                   57.25              56.60                   0.65
-ff_hot    44.60              44.77                   59.05              57.89                   1.15
+tt        48.31              48.51                   56.80              56.01                   0.79
+ss_cold   49.74              49.96                   54.30              54.18                   0.22
+ss_hot    41.00              41.11                   53.17              53.58                   0.42
+ff_cold   56.40              56.82                   54.17              53.66                   0.51
+ff_hot    46.02              46.22                   54.25              53.51                   0.75
 ========= ================== ======================= ================== ======================= ===========
 
 The error is largest at 10 mA, where the amplifier's own VFILT path, its coupling into VREF_SS and the
@@ -220,8 +220,8 @@ at 1.80 V and 5 mA, 20 us a code, and simulates the transistors at codes 0, 8, 1
 (benches/model/codes_reference.sp). These records are outside CI because they take about 6 min.
 
 The run below is ``make model-records`` at tt, run on 2026-12-25 on the circuit and layout of commit 9d33d38
-with the model of commit 42bedcc (the extracted ldo_core with schematic bias, ladder and comparator, the same
-netlist as the extracted values above). Differences are model minus transistors, and none is beyond 1.6 dB.
+with the model of commit 42bedcc (the extracted ldo_core with schematic bias, ladder and comparator, before the
+macro was drawn). Differences are model minus transistors, and none is beyond 1.6 dB.
 
 Supply rejection (dB)
 ~~~~~~~~~~~~~~~~~~~~~
