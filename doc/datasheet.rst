@@ -330,7 +330,8 @@ Layout
 ------
 
 The analog part of the IP is one hard macro, ldo_analog, 832.0 by 581.0 um (0.483 mm\ :sup:`2`), as the LEF
-written by Magic with the macro (build/layout/ldo_analog.lef, from ``make layout``) gives it. The trim logic is a
+written by Magic with the macro (build/layout/ldo_analog.lef, from ``make layout`` in the CI run of commit
+b612095) gives it; the pin places below are that LEF's and the picture is the same layout. The trim logic is a
 separate block of standard cells placed against the south edge, where the select lines, HALF and the comparator's
 lines end. FB and INN are separate pins so that the loop can be opened on a bench; the SoC joins them with a short
 stub between the two adjacent pins. Every pin is at the boundary, on the metal given below, with positions in um

@@ -538,10 +538,36 @@ Margin and noise aims
   ff_hot    125    1.98   70.93        92.49         49.7        19.65
   ========= ====== ====== ============ ============= =========== ====================
 
-  On the extracted macro (CI run of commit 9c16f66) the same worst cases are 53.19 degrees (ff_cold, 2 mA, -40 C,
-  1.98 V), 56.6 uV (ss_cold, 125 C, 1.71 V) and 12.43 dB at 1 MHz (same combination), so the drawn bias cell,
-  ladder and comparator cost 0.7 degrees, 1.2 uV and 0.2 dB. Both aims stay missed, and no further attempt was
-  made on the drawn macro.
+  On the extracted macro (CI runs of commits 9c16f66 and b612095, equal in every figure) the same worst cases are
+  53.19 degrees (ff_cold, 2 mA, -40 C, 1.98 V), 56.6 uV (ss_cold, 125 C, 1.71 V) and 12.43 dB at 1 MHz (same
+  combination), so the drawn bias cell, ladder and comparator cost 0.7 degrees, 1.2 uV and 0.2 dB. Both aims and
+  both stretch rows stay missed, and no further attempt was made on the drawn macro. Its figures at every
+  combination:
+
+  ========= ====== ====== ============ ============= =========== ====================
+  Corner    T, C   VIN, V PM 2 mA, deg PM 10 mA, deg noise, uV   rejection 1 MHz, dB
+  ========= ====== ====== ============ ============= =========== ====================
+  tt        -40    1.71   61.80        80.92         35.7        18.30
+  tt        -40    1.98   57.75        67.29         33.5        22.99
+  tt        125    1.71   71.30        96.40         53.4        13.61
+  tt        125    1.98   67.19        91.38         52.9        18.45
+  ss_cold   -40    1.71   57.65        81.97         37.8        16.88
+  ss_cold   -40    1.98   53.61        71.72         34.6        21.52
+  ss_cold   125    1.71   68.13        90.75         56.6        12.43
+  ss_cold   125    1.98   63.88        87.03         55.3        17.27
+  ss_hot    -40    1.71   65.53        81.38         36.9        17.93
+  ss_hot    -40    1.98   61.83        65.45         34.1        24.08
+  ss_hot    125    1.71   74.49        101.50        54.5        13.48
+  ss_hot    125    1.98   70.62        95.68         53.7        18.94
+  ff_cold   -40    1.71   57.52        77.34         34.2        19.00
+  ff_cold   -40    1.98   53.19        67.22         32.8        22.13
+  ff_cold   125    1.71   67.74        90.50         52.7        13.53
+  ff_cold   125    1.98   63.38        85.93         52.2        17.83
+  ff_hot    -40    1.71   65.50        71.58         33.5        20.44
+  ff_hot    -40    1.98   61.54        58.95         32.3        25.04
+  ff_hot    125    1.71   74.14        100.90        50.9        14.65
+  ff_hot    125    1.98   70.17        92.34         50.7        19.60
+  ========= ====== ====== ============ ============= =========== ====================
 
 Comparator layout
   The first drawing (layout/ldo_comparator.tcl, checked by signoff/ldo_comparator.toml) put the load resistors

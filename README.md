@@ -219,6 +219,9 @@ ff_hot, 125 C, 1.71 V. signoff/ldo.toml lists the drawn macro as its cell, so ev
 the macro's extraction, and the model bench takes each block from its own. Magic adds its chip-top marker
 LOWTAPDENSITY (81/14) to the macro's GDS; the macro passes DRC without it as well (doc/design_notes.rst).
 
+The picture below (doc/ldo_analog_layout.png, from tools/plot_layout.py) is the macro's GDS as `make layout` drew
+it at commit b5a9585; the layout has not changed since.
+
 ![ldo_analog layout](doc/ldo_analog_layout.png)
 
 ## Benches
