@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_run import SpiceError, figures, run, signoff_paths  # noqa: E402
+from spice_run import SpiceError, figures, has_macro, run, signoff_paths, without_macro_schematic  # noqa: E402
 
 TARGET = 1.400
 TRIM_TEMP = 27.0
@@ -19,7 +19,6 @@ TRIM_VDD = 1.8
 CHECK_LIMIT = 0.5e-3
 DONE_BY_US = 122.0  # the trim deck reads the code and output from 127 us
 ROOT = Path(__file__).resolve().parent.parent
-MACRO_INCLUDE = ".include design/ldo_analog.spice"
 
 
 class AccuracyError(Exception):
@@ -80,9 +79,9 @@ def trimmed_code(trim):
 
 def deck(title, header, netlist, body):
     """The netlist brings the extracted macro, so the body's include of its schematic is left out."""
-    if not re.search(r"(?mi)^\.subckt ldo_analog\s", Path(netlist).read_text()):
+    if not has_macro(netlist):
         raise AccuracyError(f"{netlist}: no ldo_analog")
-    body = "\n".join(line for line in body.split("\n") if line.strip() != MACRO_INCLUDE)
+    body = without_macro_schematic(body)
     return f"{title}\n.include {header}\n.include {netlist}\n" + body
 
 

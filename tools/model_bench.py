@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_run import SpiceError, figures, run, signoff_paths  # noqa: E402
+from spice_run import SpiceError, figures, has_macro, run, signoff_paths, without_macro_schematic  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LOADS = {"2ma": 2e-3, "10ma": 10e-3}
@@ -365,8 +365,8 @@ def at_time(times, values, time):
 def deck_text(title, header, netlist, body):
     """A deck with the corner's header and cells; the body's relative includes point into the project.
     Where the netlist brings the extracted macro, the body's include of its schematic is left out."""
-    if re.search(r"(?mi)^\.subckt ldo_analog\s", Path(netlist).read_text()):
-        body = re.sub(r"(?m)^\.include\s+design/ldo_analog\.spice[ \t]*\n?", "", body)
+    if has_macro(netlist):
+        body = without_macro_schematic(body)
 
     def absolute(match):
         path = match[1]

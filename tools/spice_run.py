@@ -17,6 +17,16 @@ def signoff_paths():
     return tuple(Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
 
 
+def has_macro(netlist):
+    """True when signoff's netlist brings ldo_analog itself (the extracted macro)."""
+    return re.search(r"(?mi)^\.subckt ldo_analog\s", Path(netlist).read_text()) is not None
+
+
+def without_macro_schematic(body):
+    """A deck body with its include of the macro's schematic left out, for a netlist that brings the macro."""
+    return re.sub(r"(?m)^\.include\s+design/ldo_analog\.spice[ \t]*(\n|$)", "", body)
+
+
 def figures(text):
     """The 'name = number' lines that ngspice printed, from print, echo and meas."""
     values = {}
