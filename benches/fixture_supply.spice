@@ -14,5 +14,5 @@ Vtarget vtarget_src 0 dc {vtarget}
 Rtarget vtarget_src vtarget 1k
 
 * clock tree load: draws iload at 1.40 V, with its decoupling
-Rload vout 0 {1.4/iload}
+Rload vout 0 {1.4/max(iload, 1n)}
 Cload vout 0 50p

@@ -6,5 +6,6 @@ Xfilt VIN VSS VFILT ldo_supply_filter
 Xamp VFILT VSS VREF_SS INN EA_OUT NBIAS NTRACK EN ldo_error_amp
 Xdrive VIN VSS EA_OUT PG EN NBIAS NTRACK ldo_gate_drive
 Xpass VIN PG VOUT ldo_pass
+Xbleed VIN VSS VOUT PG EN NBIAS ldo_bleed
 Xcout VOUT VSS ldo_output_cap
 .ends
