@@ -657,3 +657,24 @@ Chip-top marker in the macro's GDS
   relaxes the latch-up rule on tap distance inside it. The macro does not depend on it: with the marker taken out
   of the GDS, signoff's DRC of the macro (KLayout deck and Magic's full rules) passed as well, on 2026-12-25 at
   commit b5a9585. An SoC that merges the GDS can drop the shape.
+
+First bleed leg too weak
+  The first leg was a regular pfet_01v8 of 40 um at L 0.5 um behind about 200 Ohm. At no load its gate was
+  pinned 30 mV above VSS and it passed only 0.3 to 0.8 mA, so the pass sat at 0.3 to 1.1 mA instead of near
+  2 mA (schematic, the five corners at 1.98 V). The kit's pfet_01v8 needs about 0.9 to 1 V of Vsg at these
+  currents, as the pass diode shows (PG near 0.83 V at 2 mA, tt). The leg is now pfet_01v8_lvt, 240 um.
+
+Bleed floor moved with temperature
+  The replica's drain first sat on the control node, 0.7 to 1.2 V under VIN, while the pass sees 0.3 to 0.6 V.
+  At L 0.35 um that extra Vsd raises the replica's current by DIBL, the more the colder, and the floor came out
+  at 1.0 mA at -40 C and 1.9 mA at 125 C at every process corner. A cascode from a diode one Vsg under VOUT now
+  holds the replica's drain near VOUT. Narrow replicas still drifted (W 1.5 um: 1.1 mA cold, 1.6 mA hot), so the
+  replica is a fifth of a pass unit (W 4.5 um) against one whole bias unit, and the floor is 1.59 to 1.72 mA
+  over the five corners at both temperatures (schematic operating points at 1.71 V, no load).
+
+Bleed leg leaking at 2 mA
+  With the lvt leg at L 0.35 um the control tops out about 0.15 V under VIN (the starved replica and its
+  cascode in triode), which left the leg's gate only 0.17 V above its source. At ff, 125 C, 1.71 V it still
+  carried 6 uA at 2 mA, and as a follower even that gives 0.13 mS at VOUT, which took 1.4 dB off the 10 kHz
+  rejection at 2 mA (41.1 to 39.8 dB on the schematic). At L 0.5 um (W 240 um) the leak is gone and the figure
+  is 40.9 dB, while the control still sits 0.25 V or more above VSS at ss, -40 C, no load.
