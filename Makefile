@@ -111,14 +111,14 @@ vin-ramp: rtl layout
 # 2 to 10 mA load steps over a range of edge times, for the datasheet's load-slew rule, then 0.5 mA steps at tt
 load-slew: rtl layout
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) load_step --corner $(SIGNOFF_CORNERS) --at edge=$(LOAD_EDGES) \
+	$(SIGNOFF) sim $(RECORDS) load_slew --corner $(SIGNOFF_CORNERS) --at edge=$(LOAD_EDGES) \
 	  --out build/records/load_slew 2>&1 | tee build/records/load_slew.log
-	$(SIGNOFF) sim $(RECORDS) load_step --corner tt --at istep=0.5m --at edge=1u,10u \
+	$(SIGNOFF) sim $(RECORDS) load_slew --corner tt --at istep=0.5m --at edge=1u,10u \
 	  --out build/records/load_small 2>&1 | tee build/records/load_small.log
 
 plots: rtl layout $(PLOT_PYTHON)
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) curves load_step line_step --corner $(PLOT_CORNERS) --out build/records/curves 2>&1 | tee build/records/curves.log
+	$(SIGNOFF) sim $(RECORDS) curves load_slew line_curves --corner $(PLOT_CORNERS) --out build/records/curves 2>&1 | tee build/records/curves.log
 	# start-up at each corner's own temperature and supply, which the row's sweep leaves out at tt
 	$(SIGNOFF) sim $(RECORDS) startup --corner tt --at temp=27 --at vdd=1.8 --out build/records/startup_tt 2>&1 | tee build/records/startup.log
 	$(SIGNOFF) sim $(RECORDS) startup --corner ss_cold --at temp=-40 --at vdd=1.71 --out build/records/startup_ss_cold 2>&1 | tee -a build/records/startup.log

@@ -8,6 +8,8 @@ Ren en_src en 1k
 
 * current into VFILT for the amplifier's own supply path, VIN held
 Ifilt 0 xanalog.xcore.vfilt dc 0 ac 0
+* current into VOUT for the closed-loop output impedance, VIN held
+Iout 0 vout dc 0 ac 0
 
 .control
 * 2 mA
@@ -29,6 +31,9 @@ let filter = db(v(xanalog.xcore.vfilt)/v(vin))
 meas ac psrr_10k_2ma_db find rejection at=10e3
 meas ac vfilt_10k_2ma_db find filter at=10e3
 meas ac psrr_100_2ma_db find rejection at=100
+meas ac psrr_100k_2ma_db find rejection at=100e3
+meas ac psrr_least_2ma_db min rejection from=100 to=10e6
+meas ac psrr_least_2ma_hz min_at rejection from=100 to=10e6
 alter vsup ac = 0
 alter vinj ac = 1
 ac dec 20 100 100meg
@@ -43,6 +48,12 @@ let own = db(v(vout)/v(xanalog.xcore.vfilt))
 meas ac own_10k_2ma_db find own at=10e3
 meas ac own_100_2ma_db find own at=100
 alter ifilt ac = 0
+alter iout ac = 1
+ac dec 20 100 100meg
+let zout = mag(v(vout))
+meas ac zout_peak_2ma_ohm max zout from=100 to=100e6
+meas ac zout_peak_2ma_hz max_at zout from=100 to=100e6
+alter iout ac = 0
 
 * 10 mA
 alter rload = 140
@@ -63,6 +74,9 @@ let filter = db(v(xanalog.xcore.vfilt)/v(vin))
 meas ac psrr_10k_10ma_db find rejection at=10e3
 meas ac vfilt_10k_10ma_db find filter at=10e3
 meas ac psrr_100_10ma_db find rejection at=100
+meas ac psrr_100k_10ma_db find rejection at=100e3
+meas ac psrr_least_10ma_db min rejection from=100 to=10e6
+meas ac psrr_least_10ma_hz min_at rejection from=100 to=10e6
 meas ac psrr_1m_10ma_db find rejection at=1e6
 alter vsup ac = 0
 alter vinj ac = 1
@@ -78,5 +92,11 @@ let own = db(v(vout)/v(xanalog.xcore.vfilt))
 meas ac own_10k_10ma_db find own at=10e3
 meas ac own_100_10ma_db find own at=100
 alter ifilt ac = 0
+alter iout ac = 1
+ac dec 20 100 100meg
+let zout = mag(v(vout))
+meas ac zout_peak_10ma_ohm max zout from=100 to=100e6
+meas ac zout_peak_10ma_hz max_at zout from=100 to=100e6
+alter iout ac = 0
 .endc
 .end

@@ -168,7 +168,7 @@ Rules for use
   collapses (the load-step curve). The hot corners are the worst, because the loop's bandwidth at 2 mA is least
   there. The dip is set by that bandwidth and not by slewing: a 0.5 mA step at tt with 10 us edges dips
   8.6 mV, and sixteen times that is most of the 151 mV that the 8 mA step with 10 us edges gives there. These
-  figures come from ``make load-slew`` (benches/load_step.sp in records/records.toml, edges of 3 to 300 us at
+  figures come from ``make load-slew`` (benches/load_slew.sp in records/records.toml, edges of 3 to 300 us at
   the five corners) run on the circuit and layout of commit 9d33d38 with the extracted core.
 - The gate drive limits the sink current, which limits the output into a 1 Ohm short to 16.2 to 17.3 mA at
   tt, ss_cold and ff_hot (16.7 mA at tt, from the curves run below). The limit protects the pass device against a
@@ -411,7 +411,7 @@ for use.
 .. image:: datasheet/load_step.png
 
 The line step drives the supply source from 1.71 to 1.98 V and back with 1 us edges, through the fixture's
-0.5 Ohm, at 2 and 10 mA with code 16 forced (benches/line_step.sp, part of ``make plots``). Each level is held for
+0.5 Ohm, at 2 and 10 mA with code 16 forced (benches/line_curves.sp, part of ``make plots``). Each level is held for
 100 us, and VOUT is back within 0.5 mV of its final level 2.2 to 4.0 us after each edge starts. The table gives the
 peak departure of VOUT from its level before each edge, with its sign, as the bench prints it, from the same run
 of ``make plots`` (extracted core).

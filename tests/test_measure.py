@@ -485,133 +485,315 @@ def test_cli_usage(tmp_path, arguments):
     assert "usage" in result.stderr
 
 
-# noise groups
+# Load and line steps
 
-NOISE_TEXT = """onoise_total = 1e-5
-onoise_total.m.xanalog.xdrive.xd.msky130_fd_pr__pfet_01v8 = 3e-6
-onoise_total.m.xanalog.xdrive.xd.msky130_fd_pr__pfet_01v8.id = 2.9e-6
-onoise_total.m.xanalog.xdrive.xs.msky130_fd_pr__nfet_01v8 = 1e-6
-onoise_total.m.xanalog.xamp.xm1.msky130_fd_pr__nfet_01v8 = 4e-6
-onoise_total.m.xanalog.xcore.xamp.xm2.msky130_fd_pr__nfet_01v8 = 3e-6
-onoise_total_r.xanalog.xladder.xrb1.x0.rbody = 2e-6
-onoise_total_r.xanalog.xladder.xrb1.x0.rbody_thermal = 2e-6
+def stepped_record(edges, levels, excursions, tau=2e-6, stop=205e-6, step=20e-9):
+    """Time, VOUT and control of a stepped load: each edge (start, duration, up) moves VOUT by its
+    excursion at the end of the edge and back to the next level with time constant tau."""
+    time = np.arange(0, stop + step / 2, step)
+    control = np.zeros_like(time)
+    vout = np.full_like(time, levels[0])
+    for (start, duration, up), level, excursion in zip(edges, levels[1:], excursions):
+        ramp = np.clip((time - start) / duration, 0, 1)
+        control = np.where(time >= start, ramp if up else 1 - ramp, control)
+        after = time >= start + duration
+        during = (time >= start) & ~after
+        previous = vout[np.argmax(time >= start) - 1]
+        peak = previous + excursion
+        vout = np.where(during, previous + (peak - previous) * ramp, vout)
+        vout = np.where(after, level + (peak - level) * np.exp(-(time - start - duration) / tau), vout)
+    return time, vout, control
+
+
+STEP_EDGES = [(5e-6, 10e-6, True), (55e-6, 10e-6, False), (105e-6, 1e-6, True), (145e-6, 1e-6, False)]
+STEP_LEVELS = [1.400, 1.396, 1.400, 1.396, 1.400]
+
+
+def test_step_figures_known_answer():
+    excursions = [-0.100, 0.080, -0.300, 0.200]
+    time, vout, control = stepped_record(STEP_EDGES, STEP_LEVELS, excursions)
+    figures = measure.step_figures(time, vout, control)
+    assert figures["dip_10us"] == pytest.approx(0.100, abs=1e-4)
+    assert figures["rise_10us"] == pytest.approx(0.080, abs=1e-4)
+    assert figures["dip_1us"] == pytest.approx(0.300, abs=1e-4)
+    assert figures["rise_1us"] == pytest.approx(0.200, abs=1e-4)
+
+    # within 1% of the new level once the excursion past it has decayed to 1% of that level
+    kinds = ["dip_10us", "rise_10us", "dip_1us", "rise_1us"]
+    for k, (kind, (_, duration, _), excursion) in enumerate(zip(kinds, STEP_EDGES, excursions)):
+        before, after = STEP_LEVELS[k], STEP_LEVELS[k + 1]
+        expected = duration + 2e-6 * math.log(abs(before + excursion - after) / (0.01 * after))
+        assert figures["settle_" + kind] == pytest.approx(expected, abs=0.05e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.12), (0.12, 0.05)])
+def test_step_figures_take_the_deeper_of_two_dips(first, second):
+    # a second dip 5 us after the edge ends, either deeper or shallower than the first
+    time, vout, control = stepped_record(STEP_EDGES, STEP_LEVELS, [-first, 0.05, -0.1, 0.05])
+    vout = np.where((time > 20e-6) & (time < 21e-6), 1.4 - second, vout)
+    figures = measure.step_figures(time, vout, control)
+    assert figures["dip_10us"] == pytest.approx(max(first, second), abs=1e-4)
+
+
+def test_step_figures_never_settle():
+    time, vout, control = stepped_record(STEP_EDGES, STEP_LEVELS, [-0.1, 0.08, -0.3, 0.2], tau=30e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.step_figures(time, vout, control)
+
+
+def test_step_figures_release_first_fails():
+    edges = [(5e-6, 10e-6, True), (55e-6, 10e-6, False)]
+    time, vout, control = stepped_record(edges, [1.4, 1.396, 1.4], [-0.1, 0.08], stop=100e-6)
+    with pytest.raises(measure.MeasureError, match="up and down in turn"):
+        measure.step_figures(time, 1 - control * 0 + vout - 1, 1 - control)
+
+
+def test_step_edges_without_a_step_fail():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(measure.MeasureError, match="never steps"):
+        measure.step_edges(time, np.zeros_like(time))
+
+
+@pytest.mark.parametrize("rise, fall", [(0.020, -0.008), (0.008, -0.020)])
+def test_line_departures_both_edges(rise, fall):
+    edges = [(5e-6, 1e-6, True), (56e-6, 1e-6, False)]
+    time, vout, supply = stepped_record(edges, [1.4, 1.4003, 1.4], [rise, fall], stop=107e-6)
+    departures = measure.line_departures(time, vout, 1.71 + 0.27 * supply)
+    assert departures == pytest.approx([rise, fall], abs=1e-4)
+
+
+def test_line_departures_flat_supply_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(measure.MeasureError, match="never steps"):
+        measure.line_departures(time, np.full_like(time, 1.4), np.full_like(time, 1.71))
+
+
+def test_cli_load_step(tmp_path):
+    time, vout, control = stepped_record(STEP_EDGES, STEP_LEVELS, [-0.1, 0.08, -0.3, 0.2])
+    write_real(tmp_path / "load_step.dat", time, [vout, control])
+    result, figures = run(tmp_path, "load_step")
+    assert result.returncode == 0, result.stderr
+    assert figures["dip_10us_mv"] == pytest.approx(100, abs=0.1)
+    assert figures["rise_1us_mv"] == pytest.approx(200, abs=0.1)
+    assert figures["settle_dip_1us_us"] == pytest.approx(1 + 2 * math.log(0.304 / 0.01396), abs=0.05)
+
+
+def test_cli_line_step(tmp_path):
+    edges = [(5e-6, 1e-6, True), (56e-6, 1e-6, False)]
+    time, vout, supply = stepped_record(edges, [1.4, 1.4003, 1.4], [0.012, -0.021], stop=107e-6)
+    write_real(tmp_path / "line_step.dat", time, [vout, 1.71 + 0.27 * supply])
+    result, figures = run(tmp_path, "line_step")
+    assert result.returncode == 0, result.stderr
+    assert figures["line_edge1_mv"] == pytest.approx(12, abs=0.1)
+    assert figures["line_edge2_mv"] == pytest.approx(-21, abs=0.1)
+    assert figures["line_step_mv"] == pytest.approx(21, abs=0.1)
+
+
+@pytest.mark.parametrize("bench", ["load_step", "line_step"])
+def test_cli_step_missing_file(tmp_path, bench):
+    result, _ = run(tmp_path, bench)
+    assert result.returncode == 1
+    assert "no such file" in result.stderr
+
+
+# Noise by block and main device
+
+NOISE_SCHEMATIC = """* cut-down macro
+.subckt ldo_gate_drive VIN VSS EA_OUT PG NBIAS
+XD PG PG VIN VIN sky130_fd_pr__pfet_01v8 W=22.5 L=0.35
+XS PG EA_OUT limit VSS sky130_fd_pr__nfet_01v8 W=16 L=4
+XE limit NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15
+.ends
+.subckt ldo_error_amp VSS INP INN OUT NBIAS
+XM1 d1 INP tail VSS sky130_fd_pr__nfet_01v8 W=160 L=2
+XM2 OUT INN tail VSS sky130_fd_pr__nfet_01v8 W=160 L=2
+XT1 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
+XT2 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
+.ends
+.subckt ldo_pass VIN PG VOUT
+XP VOUT PG VIN VIN sky130_fd_pr__pfet_01v8 W=22.5 L=0.35 mult=200 m=200
+.ends
+.subckt ldo_core VIN VSS VOUT NBIAS INN
+Xamp VSS VREF INN EA_OUT NBIAS ldo_error_amp
+Xdrive VIN VSS EA_OUT PG NBIAS ldo_gate_drive
+Xpass VIN PG VOUT ldo_pass
+.ends
+.subckt ldo_bias VSS NBIAS LIM
+XD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
+XR1 NBIAS r1 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XR3 r2 LIM
++ VSS sky130_fd_pr__res_high_po_0p35 l=100
+.ends
+.subckt ldo_analog VIN VSS VOUT INN
+Xbias VSS NBIAS LIM ldo_bias
+Xcore VIN VSS VOUT NBIAS INN ldo_core
+.ends
 """
 
+# one device a finger or unit, renumbered, some drawn source first, the resistor string's inner nets unnamed
+NOISE_EXTRACTED = [
+    "X0 xcore_pg xcore_pg VIN VIN sky130_fd_pr__pfet_01v8 w=22.5 l=0.35",
+    "X1 xcore_xdrive_limit xcore_ea_out xcore_pg VSS sky130_fd_pr__nfet_01v8 w=8 l=4",
+    "X2 xcore_pg xcore_ea_out xcore_xdrive_limit VSS sky130_fd_pr__nfet_01v8 w=8 l=4",
+    "X3 xcore_xamp_d1 xcore_vref xcore_xamp_tail VSS sky130_fd_pr__nfet_01v8 w=80 l=2",
+    "X4 xcore_xamp_tail INN xcore_ea_out VSS sky130_fd_pr__nfet_01v8 w=80 l=2",
+    "X5 xcore_xamp_tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2",
+    "X6 net_7 nbias VSS sky130_fd_pr__res_high_po_0p35 l=100",
+    "X7 net_7 net_9 VSS sky130_fd_pr__res_high_po_0p35 l=100",
+    "X8 lim net_9 VSS sky130_fd_pr__res_high_po_0p35 l=100",
+    "X9 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2",
+    "X10 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2",
+    "X11 VOUT xcore_pg VIN VIN sky130_fd_pr__pfet_01v8 w=22.5 l=0.35",
+    "X12 xcore_xdrive_limit nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15",
+]
+NOISE_EXPECTED_NAMES = {
+    "x0": "xcore.xdrive.xd", "x1": "xcore.xdrive.xs", "x2": "xcore.xdrive.xs", "x3": "xcore.xamp.xm1",
+    "x4": "xcore.xamp.xm2", "x5": "xcore.xamp", "x6": "xbias.xr1", "x7": "xbias.xr2", "x8": "xbias.xr3",
+    "x9": None, "x10": "xbias.xd", "x11": "xcore.xpass.xp", "x12": "xcore.xdrive.xe",
+}
+# each device's total and thermal part (uV)
+NOISE_VALUES = {"x0": (30, 24), "x1": (12, 9), "x2": (9, 7), "x3": (8, 6), "x4": (6, 4), "x5": (3, 2),
+                "x6": (2, 2), "x7": (2, 2), "x8": (1, 1), "x9": (0, 0), "x10": (10, 7), "x11": (2, 1),
+                "x12": (7, 6)}
+BENCH_NOISE = {"rsup": 0.5, "r.xcode.rhalf": 0.2}
 
-def test_noise_groups_add_power_and_skip_generators():
-    groups = measure.noise_groups(NOISE_TEXT)
-    assert groups["amplifier"] == pytest.approx(5e-6, rel=1e-9)
-    assert groups["diode"] == pytest.approx(3e-6, rel=1e-9)
-    assert groups["sink"] == pytest.approx(1e-6, rel=1e-9)
-    assert groups["ladder"] == pytest.approx(2e-6, rel=1e-9)
-    assert "drive_other" not in groups
+
+def extracted_netlist(lines):
+    return ".subckt ldo_analog VIN VSS VOUT INN\n" + "\n".join(lines) + "\n.ends\n"
 
 
-def test_noise_groups_without_devices_fail():
-    with pytest.raises(measure.MeasureError):
-        measure.noise_groups("onoise_total = 1e-5\n")
+def noise_text(values=NOISE_VALUES, names=None):
+    """Noise lines as ngspice prints them, for devices under xanalog named by key or by names[key]."""
+    lines = []
+    power = sum(value ** 2 for value in BENCH_NOISE.values())
+    for key, (total, thermal) in values.items():
+        device = (names or {}).get(key, key)
+        power += total ** 2
+        if key in ("x6", "x7", "x8"):
+            # a kit resistor gives its body and head, each with its thermal part
+            for source, share in (("rbody", 0.8), ("rhead", 0.6)):
+                lines.append(f"onoise_total_r.xanalog.{device}.x0.{source} = {total * share * 1e-6:.10e}")
+                lines.append(f"onoise_total_r.xanalog.{device}.x0.{source}_thermal = {thermal * share * 1e-6:.10e}")
+                lines.append(f"onoise_total_r.xanalog.{device}.x0.{source}_1overf = 0.0000000000e+00")
+            continue
+        model = "pfet_01v8" if key in ("x0", "x11") else "nfet_01v8"
+        lines.append(f"onoise_total.m.xanalog.{device}.msky130_fd_pr__{model} = {total * 1e-6:.10e}")
+        lines.append(f"onoise_total.m.xanalog.{device}.msky130_fd_pr__{model}.id = {thermal * 1e-6:.10e}")
+        flicker = math.sqrt(max(total ** 2 - thermal ** 2, 0))
+        lines.append(f"onoise_total.m.xanalog.{device}.msky130_fd_pr__{model}.1overf = {flicker * 1e-6:.10e}")
+    lines.append(f"onoise_total_rsup = {BENCH_NOISE['rsup'] * 1e-6:.10e}")
+    lines.append(f"onoise_total_rsup_thermal = {BENCH_NOISE['rsup'] * 1e-6:.10e}")
+    lines.append(f"onoise_total_r.xcode.rhalf = {BENCH_NOISE['r.xcode.rhalf'] * 1e-6:.10e}")
+    lines.append(f"onoise_total = {math.sqrt(power) * 1e-6:.10e}")
+    return "\n".join(lines) + "\n"
 
 
-def test_noise_groups_garbled_value_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.noise_groups("onoise_total.m.xanalog.xamp.xm1.msky130_fd_pr__nfet_01v8 = 4e-6x\n")
+def rms(*values):
+    return math.sqrt(sum(value ** 2 for value in values)) * 1e-6
 
 
-def test_noise_cli(tmp_path):
-    (tmp_path / "noise.txt").write_text(NOISE_TEXT)
+def test_match_devices_known_answer():
+    extracted = measure.flatten(measure.subcircuits(extracted_netlist(NOISE_EXTRACTED)), "ldo_analog")
+    schematic = measure.flatten(measure.subcircuits(NOISE_SCHEMATIC), "ldo_analog")
+    assert measure.match_devices(extracted, schematic) == NOISE_EXPECTED_NAMES
+
+
+def test_match_devices_in_reverse_order():
+    # the resistor string resolves from either end whatever order the lines come in
+    extracted = measure.flatten(measure.subcircuits(extracted_netlist(NOISE_EXTRACTED[::-1])), "ldo_analog")
+    schematic = measure.flatten(measure.subcircuits(NOISE_SCHEMATIC), "ldo_analog")
+    assert measure.match_devices(extracted, schematic) == NOISE_EXPECTED_NAMES
+
+
+def test_noise_report_extracted_known_answer():
+    report = measure.noise_report(noise_text(), extracted_netlist(NOISE_EXTRACTED), NOISE_SCHEMATIC)
+    assert report["device diode"] == pytest.approx((rms(30), rms(24)), rel=1e-6)
+    assert report["device sink"] == pytest.approx((rms(12, 9), rms(9, 7)), rel=1e-6)
+    assert report["device pair"] == pytest.approx((rms(8, 6), rms(6, 4)), rel=1e-6)
+    assert report["device sink_enable"] == pytest.approx((rms(7), rms(6)), rel=1e-6)
+    assert report["device nbias_diode"] == pytest.approx((rms(10), rms(7)), rel=1e-6)
+    assert report["drive"][0] == pytest.approx(rms(30, 12, 9, 7), rel=1e-6)
+    assert report["amplifier"][0] == pytest.approx(rms(8, 6, 3), rel=1e-6)
+    assert report["bias"][0] == pytest.approx(rms(10, 2, 2, 1), rel=1e-6)
+    assert report["pass"][0] == pytest.approx(rms(2), rel=1e-6)
+    assert report["bench"][0] == pytest.approx(rms(0.5, 0.2), rel=1e-6)
+    assert report["other"][0] == 0
+
+
+def test_noise_report_schematic_uses_the_paths():
+    names = {key: path for key, path in NOISE_EXPECTED_NAMES.items() if path and key not in ("x2", "x5")}
+    values = {key: value for key, value in NOISE_VALUES.items() if key in names}
+    report = measure.noise_report(noise_text(values, names), NOISE_SCHEMATIC)
+    assert report["device sink"] == pytest.approx((rms(12), rms(9)), rel=1e-6)
+    assert report["device diode"] == pytest.approx((rms(30), rms(24)), rel=1e-6)
+    assert report["bias"][0] == pytest.approx(rms(10, 2, 2, 1), rel=1e-6)
+
+
+def test_noise_report_extracted_without_schematic_fails():
+    with pytest.raises(measure.MeasureError, match="needs the schematic"):
+        measure.noise_report(noise_text(), extracted_netlist(NOISE_EXTRACTED))
+
+
+def test_noise_report_device_missing_from_netlist_fails():
+    with pytest.raises(measure.MeasureError, match="not a device"):
+        measure.noise_report(noise_text(), extracted_netlist(NOISE_EXTRACTED[:-1]), NOISE_SCHEMATIC)
+
+
+def test_noise_sources_garbled_value_fails():
+    text = noise_text().replace("e-05\n", "e-05x\n", 1)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.noise_sources(text)
+
+
+def test_noise_sources_missing_line_fails():
+    # a source the parser does not count leaves the sum short of the total
+    lines = noise_text().splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("onoise_total.m.xanalog.x0.msky130_fd_pr__pfet_01v8 "))
+    with pytest.raises(measure.MeasureError, match="add up"):
+        measure.noise_sources(text)
+
+
+def test_noise_sources_unknown_form_fails():
+    with pytest.raises(measure.MeasureError, match="unknown noise source"):
+        measure.noise_sources(noise_text() + "onoise_total_d.xanalog.x40 = 1e-6\n")
+
+
+def test_noise_sources_without_total_fails():
+    lines = [line for line in noise_text().splitlines() if not line.startswith("onoise_total =")]
+    with pytest.raises(measure.MeasureError, match="no onoise_total"):
+        measure.noise_sources("\n".join(lines))
+
+
+def test_netlist_without_macro_fails():
+    with pytest.raises(measure.MeasureError, match="no ldo_analog"):
+        measure.noise_report(noise_text(), ".subckt other A\n.ends\n", NOISE_SCHEMATIC)
+
+
+def test_schematic_text_reads_the_configuration(tmp_path):
+    (tmp_path / "a.spice").write_text("* a\n")
+    (tmp_path / "b.spice").write_text("* b\n")
+    config = tmp_path / "config.toml"
+    config.write_text(f'[[cell]]\nname = "ldo_core"\nschematic = "x"\n\n[[cell]]\nname = "ldo_analog"\n'
+                      f'schematic = ["{tmp_path}/a.spice", "{tmp_path}/b.spice"]\n')
+    assert measure.schematic_text(config) == "* a\n\n* b\n"
+    with pytest.raises(measure.MeasureError, match="no cell"):
+        measure.schematic_text(config, "ldo_top")
+
+
+def test_noise_cli_on_a_schematic_run(tmp_path):
+    names = {key: path for key, path in NOISE_EXPECTED_NAMES.items() if path and key not in ("x2", "x5")}
+    values = {key: value for key, value in NOISE_VALUES.items() if key in names}
+    (tmp_path / "noise.txt").write_text(noise_text(values, names))
+    (tmp_path / "cells.spice").write_text(NOISE_SCHEMATIC)
     result, figures = run(tmp_path, "noise")
-    assert result.returncode == 0
-    assert figures["noise_amplifier_uv"] == pytest.approx(5.0)
-    assert figures["noise_diode_uv"] == pytest.approx(3.0)
+    assert result.returncode == 0, result.stderr
+    assert figures["noise_diode_uv"] == pytest.approx(30, rel=1e-3)
+    assert figures["noise_diode_thermal_uv"] == pytest.approx(24, rel=1e-3)
+    assert figures["noise_drive_uv"] == pytest.approx(rms(30, 12, 7) * 1e6, rel=1e-3)
 
 
 def test_noise_cli_missing_file(tmp_path):
     result, _ = run(tmp_path, "noise")
     assert result.returncode == 1
-
-
-# extracted core: devices grouped by their nets
-
-CORE_NETLIST = """* extracted core, cut down
-.subckt ldo_core VIN VSS VOUT EN NBIAS VREF_SS INN
-X0 VOUT pg VIN VIN sky130_fd_pr__pfet_01v8 ad=3.2 pd=22.8 as=3.2 ps=22.8 w=22.5 l=0.35
-X1 VIN pg VOUT VIN sky130_fd_pr__pfet_01v8 ad=3.2 pd=22.8 as=3.2 ps=22.8 w=22.5 l=0.35
-X2 pg pg VIN VIN sky130_fd_pr__pfet_01v8 w=22.5 l=0.35
-X3 ntrack pg VIN VIN sky130_fd_pr__pfet_01v8 w=9 l=0.35
-X4 pg ea_out xdrive_limit VSS sky130_fd_pr__nfet_01v8 w=4 l=4
-X5 ea_out INN xamp_tail VSS sky130_fd_pr__nfet_01v8 w=20 l=2
-X6 VIN net_1 VSS sky130_fd_pr__res_xhigh_po_0p35
-+ l=120
-X7 net_2 NBIAS VSS sky130_fd_pr__res_high_po_0p35 l=300
-X8 VIN xfilt_gate vfilt VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6
-C0 pg VSS 1e-15
-.ends
-"""
-
-CORE_NOISE = """onoise_total.m.xanalog.xcore.x0.msky130_fd_pr__pfet_01v8 = 3e-6
-onoise_total.m.xanalog.xcore.x1.msky130_fd_pr__pfet_01v8 = 4e-6
-onoise_total.m.xanalog.xcore.x2.msky130_fd_pr__pfet_01v8 = 7e-6
-onoise_total.m.xanalog.xcore.x3.msky130_fd_pr__pfet_01v8 = 1e-6
-onoise_total.m.xanalog.xcore.x4.msky130_fd_pr__nfet_01v8 = 6e-6
-onoise_total.m.xanalog.xcore.x5.msky130_fd_pr__nfet_01v8 = 2e-6
-onoise_total_r.xanalog.xcore.x6.x0.rbody = 1e-7
-onoise_total_r.xanalog.xcore.x7.x0.rbody = 2e-6
-onoise_total.m.xanalog.xcore.x8.msky130_fd_pr__nfet_03v3_nvt = 5e-7
-onoise_total.m.xanalog.xladder.xg0sn.msky130_fd_pr__nfet_01v8_lvt = 8e-6
-"""
-
-
-def test_core_noise_groups_by_nets():
-    groups = measure.noise_groups(CORE_NOISE, CORE_NETLIST)
-    assert groups["pass"] == pytest.approx(5e-6, rel=1e-9)
-    assert groups["diode"] == pytest.approx(7e-6, rel=1e-9)
-    assert groups["sink"] == pytest.approx(6e-6, rel=1e-9)
-    assert groups["amplifier"] == pytest.approx(2e-6, rel=1e-9)
-    assert groups["drive_other"] == pytest.approx(math.sqrt(1e-12 + 4e-12), rel=1e-9)
-    assert groups["filter"] == pytest.approx(math.sqrt(1e-14 + 2.5e-13), rel=1e-9)
-    assert groups["ladder"] == pytest.approx(8e-6, rel=1e-9)
-
-
-def test_core_noise_device_not_in_netlist_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.noise_groups("onoise_total.m.xanalog.xcore.x99.msky130_fd_pr__nfet_01v8 = 1e-6\n", CORE_NETLIST)
-
-
-def test_core_noise_without_netlist_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.noise_groups(CORE_NOISE)
-
-
-def test_core_netlist_line_without_model_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.core_devices(".subckt ldo_core A B\nX0 a b c d nfet w=1\n.ends\n")
-
-
-SCHEMATIC_CORE = """.subckt ldo_supply_filter VIN VSS VFILT
-XF VIN gate VFILT VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.6
-.ends
-.subckt ldo_core VIN VSS VOUT EN NBIAS VREF_SS INN
-Xfilt VIN VSS VFILT ldo_supply_filter
-.ends
-"""
-
-
-def test_schematic_core_groups_by_block_names():
-    noise = ("onoise_total.m.xanalog.xcore.xfilt.xf.msky130_fd_pr__nfet_03v3_nvt = 3e-6\n"
-             "onoise_total.m.xanalog.xcore.xdrive.xd.msky130_fd_pr__pfet_01v8 = 5e-6\n")
-    groups = measure.noise_groups(noise, SCHEMATIC_CORE)
-    assert groups == pytest.approx({"filter": 3e-6, "diode": 5e-6}, rel=1e-9)
-
-
-def test_core_call_of_an_undefined_block_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.core_devices(".subckt ldo_core A B\nXfilt a b ldo_nofilter\n.ends\n")
-
-
-def test_noise_cli_reads_the_extracted_netlist(tmp_path):
-    (tmp_path / "noise.txt").write_text(CORE_NOISE)
-    (tmp_path / "cells.spice").write_text(CORE_NETLIST)
-    result, figures = run(tmp_path, "noise")
-    assert result.returncode == 0
-    assert figures["noise_diode_uv"] == pytest.approx(7.0)
-    assert figures["noise_sink_uv"] == pytest.approx(6.0)
+    assert "no such file" in result.stderr

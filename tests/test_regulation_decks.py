@@ -51,12 +51,26 @@ def test_regulation_known_answer(tmp_path):
     assert figures["load_198_mv_per_ma"] == pytest.approx(-ROUT, rel=1e-4)
 
 
-def test_line_step_known_answer(tmp_path):
+def test_line_curves_known_answer(tmp_path):
     # The stand-in departs most at the end of the edge, by its line shift plus GAIN times the RC lag.
     lag = STEP / EDGE * TAU * (1 - math.exp(-EDGE / TAU))
     peak_mv = (GAIN * lag + LINE_MV_PER_V * 1e-3 * STEP) * 1e3
-    log = run_deck("line_step.sp", tmp_path)
+    log = run_deck("line_curves.sp", tmp_path)
     for load in (2, 10):
         assert printed(log, f"rise_peak_{load}ma_mv") == pytest.approx(peak_mv * divider(load), rel=2e-3)
         assert printed(log, f"fall_peak_{load}ma_mv") == pytest.approx(-peak_mv * divider(load), rel=2e-3)
     assert (tmp_path / "line_step_2ma.dat").is_file() and (tmp_path / "line_step_10ma.dat").is_file()
+
+
+def test_line_step_bench_known_answer(tmp_path):
+    # the same departure at 2 mA, read by the bench's post from the deck's record
+    lag = STEP / EDGE * TAU * (1 - math.exp(-EDGE / TAU))
+    peak_mv = (GAIN * lag + LINE_MV_PER_V * 1e-3 * STEP) * 1e3 * divider(2)
+    run_deck("line_step.sp", tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "tools/measure.py"), "line_step"], cwd=ROOT,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["line_edge1_mv"]) == pytest.approx(peak_mv, rel=5e-3)
+    assert float(figures["line_edge2_mv"]) == pytest.approx(-peak_mv, rel=5e-3)
+    assert float(figures["line_step_mv"]) == pytest.approx(peak_mv, rel=5e-3)

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Figures that ngspice's own measures don't give, read from wrdata files in the run folder."""
+import fnmatch
 import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -184,109 +186,389 @@ def largest_fall(time, value, start):
     return float(np.max(np.maximum.accumulate(after) - after))
 
 
-NOISE_GROUPS = {
-    "xdrive.xd": "diode",
-    "xdrive.xs": "sink",
-    "xdrive": "drive_other",
-    "xamp": "amplifier",
-    "xladder": "ladder",
+def step_edges(time, control):
+    """Start and end times of each edge of a control that steps between 0 and 1, in order."""
+    time = np.asarray(time, dtype=float)
+    control = np.asarray(control, dtype=float)
+    check_record(time, time[0])
+    state = np.where(control <= 1e-3, 0, np.where(control >= 1 - 1e-3, 1, -1))
+    settled = np.nonzero(state >= 0)[0]
+    if len(settled) == 0 or settled[0] != 0:
+        raise MeasureError("load step: the control does not start at 0 or 1")
+    edges = []
+    for before, after in zip(settled[:-1], settled[1:]):
+        if state[after] != state[before]:
+            edges.append((time[before], time[after], int(state[after])))
+    if not edges:
+        raise MeasureError("load step: the control never steps")
+    return edges
+
+
+def level(time, value, start, stop):
+    """Time-weighted mean of `value` from `start` to `stop`."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"load step: fewer than two samples from {start * 1e6:.4g} to {stop * 1e6:.4g} us")
+    time, value = time[inside], value[inside]
+    return np.sum((value[1:] + value[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0])
+
+
+def edge_windows(time, control, window):
+    """Each edge of a stepped control with the span it is held for: (start, end, stop, rising)."""
+    edges = step_edges(time, control)
+    windows = []
+    for k, (start, end, rising) in enumerate(edges):
+        stop = edges[k + 1][0] if k + 1 < len(edges) else time[-1]
+        if start - (edges[k - 1][1] if k else time[0]) < window or stop - end < 2 * window:
+            raise MeasureError(f"step: the edge at {start * 1e6:.4g} us is held too briefly")
+        windows.append((start, end, stop, rising))
+    return windows
+
+
+def step_figures(time, vout, control, window=2e-6, band=0.01):
+    """Dip on each rise of load and rise on each release (V), and the settling after each edge (s).
+
+    Edges go in pairs, load on then load off, and each pair is named by its edge time (10us, 1us). Every
+    excursion counts from the level held over `window` before its edge, and the settling from the start
+    of the edge until VOUT stays within `band` of the level held before the next edge, which it must reach
+    within half the time to that edge."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    windows = edge_windows(time, control, window)
+    if len(windows) % 2 or any(rising != 1 - k % 2 for k, (*_, rising) in enumerate(windows)):
+        raise MeasureError("load step: the load must step up and down in turn, starting up")
+    figures = {}
+    for k, (start, end, stop, rising) in enumerate(windows):
+        before = level(time, vout, start - window, start)
+        final = level(time, vout, stop - window, stop)
+        inside = (time >= start) & (time <= stop)
+        excursion = before - np.min(vout[inside]) if rising else np.max(vout[inside]) - before
+
+        outside = np.nonzero(inside & (np.abs(vout - final) > band * abs(final)))[0]
+        settled = time[outside[-1] + 1] if len(outside) else start
+        # the level before the next edge counts as final only after a settled second half
+        if settled > (start + stop) / 2:
+            raise MeasureError(f"load step: VOUT has not settled by {(start + stop) / 2 * 1e6:.4g} us")
+
+        first = windows[k - k % 2]
+        name = f"{(first[1] - first[0]) * 1e6:.2g}".replace(".", "p") + "us"
+        kind = "dip" if rising else "rise"
+        figures[f"{kind}_{name}"] = max(excursion, 0.0)
+        figures[f"settle_{kind}_{name}"] = settled - start
+    return figures
+
+
+def line_departures(time, vout, supply, window=2e-6):
+    """Largest departure of VOUT either way (V, with its sign) after each edge of the supply, from the
+    level held over `window` before that edge."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    low, high = supply.min(), supply.max()
+    if high - low < 1e-3:
+        raise MeasureError("line step: the supply never steps")
+    departures = []
+    for start, _, stop, _ in edge_windows(time, (supply - low) / (high - low), window):
+        before = level(time, vout, start - window, start)
+        inside = (time >= start) & (time <= stop)
+        offset = vout[inside] - before
+        departures.append(offset[np.argmax(np.abs(offset))])
+    return departures
+
+
+# Noise contributions
+
+KIT_PREFIX = "sky130_fd_pr__"
+
+# Blocks of ldo_analog by instance path, and the devices that carry most of the noise
+NOISE_BLOCKS = {
+    "xcore.xfilt": "filter",
+    "xcore.xamp": "amplifier",
+    "xcore.xdrive": "drive",
+    "xcore.xpass": "pass",
+    "xcore.xcout": "output_cap",
     "xbias": "bias",
-    "xfilt": "filter",
-    "xpass": "pass",
+    "xladder": "ladder",
     "xcmp": "comparator",
 }
-MOS_TOTAL = re.compile(r"onoise_total\.m\.xanalog\.(\S+?)\.msky130_fd_pr__\w+\s*=\s*(\S+)$")
-RES_TOTAL = re.compile(r"onoise_total_r\.xanalog\.(\S+?)\.rbody\s*=\s*(\S+)$")
+NOISE_DEVICES = {
+    "diode": ["xcore.xdrive.xd"],
+    "sink": ["xcore.xdrive.xs"],
+    "limiter": ["xcore.xdrive.xl"],
+    "sink_enable": ["xcore.xdrive.xe"],
+    "pair": ["xcore.xamp.xm1", "xcore.xamp.xm2"],
+    "pmos_mirror": ["xcore.xamp.xm3", "xcore.xamp.xm4", "xcore.xamp.xm5", "xcore.xamp.xm6"],
+    "nmos_mirror": ["xcore.xamp.xm7", "xcore.xamp.xm8", "xcore.xamp.xd7", "xcore.xamp.xd8"],
+    "nbias_diode": ["xbias.xd"],
+    "select": ["xladder.xg*s[np]"],
+}
 
 
-EXTRACTED_DEVICE = re.compile(r"^xcore\.(x\d+)(\..*)?$")
+class Device:
+    def __init__(self, model, nets, length):
+        self.model = model
+        self.nets = nets
+        self.length = length
 
 
-def core_devices(netlist):
-    """Terminal nets and model of each device of the extracted ldo_core, by lower-case instance name."""
-    devices = {}
-    inside = False
-    lines = re.sub(r"\n\+", " ", netlist).splitlines()
-    subcircuits = {words[1] for words in (line.lower().split() for line in lines)
-                   if len(words) > 1 and words[0] == ".subckt"}
-    for line in lines:
+def spice_lines(text):
+    """Lower-case words of each SPICE line, continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
         words = line.lower().split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
+        if words[0].startswith("+"):
+            if not lines:
+                raise MeasureError("netlist: continuation without a line")
+            lines[-1] += ([words[0][1:]] if len(words[0]) > 1 else []) + words[1:]
+        else:
+            lines.append(words)
+    return lines
+
+
+def subcircuits(text):
+    """Ports and instance lines of each subcircuit in a SPICE text."""
+    found = {}
+    current = None
+    for words in spice_lines(text):
         if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == "ldo_core"
+            if len(words) < 2:
+                raise MeasureError("netlist: .subckt without a name")
+            current = found[words[1]] = ([word for word in words[2:] if "=" not in word and word != "params:"], [])
         elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x"):
-            model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
-            # a schematic core calls its blocks, whose devices keep their block names
-            if model is None and words[-1] in subcircuits:
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            current[1].append(words)
+    return found
+
+
+def instance(words):
+    """Nets, called cell and channel or body length of an instance line."""
+    positional = [word for word in words[1:] if "=" not in word]
+    if not positional:
+        raise MeasureError(f"netlist: no cell on {' '.join(words)}")
+    parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    try:
+        length = float(parameters["l"]) if "l" in parameters else None
+    except ValueError:
+        length = None
+    return positional[:-1], positional[-1], length
+
+
+def flatten(cells, top):
+    """The kit devices under `top` by instance path (xcore.xdrive.xd), nets named as an extraction names them."""
+    devices = {}
+
+    def visit(cell, path, ports):
+        if cell not in cells:
+            raise MeasureError(f"netlist: no subcircuit {cell}")
+        for words in cells[cell][1]:
+            nets, called, length = instance(words)
+            nets = [ports.get(net, "_".join(path + [net])) for net in nets]
+            name = ".".join(path + [words[0]])
+            if called.startswith(KIT_PREFIX):
+                devices[name] = Device(called.removeprefix(KIT_PREFIX), nets, length)
                 continue
-            if model is None:
-                raise MeasureError(f"noise: no model on {line.strip()}")
-            devices[words[0]] = (words[1:words.index(model)], model.removeprefix("sky130_fd_pr__"))
+            formal = cells.get(called, ([], []))[0]
+            if called in cells and len(formal) != len(nets):
+                raise MeasureError(f"netlist: {name} gives {len(nets)} nets to {called} of {len(formal)} ports")
+            visit(called, path + [words[0]], dict(zip(formal, nets)))
+
+    visit(top, [], {})
     return devices
 
 
-def core_group(nets, model):
-    """The block that an extracted core device belongs to, from its nets."""
-    if model.startswith("pfet") and len(nets) == 4 and nets[1] == "pg":
-        channel = {nets[0], nets[2]}
-        if "vout" in channel:
-            return "pass"
-        if "ntrack" in channel:
-            return "drive_other"
-        if "pg" in channel:
-            return "diode"
-    if model.startswith("nfet") and len(nets) == 4 and nets[1] == "ea_out" and "pg" in (nets[0], nets[2]):
-        return "sink"
-    # series resistors are merged in extraction, so their inner nets carry no names
-    if model.startswith("res_xhigh_po"):
-        return "filter"
-    if model.startswith("res_high_po"):
-        return "drive_other"
-    if "lvt" in model or "ntrack" in nets or any(net.startswith("xamp_") for net in nets):
-        return "amplifier"
-    if "vfilt" in nets or any(net.startswith("xfilt_") for net in nets):
-        return "filter"
-    if "pg" in nets or any(net.startswith("xdrive_") for net in nets):
-        return "drive_other"
-    return "other"
+def orientations(count):
+    """Terminal orders under which a device is unchanged: drain and source swap, as do a resistor's ends."""
+    same = list(range(count))
+    if count == 4:
+        return [same, [2, 1, 0, 3]]
+    if count in (2, 3):
+        return [same, [1, 0] + same[2:]]
+    return [same]
 
 
-def noise_groups(text, netlist=None):
-    """Integrated output noise of each block (V rms), from ngspice's per-device totals of a .noise run.
+def match_devices(extracted, schematic):
+    """The schematic path of each extracted device, from its model, length and nets.
 
-    Devices of an extracted core (xcore.x12) are grouped by their nets in netlist."""
-    devices = core_devices(netlist) if netlist is not None else {}
-    groups = {}
+    A net the schematic does not name (a resistor string's inner node) fits any net, until a device that
+    fits exactly one schematic device ties it to that device's net. A device that fits several is named by
+    the block they share, and one that fits none by None."""
+    named = {net for device in schematic.values() for net in device.nets}
+    unnamed = named - {net for device in extracted.values() for net in device.nets}
+    by_model = {}
+    for path, device in sorted(schematic.items()):
+        by_model.setdefault(device.model, []).append((path, device))
+    bound = {}
+    names = {}
+    unresolved = dict(sorted(extracted.items()))
+    progress = True
+    while progress:
+        progress = False
+        for name, device in list(unresolved.items()):
+            fits = device_fits(device, by_model.get(device.model, []), named, unnamed, bound, True)
+            # a piece of a resistor drawn in series sections has its own length
+            same_length = bool(fits)
+            if not fits:
+                fits = device_fits(device, by_model.get(device.model, []), named, unnamed, bound, False)
+            paths = sorted({path for path, _ in fits})
+            if len(paths) != 1:
+                names[name] = common_block(paths)
+                continue
+            names[name] = paths[0]
+            del unresolved[name]
+            progress = True
+            if same_length and all(wanted == fits[0][1] for _, wanted in fits):
+                for net, want in zip(device.nets, fits[0][1]):
+                    if net not in named:
+                        bound.setdefault(net, want)
+    return names
+
+
+def device_fits(device, candidates, named, unnamed, bound, same_length):
+    """Schematic devices that an extracted device fits, each with its nets in the extracted order.
+
+    An extracted net that the schematic does not name fits only a net that the extraction left unnamed."""
+    fits = []
+    for path, candidate in candidates:
+        if len(candidate.nets) != len(device.nets):
+            continue
+        if same_length and device.length and candidate.length and abs(device.length / candidate.length - 1) > 0.01:
+            continue
+        for order in orientations(len(device.nets)):
+            wanted = [candidate.nets[k] for k in order]
+            if all(net == want if net in named else bound.get(net, want) == want and want in unnamed
+                   for net, want in zip(device.nets, wanted)):
+                fits.append((path, wanted))
+    return fits
+
+
+def common_block(paths):
+    """The instance path that holds every one of `paths`, or None."""
+    if not paths:
+        return None
+    parts = [path.split(".")[:-1] for path in paths]
+    common = []
+    for level in zip(*parts):
+        if len(set(level)) != 1:
+            break
+        common.append(level[0])
+    return ".".join(common) or None
+
+
+MOS_SOURCE = re.compile(r"^m\.(?P<device>\S+)\.m" + KIT_PREFIX + r"\w+(\.(?P<part>\w+))?$")
+RESISTOR_SOURCE = re.compile(r"^r\.(?P<device>\S+?)\.(?P<source>x\w+\.r\w+?)(?P<part>_thermal|_1overf)?$")
+BENCH_SOURCE = re.compile(r"^(?P<device>\S+?)(?P<part>_thermal|_1overf)?$")
+
+
+def noise_sources(text):
+    """Output noise power of each device of ldo_analog and its thermal part, the bench's, and the total.
+
+    Devices are keyed by their path under xanalog; every noise source outside the macro counts as the bench's."""
+    devices = {}
+    bench = 0.0
+    total = None
     for line in text.splitlines():
-        match = MOS_TOTAL.match(line.strip()) or RES_TOTAL.match(line.strip())
-        if not match:
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name.startswith("onoise_total"):
             continue
         try:
-            value = float(match[2])
+            value = float(value)
         except ValueError:
             raise MeasureError(f"noise: not a number: {line.strip()}") from None
-        extracted = EXTRACTED_DEVICE.match(match[1])
-        if extracted:
-            if extracted[1] not in devices:
-                raise MeasureError(f"noise: {match[1]} is not a device of the extracted core")
-            name = core_group(*devices[extracted[1]])
-        else:
-            path = match[1].removeprefix("xcore.")
-            name = next((group for prefix, group in NOISE_GROUPS.items()
-                         if path == prefix or path.startswith(prefix + ".")), "other")
-        groups[name] = groups.get(name, 0.0) + value ** 2
-    if not groups:
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"noise: not a noise figure: {line.strip()}")
+        if name == "onoise_total":
+            total = value
+            continue
+        source = name[len("onoise_total") + 1:]
+        mos = MOS_SOURCE.match(source)
+        match = mos or RESISTOR_SOURCE.match(source)
+        if match and match["device"].startswith("xanalog."):
+            key = match["device"].removeprefix("xanalog.")
+            power, thermal = devices.get(key, (0.0, 0.0))
+            if match["part"] is None:
+                power += value ** 2
+            elif match["part"] in ("id", "_thermal"):
+                thermal += value ** 2
+            devices[key] = (power, thermal)
+        elif "xanalog" in source:
+            raise MeasureError(f"noise: unknown noise source {name}")
+        elif (mos or BENCH_SOURCE.match(source))["part"] is None:
+            bench += value ** 2
+    if total is None:
+        raise MeasureError("noise: no onoise_total")
+    if not devices:
         raise MeasureError("noise: no device totals found")
-    return {name: math.sqrt(power) for name, power in groups.items()}
+    found = bench + sum(power for power, _ in devices.values())
+    if abs(math.sqrt(found) / total - 1) > 0.005:
+        raise MeasureError(f"noise: the sources add up to {math.sqrt(found) * 1e6:.4g} uV, "
+                           f"not the total {total * 1e6:.4g} uV")
+    return devices, bench, total
+
+
+def noise_block(path):
+    """The block of a schematic path, by the longest matching instance path."""
+    if path is None:
+        return "other"
+    for prefix in sorted(NOISE_BLOCKS, key=len, reverse=True):
+        if path == prefix or path.startswith(prefix + "."):
+            return NOISE_BLOCKS[prefix]
+    parts = path.split(".")
+    return "_".join(parts[:2] if parts[0] == "xcore" and len(parts) > 2 else parts[:1])
+
+
+def noise_report(text, netlist=None, schematic=None):
+    """Output noise (V rms) of each block and main device, and the thermal part of each main device.
+
+    On an extracted netlist (flat ldo_analog, devices x0, x1, ...) every device is named from the
+    schematic ldo_analog by match_devices; on a schematic netlist the noise names are the paths."""
+    devices, bench, _ = noise_sources(text)
+    names = {key: key for key in devices}
+    if netlist is not None:
+        cells = subcircuits(netlist)
+        if "ldo_analog" not in cells:
+            raise MeasureError("noise: the netlist holds no ldo_analog")
+        flat = all(instance(words)[1].startswith(KIT_PREFIX) for words in cells["ldo_analog"][1])
+        if flat:
+            if schematic is None:
+                raise MeasureError("noise: an extracted netlist needs the schematic to name its devices")
+            names = match_devices(flatten(cells, "ldo_analog"), flatten(subcircuits(schematic), "ldo_analog"))
+    report = {"bench": (bench, 0.0)} if bench else {}
+
+    def add(name, power, thermal):
+        old_power, old_thermal = report.get(name, (0.0, 0.0))
+        report[name] = (old_power + power, old_thermal + thermal)
+
+    for key, (power, thermal) in devices.items():
+        if key not in names:
+            raise MeasureError(f"noise: {key} is not a device of the netlist")
+        path = names[key]
+        add(noise_block(path), power, thermal)
+        for device, patterns in NOISE_DEVICES.items():
+            if path is not None and any(fnmatch.fnmatchcase(path, pattern) for pattern in patterns):
+                add("device " + device, power, thermal)
+    return {name: (math.sqrt(power), math.sqrt(thermal)) for name, (power, thermal) in report.items()}
+
+
+def schematic_text(config="signoff/ldo.toml", cell="ldo_analog"):
+    """The schematic files of `cell` in a signoff configuration, joined."""
+    with open(config, "rb") as file:
+        cells = tomllib.load(file).get("cell", [])
+    for entry in cells:
+        if entry.get("name") == cell:
+            files = entry.get("schematic", [])
+            files = [files] if isinstance(files, str) else files
+            return "\n".join(Path(name).read_text() for name in files)
+    raise MeasureError(f"{config}: no cell {cell}")
 
 
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if len(argv) != 2 or argv[1] not in ("loop", "startup", "noise"):
-        print("usage: measure.py loop|startup|noise", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("loop", "startup", "noise", "load_step", "line_step"):
+        print("usage: measure.py loop|startup|noise|load_step|line_step", file=sys.stderr)
         return 2
     try:
         if argv[1] == "loop":
@@ -309,8 +591,28 @@ def main(argv):
                 raise MeasureError(f"{path}: no such file")
             cells = folder / "cells.spice"
             netlist = cells.read_text() if cells.is_file() else None
-            for name, value in sorted(noise_groups(path.read_text(), netlist).items()):
-                print(f"noise_{name}_uv = {value * 1e6:.4g}")
+            report = noise_report(path.read_text(), netlist, schematic_text() if netlist else None)
+            for name, (value, _) in sorted(report.items()):
+                if not name.startswith("device "):
+                    print(f"noise_{name}_uv = {value * 1e6:.4g}")
+            for device in NOISE_DEVICES:
+                if "device " + device in report:
+                    value, thermal = report["device " + device]
+                    print(f"noise_{device}_uv = {value * 1e6:.4g}")
+                    print(f"noise_{device}_thermal_uv = {thermal * 1e6:.4g}")
+        elif argv[1] == "line_step":
+            time, vout, supply = read_wrdata(folder / "line_step.dat", 2)
+            departures = line_departures(time, vout, supply)
+            for number, departure in enumerate(departures, 1):
+                print(f"line_edge{number}_mv = {departure * 1e3:.4g}")
+            print(f"line_step_mv = {max(abs(departure) for departure in departures) * 1e3:.4g}")
+        elif argv[1] == "load_step":
+            time, vout, control = read_wrdata(folder / "load_step.dat", 2)
+            for name, value in step_figures(time, vout, control).items():
+                if name.startswith("settle"):
+                    print(f"{name}_us = {value * 1e6:.4g}")
+                else:
+                    print(f"{name}_mv = {value * 1e3:.4g}")
         else:
             time, vout, en = read_wrdata(folder / "startup.dat", 2)
             rising = np.nonzero(en > 0.5 * en.max())[0]

@@ -109,7 +109,7 @@ def code():
 def load_step():
     fig, axes = figure("Load step 2 to 10 mA and back, 100 ns edges", "time (us)", "VOUT (V)")
     for corner, style in CORNERS.items():
-        time, vout, _ = read_wrdata(run_folder("load_step", corner) / "load_step.dat", 2)
+        time, vout, _ = read_wrdata(run_folder("load_slew", corner) / "load_step.dat", 2)
         axes.plot(time * 1e6, vout, style, color="k", label=corner)
     save(fig, axes, "load_step.png")
 
@@ -119,7 +119,7 @@ def line_step():
     fig.suptitle("Line step 1.71 to 1.98 V and back, 1 us edges", fontsize=10)
     for corner, style in CORNERS.items():
         for load, colour in LOADS.items():
-            time, vout, vin = read_wrdata(run_folder("line_step", corner) / f"line_step_{load}ma.dat", 2)
+            time, vout, vin = read_wrdata(run_folder("line_curves", corner) / f"line_step_{load}ma.dat", 2)
 
             # edges start where VIN has moved 1% of the step
             margin = 0.01 * (vin.max() - vin.min())
