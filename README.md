@@ -234,6 +234,26 @@ at 1.40 V with 50 pF. The trim logic runs inside ngspice in trim, accuracy and s
 in an ngspice process, so benches that need several analyses hold the code lines with benches/bench_code.spice,
 which stands for the forced logic's outputs.
 
+The load_step bench runs once a corner at the corner's own supply and temperature. On a 2 mA load it adds a
+conductance that draws 8 mA more, ramped over 10 us, holds it for 40 us, ramps it off, then does the same with
+1 us edges, all in one 205 us transient (benches/load_step.sp). Its post (`tools/measure.py load_step`) prints
+the dip on each rise of load and the rise on each release, from the level held before the edge, and the time
+from the edge's start until VOUT stays within 1% of its next level. The line_step bench steps the supply source
+from 1.71 to 1.98 V and back with 1 us edges through the 0.5 Ohm at 2 mA, where the loop is slowest, and prints
+the largest departure of VOUT from the level before each edge. Both run with a 0.1 us time step, and the error
+control refines it on the edges. A 20 ns step moved no figure by more than 0.3 mV at ss_hot.
+
+The psrr bench also prints, at both loads, the rejection at 100 kHz, its least value from 100 Hz to 10 MHz with
+the frequency where it falls, and the peak of the closed-loop output impedance with its frequency, from an AC
+current into VOUT with the supply's AC set to zero. The project's own rows on these figures stand in
+signoff/ldo.toml below the locked ones.
+
+The noise bench's post prints the output noise summed by block and for the main devices, each with its thermal
+part. On the extracted macro the devices carry flat names (x849), so each one is matched to the schematic of
+ldo_analog (the files listed for it in signoff/ldo.toml) by its model, its length and its nets, which the
+extraction names after the schematic. A resistor string's inner nets are unnamed, so they are tied to the
+schematic's nets as the devices at either end are matched. Dummies fit no schematic device and count as other.
+
 Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread (or the bench's
 own command), timed from its deck being written to its last log line, and the seconds are summed over the
 bench's runs. They sum to 5627 s, 94 CPU-minutes against the budget of 150. Earlier CI runs of the
