@@ -353,7 +353,7 @@ proc caps::stacked_pair {prefix type x y} {
 
 # One block of stacked pairs in alternating columns a b a b ...; returns the column
 # centres. Columns fill from the bottom row, so a short last column ends low.
-proc caps::stacked_block {prefix pairs x0 y0} {
+proc caps::stacked_block {prefix pairs x0 y0 {row_count ""}} {
     variable mim_w
     variable mim_l
     variable rows
@@ -361,14 +361,17 @@ proc caps::stacked_block {prefix pairs x0 y0} {
     variable ea_gap
     variable row_gap
 
-    set columns [expr {($pairs + $rows - 1) / $rows}]
+    if {$row_count eq ""} {
+        set row_count $rows
+    }
+    set columns [expr {($pairs + $row_count - 1) / $row_count}]
     set pitch_y [expr {$mim_l + $row_gap}]
     set centres {}
     set x $x0
     set placed 0
     for {set column 0} {$column < $columns} {incr column} {
         set type [expr {$column % 2 ? "b" : "a"}]
-        set count [expr {min($rows, $pairs - $placed)}]
+        set count [expr {min($row_count, $pairs - $placed)}]
         for {set row 0} {$row < $count} {incr row} {
             stacked_pair ${prefix}_${column}_${row} $type $x [expr {$y0 + $row * $pitch_y}]
         }
@@ -383,12 +386,15 @@ proc caps::stacked_block {prefix pairs x0 y0} {
 # and m4 over mimcap2 into one node when it extracts the hierarchy. Offsets from the cap
 # edge follow the generators: the m3_1 bottom-plate column sits 1.16 um out, the m3_2
 # contact column 1.8 to 3.4 um out on the other side.
-proc caps::stacked_straps {centres y0 m4_bottom m4_top} {
+proc caps::stacked_straps {centres y0 m4_bottom m4_top {row_count ""}} {
     variable mim_w
     variable mim_l
     variable row_gap
     variable rows
 
+    if {$row_count eq ""} {
+        set row_count $rows
+    }
     set half_w [expr {$mim_w / 2.0}]
     set half_l [expr {$mim_l / 2.0}]
     set pitch_y [expr {$mim_l + $row_gap}]
@@ -419,7 +425,7 @@ proc caps::stacked_straps {centres y0 m4_bottom m4_top} {
                 [expr {$island_x1 + 0.31}] [expr {$y_high - 0.5}]
         } else {
             # A short last column keeps its bridge as tall as its neighbour's, to avoid an m5 notch.
-            set bridge_high [expr {$y0 + ($rows - 1) * $pitch_y + $half_l}]
+            set bridge_high [expr {$y0 + ($row_count - 1) * $pitch_y + $half_l}]
             rect m5 [expr {$x - $half_w - 2.75}] [expr {$y_low + 0.5}] \
                 [expr {$x - $half_w + 1.0}] [expr {$bridge_high - 0.5}]
         }
@@ -1003,6 +1009,307 @@ proc core_drive {} {
         {VIN pull/below/VIN NBIAS filter/below/NBIAS} $inset $width $height]
 }
 
+# --- light-load bleed
+
+namespace eval bleed {
+    # devices
+    variable replica_w 4.5
+    variable mirror_w 2
+    variable mirror_l 1
+    variable unit_w 2
+    variable unit_l 2
+    variable switch_w 1
+    variable switch_l 0.15
+    variable pullup_w 0.42
+    variable pullup_l 0.5
+    variable inv_nw 0.42
+    variable inv_pw 0.84
+    variable inv_l 0.15
+    variable leg_w 10
+    variable leg_l 0.5
+    variable leg_fingers 24
+    variable leg_res_l 6
+    variable cap_pairs 5
+
+    # floorplan
+    variable height 59.3
+    variable row_x0 14.0
+    variable replica_x 8.0
+    variable stack_gap 0.4
+    variable vss_strap {0.5 3.5}
+    variable vss_bus {0.5 3.5}
+    variable east_tracks {EN 2.6 NBIAS 4.0}
+    variable bottom_track 5.5
+    variable well_gap 0.7
+    variable leg_x 5.0
+    variable leg_top 43.5
+    variable res_x 3.5
+    variable res_y 45.5
+    variable cap_top 58.8
+    variable cap_strap 3.0
+
+    # The leg takes up to 1.7 mA from VOUT, so its VOUT, src and VSS paths are straps several um
+    # wide (VOUT 4 um, src 11 um and VSS 3 um of metal3), under 0.5 mA/um everywhere.
+    variable vout_strap {52.5 56.5}
+}
+
+# m1 to m3 stack on a contact strip
+proc bleed::stack {x y} {
+    via via1 $x $y
+    via via2 $x $y
+}
+
+proc core_bleed {} {
+    foreach name [info vars bleed::*] {
+        variable $name
+    }
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set lvt sky130_fd_pr__pfet_01v8_lvt
+    set pitch $rows::track_pitch
+
+    part core_bleed
+    rows::reset
+
+    # Bias units XKS and XF between dummies, then the enable switch and buffer nfets
+    set row [rows::interleaved_row unit $nfet $unit_w $unit_l 1 VSS {A B} \
+        [dict create A {xks NBIAS fe kb} B {xf NBIAS fe ctrl}]]
+    lappend row [list xfe $nfet $switch_w $switch_l 1 en_on {VSS fe}]
+    lappend row [list xin1 $nfet $inv_nw $inv_l 1 EN {VSS enb}]
+    lappend row [list xin2 $nfet $inv_nw $inv_l 1 enb {VSS en_on}]
+    set below {VSS fe kb ctrl enb en_on}
+    set above {NBIAS VSS en_on EN enb}
+    set yrow [expr {$bottom_track + 0.9 + ([llength $below] - 1) * $pitch}]
+    set nfets [rows::row nfets $row $row_x0 $yrow $below $above 0.9 0.9 1]
+
+    # the row's substrate tap joins VSS under the west dummy's outer strip
+    via mcon [expr {$row_x0 + 0.145}] [expr {$yrow - 0.55}] vertical
+
+    # Mirror pair XK and XKD between dummies, then the pull-up and buffer pfets
+    set row [rows::interleaved_row mirror $pfet $mirror_w $mirror_l 1 VIN {A B} \
+        [dict create A {xk kb rd ctrl} B {xkd kb VOUT kb}]]
+    lappend row [list xpu $pfet $pullup_w $pullup_l 1 en_on {VIN ctrl}]
+    lappend row [list xip1 $pfet $inv_pw $inv_l 1 EN {VIN enb}]
+    lappend row [list xip2 $pfet $inv_pw $inv_l 1 enb {VIN en_on}]
+    set below {VIN rd ctrl VOUT kb enb en_on}
+    set above {kb VIN en_on EN enb}
+    set below_start [expr {0.31 + $well_gap + 1.0}]
+    set above_start [expr {$well_gap + 1.0}]
+    set yrow [expr {[lindex $nfets 5] + 0.8 + $below_start + ([llength $below] - 1) * $pitch}]
+    set pfets [rows::row pfets $row $row_x0 $yrow $below $above $below_start $above_start]
+    lassign $pfets px1 pyrow px2 pytop
+
+    # Pass replica XRB between two dummy fingers, drawn as the pass array draws its fingers
+    # (turned, L 0.35 um), west of the mirror pair and level with the pass array's diode.
+    set cx $replica_x
+    set half_w [expr {$replica_w / 2.0}]
+    set finger [pass::finger_run 1]
+    set low_yb [expr {$pyrow - 0.3}]
+    set replica_yb [expr {$low_yb + $finger + $stack_gap}]
+    set high_yb [expr {$replica_yb + $finger + $stack_gap}]
+    pass::device xrb_dummy_low $replica_w 1 $cx $low_yb
+    pass::device xrb $replica_w 1 $cx $replica_yb
+    pass::device xrb_dummy_high $replica_w 1 $cx $high_yb
+    set east_edge [expr {$cx + $half_w}]
+    set west_edge [expr {$cx - $half_w}]
+
+    # dummies: gates tied to a strip, strips joined over the finger
+    pass::tie_pad $east_edge 1 [pass::gate_y $low_yb 0] 1
+    pass::tie_pad $east_edge 1 [pass::gate_y $high_yb 0] -1
+    rect m1 [expr {$cx - 0.15}] [expr {[pass::strip_y $high_yb 0] - 0.115}] \
+        [expr {$cx + 0.15}] [expr {[pass::strip_y $high_yb 1] + 0.115}]
+
+    # VIN: the low dummy and the replica's source strip down to the VIN track, the high dummy on metal3
+    set vin_y [rows::track_y pfets/below/VIN]
+    rect m1 [expr {$cx - 0.15}] [expr {$vin_y - 0.18}] [expr {$cx + 0.15}] \
+        [expr {[pass::strip_y $replica_yb 0] + 0.115}]
+    via via1 $cx $vin_y vertical
+    rows::touch pfets/below/VIN $cx
+    set high_x [expr {$cx - 1.5}]
+    bleed::stack $high_x [pass::strip_y $high_yb 1]
+    rect m3 [expr {$high_x - 0.2}] [expr {$vin_y - 0.2}] [expr {$high_x + 0.2}] [pass::strip_y $high_yb 1]
+    via via2 $high_x $vin_y
+    rows::touch pfets/below/VIN $high_x
+
+    # rd: the replica's drain strip down to its track on metal3
+    set rd_x [expr {$cx + 1.5}]
+    set rd_y [rows::track_y pfets/below/rd]
+    bleed::stack $rd_x [pass::strip_y $replica_yb 1]
+    rect m3 [expr {$rd_x - 0.2}] [expr {$rd_y - 0.2}] [expr {$rd_x + 0.2}] [pass::strip_y $replica_yb 1]
+    via via2 $rd_x $rd_y
+    rows::touch pfets/below/rd $rd_x
+
+    # PG: gate pads out to a spine on each side, joined over the stack; metal3 down to the port
+    set gate [pass::gate_y $replica_yb 0]
+    set bar_y [expr {$high_yb + $finger + 0.15}]
+    foreach side {-1 1} {
+        set edge [expr {$cx + $side * $half_w}]
+        pass::pad_bar $edge $side [expr {$gate - 0.155}] [expr {$gate + 0.155}]
+        set spine [expr {$edge + $side * $pass::spine_offset}]
+        rect m1 [expr {$spine - 0.25}] [expr {$gate - 0.155}] [expr {$spine + 0.25}] [expr {$bar_y + 0.3}]
+    }
+    set west_spine [expr {$west_edge - $pass::spine_offset}]
+    set pg_x [expr {$east_edge + $pass::spine_offset}]
+    rect m1 [expr {$west_spine - 0.25}] $bar_y [expr {$pg_x + 0.25}] [expr {$bar_y + 0.3}]
+    bleed::stack $pg_x $gate
+    rect m3 [expr {$pg_x - 0.25}] 0 [expr {$pg_x + 0.25}] [expr {$gate + 0.2}]
+    pin PG m3 [expr {$pg_x - 0.25}] 0 [expr {$pg_x + 0.25}] 1.0
+
+    # one n-well on VIN round the replica and the pfet row
+    set well_left [expr {$west_spine - 0.85}]
+    set well_bottom [expr {min($pyrow - 0.31 - $well_gap, $low_yb - 0.8)}]
+    set well_right [expr {$px2 + $well_gap}]
+    set well_top [expr {max($pytop + $well_gap, $bar_y + 0.7)}]
+    kit nwell $well_left $well_bottom $well_right $well_top
+    rows::ring_tie [expr {$well_right - 0.4}] $well_bottom pfets/below/VIN
+
+    # Bleed leg XL: 24 fingers in one cell, in an n-well of its own on src
+    set leg_y [expr {$leg_top - ($leg_w + 0.81)}]
+    lassign [place xl $lvt [list w $leg_w l $leg_l nf $leg_fingers guard 0 botc 0] $leg_x $leg_y] \
+        lx1 ly1 lx2 ly2
+    set first [expr {$lx1 + 0.325}]
+    set finger_pitch [expr {($lx2 - 0.325 - $first) / $leg_fingers}]
+    set diff_y1 [expr {$ly1 + 0.31}]
+    set diff_y2 [expr {$diff_y1 + $leg_w}]
+    set diff_mid [expr {($diff_y1 + $diff_y2) / 2.0}]
+    set vss_bar [list [expr {$diff_y1 + 0.3}] [expr {$diff_mid - 0.4}]]
+    set src_bar [list [expr {$diff_mid + 0.4}] [expr {$diff_y2 - 0.3}]]
+
+    # src strips to the upper metal2 bar, VSS strips to the lower one
+    for {set k 0} {$k <= $leg_fingers} {incr k} {
+        set x [expr {$first + $k * $finger_pitch}]
+        if {$k % 2} {
+            lassign $vss_bar y1 y2
+        } else {
+            lassign $src_bar y1 y2
+        }
+        via_box via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 1
+    }
+    lassign $vss_strap sx1 sx2
+    rect m2 $sx1 [lindex $vss_bar 0] $lx2 [lindex $vss_bar 1]
+    rect m2 $lx1 [lindex $src_bar 0] $lx2 [lindex $src_bar 1]
+
+    # gate bar over the pads, out east on metal2 as a ctrl track
+    set padtop [expr {$ly2 - 0.065}]
+    set gate_end [expr {$lx2 + 1.6}]
+    rect m1 [expr {$first + $finger_pitch / 2}] [expr {$padtop - 0.23}] $gate_end $padtop
+    set ctrl_y [expr {$padtop - 0.115}]
+    via via1 [expr {$gate_end - 0.2}] $ctrl_y
+    rows::track leg/ctrl ctrl $ctrl_y
+    rows::touch leg/ctrl [expr {$gate_end - 0.2}]
+
+    # well and its ring, tied to src on the north side
+    set ring_top [expr {$ly2 + 0.8}]
+    kit nwell [expr {$lx1 - 1.0}] [expr {$ly1 - 1.0}] [expr {$lx2 + 1.0}] $ring_top
+
+    # Leg resistors XRL1 and XRL2 between dummies, VOUT at the north heads and src at the south heads
+    set segment_pitch 6.21
+    set segment_w 5.73
+    place xrl sky130_fd_pr__res_high_po_5p73 [list l $leg_res_l nx 4 guard 0] $res_x $res_y
+    set res_top [expr {$res_y + $leg_res_l + 2 * 2.08}]
+    set south_head [list [expr {$res_y + 0.06}] [expr {$res_y + 2.105}]]
+    set north_head [list [expr {$res_top - 2.105}] [expr {$res_top - 0.06}]]
+    for {set i 0} {$i < 4} {incr i} {
+        set bx1 [expr {$res_x + $i * $segment_pitch}]
+        set bx2 [expr {$bx1 + $segment_w}]
+        set xc [expr {($bx1 + $bx2) / 2.0}]
+        lassign $north_head y1 y2
+        via_box via1 [expr {$bx1 + 0.4}] [expr {$y1 + 0.3}] [expr {$bx2 - 0.4}] [expr {$y2 - 0.3}]
+        via_box via2 [expr {$bx1 + 0.4}] [expr {$y1 + 0.3}] [expr {$bx2 - 0.4}] [expr {$y2 - 0.3}]
+        if {$i == 0 || $i == 3} {
+            # dummy: heads joined over its own body, so that it is shorted on VOUT
+            rect m1 [expr {$xc - 0.5}] [lindex $south_head 0] [expr {$xc + 0.5}] [lindex $north_head 1]
+        } else {
+            lassign $south_head y1 y2
+            via_box via1 [expr {$bx1 + 0.4}] [expr {$y1 + 0.3}] [expr {$bx2 - 0.4}] [expr {$y2 - 0.3}]
+            via_box via2 [expr {$bx1 + 0.4}] [expr {$y1 + 0.3}] [expr {$bx2 - 0.4}] [expr {$y2 - 0.3}]
+        }
+    }
+
+    # src: one metal3 strap from the leg's source bar over its ring tie to the resistors' south heads
+    set src_x1 [expr {$res_x + $segment_pitch + 0.3}]
+    set src_x2 [expr {$res_x + 2 * $segment_pitch + $segment_w - 0.3}]
+    rect m3 $src_x1 [lindex $src_bar 0] $src_x2 [lindex $south_head 1]
+    via_box via2 $src_x1 [expr {[lindex $src_bar 0] + 0.2}] $src_x2 [expr {[lindex $src_bar 1] - 0.2}]
+    via_box mcon $src_x1 [expr {$ring_top - 0.085}] $src_x2 [expr {$ring_top + 0.085}]
+    via_box via1 $src_x1 [expr {$ring_top - 0.13}] $src_x2 [expr {$ring_top + 0.13}]
+    via_box via2 $src_x1 [expr {$ring_top - 0.14}] $src_x2 [expr {$ring_top + 0.14}]
+
+    # VSS strap from the leg's drain bar down to the south edge
+    rect m3 $sx1 0 $sx2 [lindex $vss_bar 1]
+    via_box via2 [expr {$sx1 + 0.2}] [expr {[lindex $vss_bar 0] + 0.2}] [expr {$sx2 - 0.2}] [expr {[lindex $vss_bar 1] - 0.2}]
+    pin VSS m3 $sx1 0 $sx2 1.0
+
+    # Trunks east of the rows
+    set xt [expr {max($px2 + $well_gap, [lindex $nfets 2], $gate_end) + 1.5}]
+    foreach {net y} $east_tracks {
+        rows::track east/$net $net $y
+    }
+    lassign [rows::trunk_columns $xt {VSS VIN NBIAS EN enb en_on kb ctrl VOUT}] trunk_x trunk_end
+    lassign $vss_bus bus_y1 bus_y2
+    dict for {net x} $trunk_x {
+        switch $net {
+            VSS {rows::trunk $net $x $bus_y1}
+            VIN {rows::trunk $net $x 0}
+            default {rows::trunk $net $x}
+        }
+    }
+    set vss_x [dict get $trunk_x VSS]
+    rect m3 [expr {$vss_x - 0.4}] $bus_y1 [expr {$vss_x + 0.4}] $bus_y2
+    via_box via3 [expr {$vss_x - 0.25}] [expr {$bus_y1 + 0.4}] [expr {$vss_x + 0.25}] [expr {$bus_y2 - 0.4}]
+    set vin_x [dict get $trunk_x VIN]
+    pin VIN m3 [expr {$vin_x - 0.2}] 0 [expr {$vin_x + 0.2}] 1.0
+
+    # VOUT strap over the resistors' north heads, west to the pass array's bar
+    set vout_x [dict get $trunk_x VOUT]
+    lassign $vout_strap vy1 vy2
+    rect m3 [expr {$vout_x - 0.2}] [rows::track_y pfets/below/VOUT] [expr {$vout_x + 0.2}] $vy2
+    rect m3 0 $vy1 [expr {$vout_x + 0.2}] $vy2
+    pin VOUT m3 0 $vy1 1.0 $vy2
+
+    # Control capacitor, one row of stacked pairs with ctrl on the middle plates
+    set half [expr {$caps::mim_w / 2.0}]
+    set cap_x0 [expr {$trunk_end + 2.0 + $half + 3.4}]
+    set cap_y0 [expr {$cap_top - 0.4 - $caps::mim_l / 2.0}]
+    set cap_low [expr {$cap_y0 - $caps::mim_l / 2.0}]
+    set columns [caps::stacked_block xcc $cap_pairs $cap_x0 $cap_y0 1]
+    set strap_top [expr {$cap_low - 2.0}]
+    set strap_bottom [expr {$strap_top - $cap_strap}]
+    caps::stacked_straps $columns $cap_y0 $strap_bottom "" 1
+    lassign [lindex $columns end] last_x
+    set cap_right [expr {$last_x + $half + 2.75}]
+    set ctrl_x [dict get $trunk_x ctrl]
+    rect m4 [expr {$ctrl_x - 0.3}] $strap_bottom [expr {$last_x - $half - 0.8}] $strap_top
+    rect m3 [expr {$ctrl_x - 0.2}] [expr {$strap_bottom + 0.5}] [expr {$ctrl_x + 0.2}] [expr {$strap_top - 0.5}]
+    via_box via3 [expr {$ctrl_x - 0.16}] [expr {$strap_bottom + 0.6}] [expr {$ctrl_x + 0.16}] [expr {$strap_top - 0.6}]
+
+    # VSS on metal3 beside and between the columns, down to the VSS bus on metal4
+    set plate_top [expr {$cap_y0 + $half + 0.2}]
+    lassign [lindex $columns 0] first_x
+    set gaps [list [list [expr {$first_x - $half - 3.4}] [expr {$first_x - $half - 0.1}]]]
+    foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+        lappend gaps [list [expr {[lindex $left 0] + $half + 0.1}] [expr {[lindex $right 0] - $half - 0.1}]]
+    }
+    foreach gap $gaps {
+        lassign $gap gx1 gx2
+        rect m3 $gx1 $bus_y1 $gx2 $plate_top
+        via_box via3 [expr {$gx1 + 0.3}] [expr {$bus_y1 + 0.4}] [expr {$gx2 - 0.3}] [expr {$bus_y2 - 0.4}]
+    }
+    rect m4 $sx1 $bus_y1 [expr {$gx2 + 0.2}] $bus_y2
+    via_box via3 [expr {$sx1 + 0.3}] [expr {$bus_y1 + 0.4}] [expr {$sx2 - 0.3}] [expr {$bus_y2 - 0.4}]
+
+    # EN and NBIAS leave on the east edge
+    set width [expr {$cap_right + 1.0}]
+    foreach {net y} $east_tracks {
+        rows::touch east/$net [expr {$width - 0.25}]
+        pin $net m2 [expr {$width - 1.0}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+    }
+
+    rows::draw_tracks
+    outline $width $height
+    finish_part
+}
+
 # --- top level: parts placed by origin, wired with met2 across and met3 up to their ports
 
 proc ldo_core {} {
@@ -1011,13 +1318,14 @@ proc ldo_core {} {
     core_filter
     core_amp
     core_drive
+    core_bleed
 
     part ldo_core
 
     # floorplan: output capacitor and C_EA over the pass array, drive, amplifier and filter in a column
     set col_x 402.0
     foreach {cell x y} [list core_pass 10.0 0 core_caps 0 69.82 core_drive $col_x 69.82 \
-                            core_amp $col_x 180.5 core_filter $col_x 293.5] {
+                            core_amp $col_x 180.5 core_filter $col_x 293.5 core_bleed 89.0 10.0] {
         put_part $cell $x $y
     }
 
@@ -1115,6 +1423,29 @@ proc ldo_core {} {
     via23 $nbias_x $drive_nb_y
     v3 $nbias_x $drive_nb_y $track_nb
     pin NBIAS metal3 [expr {$nbias_x - 0.25}] [expr {$drive_nb_y + 1.0}] [expr {$nbias_x + 0.25}] [expr {$drive_nb_y + 3.0}]
+
+    # bleed: VOUT from the pass array's bar, VIN and VSS down to the bar and the bus, PG from its
+    # track, EN and NBIAS east to their pin columns
+    lassign [part_port core_pass VOUT] x1 y1 pass_east
+    lassign [part_port core_bleed VOUT] x1 y1 x2 y2
+    rect metal3 [expr {$pass_east - 2.0}] $y1 $x2 $y2
+    lassign [part_port core_pass VIN] x1 bar_y1 x2 bar_y2
+    lassign [part_port core_bleed VIN] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    rect metal3 $x1 [expr {$y1 - 1.0}] $x2 $y2
+    rect metal3 [expr {$x - 1.0}] [expr {$bar_y1 + 1.5}] [expr {$x + 1.0}] [expr {$y1 - 0.5}]
+    via_box via3 [expr {$x - 0.8}] [expr {$bar_y1 + 2.0}] [expr {$x + 0.8}] [expr {$bar_y2 - 2.0}]
+    lassign [part_port core_bleed VSS] x1 y1 x2 y2
+    rect metal3 $x1 [expr {$bus_y2 - 1.0}] $x2 $y2
+    lassign [middle [part_port core_bleed PG]] x
+    v3 $x $pg_y [lindex [part_port core_bleed PG] 3]
+    via23 $x $pg_y
+    foreach {net riser top} [list EN $en_x $track_den NBIAS $nbias_x $drive_nb_y] {
+        lassign [middle [part_port core_bleed $net]] east y
+        h2 $y $east $riser
+        via23 $riser $y
+        v3 $riser $y $top
+    }
 
     # EA_OUT: amplifier and drive west ports up to the zero resistor
     set ea_amp_y [lindex [middle [part_port core_amp OUT]] 1]
