@@ -1045,7 +1045,9 @@ namespace eval bleed {
     variable leg_top 43.5
     variable res_x 3.5
     variable res_y 45.5
-    variable cap_top 58.8
+    # The middle plates are bottom plates of cap_mim_m3_2, which keep 1.2 um from other metal4
+    # (cap2m.2b), here the output capacitor's VOUT strap just north of the part.
+    variable cap_top 58.2
     variable cap_strap 3.0
 
     # The leg takes up to 1.7 mA from VOUT, so its VOUT, src and VSS paths are straps several um
@@ -1114,8 +1116,10 @@ proc core_bleed {} {
     set west_edge [expr {$cx - $half_w}]
 
     # dummies: gates tied to a strip, strips joined over the finger
-    pass::tie_pad $east_edge 1 [pass::gate_y $low_yb 0] 1
-    pass::tie_pad $east_edge 1 [pass::gate_y $high_yb 0] -1
+    foreach edge [list $west_edge $east_edge] side {-1 1} {
+        pass::tie_pad $edge $side [pass::gate_y $low_yb 0] 1
+        pass::tie_pad $edge $side [pass::gate_y $high_yb 0] -1
+    }
     rect m1 [expr {$cx - 0.15}] [expr {[pass::strip_y $high_yb 0] - 0.115}] \
         [expr {$cx + 0.15}] [expr {[pass::strip_y $high_yb 1] + 0.115}]
 
