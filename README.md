@@ -134,7 +134,8 @@ calls `make test`.
 The matched core, ldo_core, is drawn by one Magic script, layout/ldo_core.tcl, with the kit's device generators and
 the geometry helpers of layout/geometry.tcl, which every layout script shares.
 `make layout` runs it and writes build/layout/ldo_core.gds, which is never committed. The core is 590 by 488 um,
-and the picture below (doc/ldo_core_layout.png, from tools/plot_layout.py) shows the drawn layout.
+and the picture below (doc/ldo_core_layout.png, from tools/plot_layout.py) is its GDS as `make layout` drew it at
+commit fb46751.
 
 ![ldo_core layout](doc/ldo_core_layout.png)
 
@@ -146,6 +147,7 @@ and the picture below (doc/ldo_core_layout.png, from tools/plot_layout.py) shows
 | supply filter | top of the column | four res_xhigh_po bars in series, native follower in eight fingers, MIM on the gate and on VFILT, p+ ring |
 | error amplifier | middle of the column | rows from the bottom: tail and bias units with XTM at the centre and the tail's two series units side by side, the 48 degeneration units in two rows with XD7 and XD8 interleaved and the upper row the lower one turned about the centre, the NMOS mirror in ABBA, the pair in ABBAABBA, and the lvt diodes and copies as ABCDDCBA twice with each copy beside its diode. Every row ends in dummies. The amplifier has a p+ ring, and its PMOS row an n-tap ring on VFILT |
 | gate drive | bottom of the column | limiter as two rows of 25 units with end dummies, sink, limiter bias filter, enable |
+| light-load bleed | under the capacitor arrays, east of the pass array | the replica XRB as one turned finger of L 0.35 um between two dummy fingers on VIN, level with the pass array's diode and with its gate on PG; XK and XKD side by side between dummies in the same n-well on VIN; XKS and XF as bias units between dummies in an nfet row with XFE and the enable buffer; the leg XL as 24 lvt fingers in an n-well of its own on src, under XRL1 and XRL2, which stand side by side between dummies shorted on VOUT; five stacked MIM pairs in one row with ctrl on the met4 middle plates. VOUT comes from the pass array's bar on a 4 um met3 strap, src is an 11 um met3 strap and VSS a 3 um met3 strap and a met4 bus along the part's south edge, sized for the leg's 1.7 mA |
 
 The VIN and VOUT bars and straps inside the core are sized by hand, because extraction gives capacitance only;
 the macro's straps to its pins are given below. signoff/ldo_core.toml judges
@@ -220,7 +222,7 @@ the macro's extraction, and the model bench takes each block from its own. Magic
 LOWTAPDENSITY (81/14) to the macro's GDS; the macro passes DRC without it as well (doc/design_notes.rst).
 
 The picture below (doc/ldo_analog_layout.png, from tools/plot_layout.py) is the macro's GDS as `make layout` drew
-it at commit b5a9585; the layout has not changed since.
+it at commit fb46751.
 
 ![ldo_analog layout](doc/ldo_analog_layout.png)
 
