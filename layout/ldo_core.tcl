@@ -1,4 +1,4 @@
-# ldo_core layout: pass array, capacitor arrays, supply filter, amplifier and gate drive, wired at the top
+# ldo_core layout: pass array, capacitor arrays, supply filter, amplifier, gate drive and bleed, wired at the top
 # make layout runs it in build/layout, where it writes ldo_core.gds
 
 source [file join [file dirname [file normalize [info script]]] geometry.tcl]
@@ -1050,8 +1050,8 @@ namespace eval bleed {
     variable cap_top 58.2
     variable cap_strap 3.0
 
-    # The leg takes up to 1.7 mA from VOUT, so its VOUT, src and VSS paths are straps several um
-    # wide (VOUT 4 um, src 11 um and VSS 3 um of metal3), under 0.5 mA/um everywhere.
+    # The leg takes up to 1.7 mA from VOUT, so its VOUT, src and VSS paths are metal3 straps of 3 to
+    # 11 um (VOUT 4 um, src 11 um, VSS 3 um), at most about 0.6 mA/um.
     variable vout_strap {52.5 56.5}
 }
 
@@ -1326,7 +1326,8 @@ proc ldo_core {} {
 
     part ldo_core
 
-    # floorplan: output capacitor and C_EA over the pass array, drive, amplifier and filter in a column
+    # floorplan: output capacitor and C_EA over the pass array, drive, amplifier and filter in a column,
+    # the bleed under the capacitors beside the pass array
     set col_x 402.0
     foreach {cell x y} [list core_pass 10.0 0 core_caps 0 69.82 core_drive $col_x 69.82 \
                             core_amp $col_x 180.5 core_filter $col_x 293.5 core_bleed 89.0 10.0] {
