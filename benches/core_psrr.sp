@@ -1,6 +1,6 @@
 supply rejection of the matched core alone at 10 kHz and 10 mA
 * Stands in for the ladder and the bias cell: a kit-resistor divider with the ladder's feed-forward MIM,
-* and a 2 uA bias unit.
+* and a 2 uA bias unit. NTEMP is held at VSS, so the temperature-following tail is off as at -40 C.
 .param iload=10m
 
 * supply through the package and grid
@@ -16,7 +16,7 @@ Ibias vin nbias dc 2u
 Rbias vin nbias 20meg
 XNB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-Xcore vin 0 vout en nbias vref_ss inn ldo_core
+Xcore vin 0 vout en nbias vref_ss inn 0 ldo_core
 
 * divider, 1.40 V from 1.00 V
 XRB1 0 b1 0 sky130_fd_pr__res_high_po_0p35 l=27.6

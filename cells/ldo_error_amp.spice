@@ -1,5 +1,5 @@
 * error amplifier on the filtered supply
-.subckt ldo_error_amp VFILT VSS INP INN OUT NBIAS NTRACK EN
+.subckt ldo_error_amp VFILT VSS INP INN OUT NBIAS NTRACK EN NTEMP
 
 * enable buffer on VFILT
 XENI enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -37,6 +37,12 @@ XT1 tail_on NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.5
 XT2 tail_on NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT3 tail_on NBIAS th VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT4 th NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* temperature-following tail, three units of the bias cell's NTEMP diode
+* NTEMP carries nothing at -40 C and a full unit at 125 C, so these add about 6 uA when hot only, where the
+* 2 mA crossover is lowest. They copy NTEMP and not NBIAS, so the load-following tail is untouched.
+XT5 tail_on NTEMP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT6 tail_on NTEMP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load-following tail
 * Six bias units take the first 12 uA of the replica current, so the tail only grows above about 2 mA.

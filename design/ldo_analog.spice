@@ -5,10 +5,10 @@
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31
 
 * bias and reference soft start
-Xbias VIN VSS EN IBIAS VREF VREF_SS NBIAS CMP_EN NBIAS_CMP ldo_bias
+Xbias VIN VSS EN IBIAS VREF VREF_SS NBIAS CMP_EN NBIAS_CMP NTEMP ldo_bias
 
 * matched core: amplifier, filter, gate drive, pass, output capacitor
-Xcore VIN VSS VOUT EN NBIAS VREF_SS INN ldo_core
+Xcore VIN VSS VOUT EN NBIAS VREF_SS INN NTEMP ldo_core
 
 * feedback and trim
 Xladder VOUT VSS VIN FB HALF

@@ -11,7 +11,7 @@ Vref vref_src 0 dc 1.0
 Rref vref_src vref 1k
 Ibias vin ibias dc 2u
 Rbias vin ibias 20meg
-Xbias vin 0 en ibias vref vref_ss nbias en nbias_cmp ldo_bias
+Xbias vin 0 en ibias vref vref_ss nbias en nbias_cmp ntemp ldo_bias
 
 * VOUT from the regulator's low output impedance, VTARGET through the tester's 1 kOhm
 Vinn inn_src 0 dc 1.4

@@ -17,8 +17,8 @@ Rref vref_src vref 1k
 Ibias vin ibias dc 2u
 Rbias vin ibias 20meg
 
-Xbias vin 0 en ibias vref vref_ss nbias 0 nbias_cmp ldo_bias
-Xcore vin 0 vout en nbias vref_ss inn ldo_core
+Xbias vin 0 en ibias vref vref_ss nbias 0 nbias_cmp ntemp ldo_bias
+Xcore vin 0 vout en nbias vref_ss inn ntemp ldo_core
 Xladder vout 0 vin fb half sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 ldo_ladder
 Xcode vin 0 half cmp_en cmp_clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
