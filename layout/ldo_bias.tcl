@@ -38,14 +38,20 @@ proc bias_devices {} {
     for {set i 0} {$i < $unit_dummies} {incr i} {
         lappend row [list unit_dummy_r$i $nfet $unit_w $unit_l 1 VSS {VSS VSS}]
     }
+    lappend row [list xu $nfet $unit_w $unit_l 1 NBIAS {VSS pu}]
+    lappend row [list xku $nfet $unit_w $unit_l 1 NBIAS {VSS ks}]
+    lappend row [list xdt $nfet $unit_w $unit_l 1 NTEMP {VSS NTEMP}]
+    lappend row [list unit_dummy_t $nfet $unit_w $unit_l 1 VSS {VSS VSS}]
+    lappend row [list xue $nfet $inv_nw $inv_l 1 en_on {pu pbias}]
+    lappend row [list xks $nfet $inv_nw $inv_l 1 start {ks pdia}]
     lappend row [list xdis $nfet $switch_w $switch_l 1 enb {VSS VREF_SS}]
     lappend row [list xeni $nfet $inv_nw $inv_l 1 EN {VSS enb}]
     lappend row [list xcei $nfet $inv_nw $inv_l 1 CMP_EN {VSS cmpb}]
     lappend row [list xcbi $nfet $inv_nw $inv_l 1 cmpb {VSS cmp_on}]
     lappend row [list xtn $nfet $pass_w $inv_l 1 cmp_on {NBIAS NBIAS_CMP}]
     lappend row [list xto $nfet $inv_nw $inv_l 1 cmpb {NBIAS_CMP VSS}]
-    set below {VSS NBIAS VREF_SS enb cmpb cmp_on NBIAS_CMP}
-    set above {NBIAS VSS enb EN CMP_EN cmpb cmp_on}
+    set below {VSS NBIAS VREF_SS NTEMP enb cmpb cmp_on NBIAS_CMP pu ks pbias pdia}
+    set above {NBIAS VSS enb EN CMP_EN cmpb cmp_on NTEMP en_on start}
     set yrow [expr {$inset + 1.7 + 0.9 + ([llength $below] - 1) * $pitch}]
     set unit [rows::row unit $row $x0 $yrow $below $above 0.9 0.9 1]
     set rows [list $unit]
@@ -55,8 +61,11 @@ proc bias_devices {} {
     lappend row [list xcep $pfet $inv_pw $inv_l 1 CMP_EN {VIN cmpb}]
     lappend row [list xcbp $pfet $inv_pw $inv_l 1 cmpb {VIN cmp_on}]
     lappend row [list xtp $pfet $pass_w $inv_l 1 cmpb {NBIAS NBIAS_CMP}]
-    set below {VIN enb cmpb cmp_on NBIAS NBIAS_CMP}
-    set above {EN CMP_EN cmpb}
+    lappend row [list xebp $pfet $inv_pw $inv_l 1 enb {VIN en_on}]
+    lappend row [list xop $pfet $inv_pw $inv_l 1 en_on {VIN pdia}]
+    lappend row [list xob $pfet $inv_pw $inv_l 1 en_on {VIN pbias}]
+    set below {VIN enb cmpb cmp_on NBIAS NBIAS_CMP en_on pdia pbias}
+    set above {EN CMP_EN cmpb enb en_on}
     set well_gap 0.7
     set below_start [expr {0.31 + $well_gap + 1.0}]
     set above_start [expr {$well_gap + 1.0}]
@@ -126,24 +135,179 @@ proc bias_devices {} {
     via via1 $ri_x $ytrack vertical
     rows::touch res/above/IBIAS $ri_x
 
+    set ytop [rows::track_y res/above/IBIAS]
+    lassign [temp_rows $x0 $ytop] temp_right ytop
+    lappend rows {*}[lrange $temp_right 1 end]
+
     # Trunks, VSS last so that the capacitor's plates are reached without crossing another trunk
-    set right_edge [expr {max($well_right, $ix2)}]
+    set right_edge [expr {max($well_right, $ix2, [lindex $temp_right 0])}]
     foreach placed $rows {
         set right_edge [expr {max($right_edge, [lindex $placed 2])}]
     }
     set xt [expr {$right_edge + 1.5}]
-    set trunk_x [rows::trunk_columns $xt {enb cmpb cmp_on NBIAS NBIAS_CMP EN CMP_EN IBIAS VREF VIN VREF_SS VSS}]
+    set trunk_x [rows::trunk_columns $xt {enb cmpb cmp_on en_on start ndia pdia pbias stail qs vptat NTEMP NBIAS
+        NBIAS_CMP EN CMP_EN IBIAS VREF VIN VREF_SS VSS}]
     set width [expr {[lindex $trunk_x end] + $inset + 0.6}]
-    set height [expr {[rows::track_y res/above/IBIAS] + 0.9 + $inset}]
+    set height [expr {$ytop + 0.9 + $inset}]
 
     # VREF_SS leaves west beside NBIAS.
     set y [rows::track_y unit/below/VREF_SS]
     rows::touch unit/below/VREF_SS 0.25
     pin VREF_SS m2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
 
+    # NTEMP leaves west beside VREF_SS.
+    set y [rows::track_y unit/below/NTEMP]
+    rows::touch unit/below/NTEMP 0.25
+    pin NTEMP m2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+
     set size [rows::finish [lindex $trunk_x 0] {NBIAS_CMP EN CMP_EN IBIAS VREF VIN VSS} unit/below/VSS \
         {NBIAS unit/below/NBIAS} {} $inset $width $height]
     return [concat $size [list [lindex $trunk_x 0]]]
+}
+
+# --- temperature-following current: core units, PMOS mirror, steering pair and resistors
+
+# A pfet row in its own n-well on VIN, from the y of the last track below it; returns the row and its well
+proc well_row {band units x0 ybase below above} {
+    set pitch $rows::track_pitch
+    set well_gap 0.7
+    set below_start [expr {0.31 + $well_gap + 1.0}]
+    set above_start [expr {$well_gap + 1.0}]
+    set yrow [expr {$ybase + 0.8 + $below_start + ([llength $below] - 1) * $pitch}]
+    set placed [rows::row $band $units $x0 $yrow $below $above $below_start $above_start]
+    lassign $placed px1 pyrow px2 pytop
+    set well_bottom [expr {$pyrow - 0.31 - $well_gap}]
+    set well_right [expr {$px2 + $well_gap}]
+    kit nwell [expr {$px1 - $well_gap}] $well_bottom $well_right [expr {$pytop + $well_gap}]
+    rows::ring_tie [expr {$well_right - 0.4}] $well_bottom $band/below/VIN
+    return [list $placed $well_right]
+}
+
+proc temp_rows {x0 ybase} {
+    set nfet sky130_fd_pr__nfet_01v8
+    set lvt sky130_fd_pr__pfet_01v8_lvt
+    set pitch $rows::track_pitch
+    set core_w 8
+    set core_l 1
+    set core_units 8
+    set mirror_w 4
+    set mirror_l 4
+    set tail_w 8
+    set tail_l 2
+    set pair_w 8
+    set pair_l 0.5
+    set pair_units 4
+    set strip_l 26
+    set core_strips 3
+    set ptat_strips 9
+    set placed {}
+    set right 0
+
+    # Core units, XQ1 amid the eight units of XQ2, then the start-up copy and the small nfets
+    set row [list [list core_dummy_l $nfet $core_w $core_l 1 VSS {VSS VSS}]]
+    for {set i 0} {$i < $core_units} {incr i} {
+        if {$i == $core_units / 2} {
+            lappend row [list xq1 $nfet $core_w $core_l 1 ndia {VSS ndia}]
+        }
+        set strips [expr {$i < $core_units / 2 ? {qs pdia} : {pdia qs}}]
+        lappend row [list xq2_$i $nfet $core_w $core_l 1 ndia $strips]
+    }
+    lappend row [list core_dummy_r $nfet $core_w $core_l 1 VSS {VSS VSS}]
+    lappend row [list xq3 $nfet $core_w $core_l 1 ndia {VSS start}]
+    lappend row [list xsb $nfet 0.5 8 1 NBIAS {VSS NTEMP}]
+    lappend row [list xebi $nfet 0.42 0.15 1 enb {VSS en_on}]
+    lappend row [list xon $nfet 0.42 0.15 1 enb {VSS ndia}]
+    lappend row [list xos $nfet 0.42 0.15 1 enb {VSS start}]
+    set below {VSS qs pdia start ndia NTEMP en_on}
+    set above {ndia VSS NBIAS enb}
+    set yrow [expr {$ybase + $pitch + 1.7 + 0.9 + ([llength $below] - 1) * $pitch}]
+    set core [rows::row core $row $x0 $yrow $below $above 0.9 0.9 1]
+    lappend placed $core
+    set right [expr {max($right, [lindex $core 2])}]
+
+    # PTAT mirror and the pair's tail mirror, each between dummies on VIN
+    set row [list [list mirror_dummy_l $lvt $mirror_w $mirror_l 1 VIN {VIN VIN}]]
+    lappend row [list xp1 $lvt $mirror_w $mirror_l 1 pdia {VIN ndia}]
+    lappend row [list xp2 $lvt $mirror_w $mirror_l 1 pdia {VIN pdia}]
+    for {set i 0} {$i < 3} {incr i} {
+        lappend row [list xp3_$i $lvt $mirror_w $mirror_l 1 pdia {VIN vptat}]
+    }
+    lappend row [list mirror_dummy_r $lvt $mirror_w $mirror_l 1 VIN {VIN VIN}]
+    lappend row [list tail_dummy_l $lvt $tail_w $tail_l 1 VIN {VIN VIN}]
+    lappend row [list xpb $lvt $tail_w $tail_l 1 pbias {VIN pbias}]
+    lappend row [list xpt $lvt $tail_w $tail_l 1 pbias {VIN stail}]
+    lappend row [list tail_dummy_r $lvt $tail_w $tail_l 1 VIN {VIN VIN}]
+    lappend row [list xps $lvt 1 4 1 pbias {VIN start}]
+    set below {VIN ndia pdia vptat pbias start stail}
+    set above {pdia pbias VIN}
+    lassign [well_row mirror $row $x0 [lindex $core 5] $below $above] mirror well_right
+    lappend placed $mirror
+    set right [expr {max($right, $well_right)}]
+
+    # Steering pair in ABBAABBA between dummies
+    set sides [dict create A {xpa vptat stail VSS} B {xpn NBIAS stail NTEMP}]
+    set row [rows::interleaved_row pair $lvt $pair_w $pair_l 1 VIN [rows::centroid $pair_units] $sides]
+    set below {VIN stail VSS NTEMP}
+    set above {vptat NBIAS VIN}
+    lassign [well_row pair $row $x0 [lindex $mirror 5] $below $above] pair well_right
+    lappend placed $pair
+    set right [expr {max($right, $well_right)}]
+
+    # Resistor strips: dummy, XRQ1-3, XRP9 down to XRP1, dummy
+    set strips [expr {$core_strips + $ptat_strips + 2}]
+    set strip_pitch 0.83
+    set ybelow [expr {[lindex $pair 5] + 2 * $pitch}]
+    rows::track temp_res/below/VSS VSS $ybelow
+    lassign [place xrt sky130_fd_pr__res_high_po_0p35 [list l $strip_l nx $strips guard 0] \
+        $x0 [expr {$ybelow + 1.5}] sw {rotate 90}] rx1 ry1 rx2 ry2
+    set yabove [expr {$ry2 + 1.2}]
+    rows::track temp_res/above/VSS VSS $yabove
+    set centres {}
+    for {set i 0} {$i < $strips} {incr i} {
+        lappend centres [expr {$ry1 + 0.175 + $i * $strip_pitch}]
+    }
+    set left [expr {$rx1 + 1.0}]
+    set right_end [expr {$rx2 - 1.0}]
+    foreach x [list $left $right_end] {
+        rect m1 [expr {$x - 0.13}] [expr {$ybelow + 0.18}] [expr {$x + 0.13}] [lindex $centres 0]
+        via via1 $x $ybelow vertical
+        rows::touch temp_res/below/VSS $x
+        rect m1 [expr {$x - 0.13}] [lindex $centres end] [expr {$x + 0.13}] [expr {$yabove - 0.18}]
+        via via1 $x $yabove vertical
+        rows::touch temp_res/above/VSS $x
+    }
+
+    # Each chain alternates ends. XRQ3 and XRP9 share their VSS end on the east side.
+    set last_core $core_strips
+    for {set i 1} {$i < $strips - 2} {incr i} {
+        if {$i == $last_core} {
+            set x $right_end
+        } else {
+            set x [expr {($i - $last_core) % 2 ? $left : $right_end}]
+            if {$i < $last_core} {
+                set x [expr {$i % 2 ? $right_end : $left}]
+            }
+        }
+        rect m1 [expr {$x - 0.125}] [expr {[lindex $centres $i] - 0.125}] \
+            [expr {$x + 0.125}] [expr {[lindex $centres [expr {$i + 1}]] + 0.125}]
+    }
+    set y [lindex $centres 1]
+    rows::track temp_res/qs qs $y
+    via via1 $left $y
+    rows::touch temp_res/qs $left
+    set y [lindex $centres $last_core]
+    rows::track temp_res/VSS VSS $y
+    via via1 $right_end $y
+    rows::touch temp_res/VSS $right_end
+    set last [expr {$strips - 2}]
+    set last_x [expr {($last - $last_core) % 2 ? $left : $right_end}]
+    set y [lindex $centres $last]
+    rows::track temp_res/vptat vptat $y
+    via via1 $last_x $y
+    rows::touch temp_res/vptat $last_x
+    set right [expr {max($right, $rx2)}]
+
+    return [list [list $right {*}$placed] $yabove]
 }
 
 # --- soft-start capacitor
@@ -297,7 +461,7 @@ proc ldo_bias {} {
     rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x1 + 2.0}] [expr {$y + 0.5}]
 
     # ports
-    foreach net {NBIAS VREF_SS} {
+    foreach net {NBIAS VREF_SS NTEMP} {
         pin $net metal2 {*}[part_port bias_devices $net]
     }
     foreach net {IBIAS VREF EN CMP_EN NBIAS_CMP VIN VSS} {
