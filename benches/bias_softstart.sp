@@ -17,11 +17,13 @@ Rbias vin ibias 20meg
 
 Xbias vin 0 en ibias vref vref_ss nbias cmp_en nbias_cmp ntemp ldo_bias
 
-* input pair side, its two tail units and the three NTEMP units
+* input pair side, its two tail units and the two and a half NTEMP units
 XP vin vref_ss tail 0 sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XT1 tail nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT2 tail nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT5 tail ntemp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
+XT5 tail ntemp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XT6 tail ntemp th 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT7 th ntemp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * comparator tail unit
 XC vin nbias_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

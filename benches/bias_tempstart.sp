@@ -1,6 +1,6 @@
 start-up of the bias cell's temperature-following current
-* The amplifier's pair side and fixed tail stand in on VREF_SS and NBIAS, with its two NTEMP units on the
-* same tail node, and one comparator tail unit on NBIAS_CMP.
+* The amplifier's pair side and fixed tail stand in on VREF_SS and NBIAS, with its two and a half NTEMP
+* units on the same tail node, and one comparator tail unit on NBIAS_CMP.
 
 * supply through the package and grid
 Vsup vsup 0 dc {vdd}
@@ -18,13 +18,15 @@ Rbias vin ibias 20meg
 
 Xbias vin 0 en ibias vref vref_ss nbias cmp_en nbias_cmp ntemp ldo_bias
 
-* input pair side, its fixed tail and the two NTEMP units behind an ammeter
+* input pair side, its fixed tail and the NTEMP units behind an ammeter
 XP vin vref_ss tail 0 sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XT1 tail nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT2 tail nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vtemp tail temp_units dc 0
 XT5 temp_units ntemp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT6 temp_units ntemp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT7 temp_units ntemp th 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT8 th ntemp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * comparator tail unit
 XC vin nbias_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

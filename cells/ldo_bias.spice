@@ -39,32 +39,35 @@ XDIS VREF_SS enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.
 * A PTAT voltage is compared with NBIAS, which falls with temperature, and the pair steers one bench unit
 * into the NTEMP diode when it is the higher. Both resistors are res_high_po, so the comparison follows
 * their ratio and not the +-17% of the res corners; the current itself is the bench unit's. NTEMP carries
-* nothing below about -20 C and nearly the full unit at 125 C.
+* nothing up to 27 C (under 0.06 uA) and 57 to 83% of the unit at 125 C. The late, steep rise keeps the
+* 2 mA margin at 60 and 90 C above its -40 C value.
 
-* PTAT core, delta-Vgs across XRQ1-3 (about 80 kOhm, 0.9 uA at 27 C)
+* PTAT core, delta-Vgs across XRQ1-4 (about 85 kOhm, 0.9 uA at 27 C)
 * Eight units against one in weak inversion (W 8 um, L 1 um at 0.9 uA), so the delta-Vgs is n VT ln 8 and
 * hardly moves with process.
 XQ1 ndia ndia VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ2 pdia ndia qs VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8 m=8
-XRQ1 qs rq1 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRQ2 rq1 rq2 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRQ3 rq2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=26
+XRQ1 qs rq1 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRQ2 rq1 rq2 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRQ3 rq2 rq3 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRQ4 rq3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=20
 * lvt for headroom at 1.71 V; L 4 um for matching, since the mirror's error adds to ln 8
 XP1 ndia pdia VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 pdia pdia VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* PTAT voltage, three copies into nine strips: 0.54 V at -40 C and 0.86 V at 125 C
-* It crosses NBIAS near 35 C. At -40 C it lies 0.13 V or more under NBIAS and at 125 C 0.19 V or more above.
+* PTAT voltage, three copies into ten strips like XRQ1-4: 0.45 V at -40 C and 0.72 V at 125 C
+* It crosses NBIAS near 90 C. At -40 C it lies 0.23 V or more under NBIAS, and at 125 C 0.05 to 0.12 V above.
 XP3 vptat pdia VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
-XRP1 vptat rp1 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRP2 rp1 rp2 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRP3 rp2 rp3 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRP4 rp3 rp4 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRP5 rp4 rp5 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRP6 rp5 rp6 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRP7 rp6 rp7 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRP8 rp7 rp8 VSS sky130_fd_pr__res_high_po_0p35 l=26
-XRP9 rp8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=26
+XRP1 vptat rp1 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRP2 rp1 rp2 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRP3 rp2 rp3 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRP4 rp3 rp4 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRP5 rp4 rp5 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRP6 rp5 rp6 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRP7 rp6 rp7 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRP8 rp7 rp8 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRP9 rp8 rp9 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XRP10 rp9 VSS VSS sky130_fd_pr__res_high_po_0p35 l=20
 
 * pair tail, one bench unit through a PMOS mirror; lvt and W 8 um keep the tail saturated at 1.71 V
 XU pu NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

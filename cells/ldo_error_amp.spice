@@ -38,11 +38,14 @@ XT2 tail_on NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.5
 XT3 tail_on NBIAS th VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT4 th NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* temperature-following tail, three units of the bias cell's NTEMP diode
-* NTEMP carries nothing at -40 C and a full unit at 125 C, so these add about 6 uA when hot only, where the
-* 2 mA crossover is lowest. They copy NTEMP and not NBIAS, so the load-following tail is untouched.
+* temperature-following tail, two and a half units of the bias cell's NTEMP diode
+* They add nothing up to 27 C and 2.9 to 4.1 uA at 125 C, where the 2 mA crossover is lowest. At 5.4 uA
+* the 2 mA margin at 125 C and 1.98 V fell 3 degrees under its -40 C value. They copy NTEMP, not NBIAS,
+* so the load-following tail is untouched.
 XT5 tail_on NTEMP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT6 tail_on NTEMP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT7 tail_on NTEMP tth VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT8 tth NTEMP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load-following tail
 * Six bias units take the first 12 uA of the replica current, so the tail only grows above about 2 mA.

@@ -197,9 +197,9 @@ proc temp_rows {x0 ybase} {
     set pair_w 8
     set pair_l 0.5
     set pair_units 4
-    set strip_l 26
-    set core_strips 3
-    set ptat_strips 9
+    set strip_l 20
+    set core_strips 4
+    set ptat_strips 10
     set placed {}
     set right 0
 
@@ -277,19 +277,20 @@ proc temp_rows {x0 ybase} {
         rows::touch temp_res/above/VSS $x
     }
 
-    # Each chain alternates ends. XRQ3 and XRP9 share their VSS end on the east side.
+    # Each chain alternates ends, and the last XRQ strip and the first XRP strip share their VSS end.
     set last_core $core_strips
+    set side $right_end
     for {set i 1} {$i < $strips - 2} {incr i} {
-        if {$i == $last_core} {
-            set x $right_end
+        if {$i < $last_core} {
+            set side [expr {$i % 2 ? $right_end : $left}]
         } else {
-            set x [expr {($i - $last_core) % 2 ? $left : $right_end}]
-            if {$i < $last_core} {
-                set x [expr {$i % 2 ? $right_end : $left}]
-            }
+            set side [expr {$side == $left ? $right_end : $left}]
         }
-        rect m1 [expr {$x - 0.125}] [expr {[lindex $centres $i] - 0.125}] \
-            [expr {$x + 0.125}] [expr {[lindex $centres [expr {$i + 1}]] + 0.125}]
+        if {$i == $last_core} {
+            set shared $side
+        }
+        rect m1 [expr {$side - 0.125}] [expr {[lindex $centres $i] - 0.125}] \
+            [expr {$side + 0.125}] [expr {[lindex $centres [expr {$i + 1}]] + 0.125}]
     }
     set y [lindex $centres 1]
     rows::track temp_res/qs qs $y
@@ -297,11 +298,10 @@ proc temp_rows {x0 ybase} {
     rows::touch temp_res/qs $left
     set y [lindex $centres $last_core]
     rows::track temp_res/VSS VSS $y
-    via via1 $right_end $y
-    rows::touch temp_res/VSS $right_end
-    set last [expr {$strips - 2}]
-    set last_x [expr {($last - $last_core) % 2 ? $left : $right_end}]
-    set y [lindex $centres $last]
+    via via1 $shared $y
+    rows::touch temp_res/VSS $shared
+    set last_x [expr {$side == $left ? $right_end : $left}]
+    set y [lindex $centres [expr {$strips - 2}]]
     rows::track temp_res/vptat vptat $y
     via via1 $last_x $y
     rows::touch temp_res/vptat $last_x
