@@ -22,9 +22,9 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 
 | Block | File | Contents |
 |---|---|---|
-| ldo_bias | cells/ldo_bias.spice, layout/ldo_bias.tcl | bench-current diode (NBIAS), gated comparator bias, soft start on the reference, drawn |
+| ldo_bias | cells/ldo_bias.spice, layout/ldo_bias.tcl | bench-current diode (NBIAS), gated comparator bias, soft start on the reference, temperature-following tail current (NTEMP), drawn |
 | ldo_supply_filter | cells/ldo_supply_filter.spice | res_xhigh_po and cap_mim_m3_1 RC (pole near 8.9 kHz at tt), native follower |
-| ldo_error_amp | cells/ldo_error_amp.spice | NMOS-input current-mirror OTA (a PMOS diode on each side, both copied to the output, one through an NMOS mirror at EA_OUT's level), fixed and load-following tail, C_EA behind a zero resistor |
+| ldo_error_amp | cells/ldo_error_amp.spice | NMOS-input current-mirror OTA (a PMOS diode on each side, both copied to the output, one through an NMOS mirror at EA_OUT's level), fixed, temperature-following and load-following tail, C_EA behind a zero resistor |
 | ldo_gate_drive | cells/ldo_gate_drive.spice | sink, diode, filtered current limit, enable, tracking replica |
 | ldo_pass | cells/ldo_pass.spice | 200 units of pfet_01v8, W 22.5 um, L 0.35 um |
 | ldo_output_cap | cells/ldo_output_cap.spice | 300 pF of stacked MIM |
@@ -153,19 +153,25 @@ DRC, LVS and extraction of the core, and one row measured on the core alone at f
 and 125 C and 1.71 and 1.98 V: supply rejection at 10 kHz and 10 mA with a kit-resistor divider and a 2 uA bias
 unit in benches/core_psrr.sp.
 
-The bias cell, ldo_bias, is drawn by layout/ldo_bias.tcl into build/layout/ldo_bias.gds and is 334 by 212 um.
+The bias cell, ldo_bias, is drawn by layout/ldo_bias.tcl into build/layout/ldo_bias.gds and is 373 by 212 um.
 Its devices stand in rows on tracks at the west end, inside a p+ ring. The unit diode XD, which the tails and
-limiters of ldo_core copy, has two dummy units of its own size (W 2 um, L 2 um) on each side, and the discharge
-switch and the enable and comparator-bias nfets follow in the same row, with the pfets in an n-well on VIN above
-them. The three soft-start strips (res_high_po_0p35, l 26 um) lie side by side between two dummy strips on VSS,
-with the pin resistor XRI upright beside them. The rest of the cell is the 200 pF soft-start capacitor, one array
-of 20 stacked MIM pairs (50 by 50 um) in four rows, with VREF_SS on the metal-4 middle plates and VSS on the
-metal-3 and metal-5 plates, as in the core's capacitors. NBIAS and VREF_SS are metal-2 ports side by side on the
-west edge, for short wires to the core's amplifier, and the other ports are metal-3 on the south edge.
-signoff/ldo_bias.toml judges DRC, LVS and extraction of the cell and one row measured on the cell alone at the five
-corners, each swept over -40 and 125 C and 1.71 and 1.98 V: the soft-start time constant, which must lie between
-8 and 30 us, in benches/bias_softstart.sp. In the CI run of commit ad702fb (extracted cell) it was 12.31 us
-(ss_cold, -40 C, 1.98 V) to 23.77 us (ff_hot, 125 C, 1.71 V).
+limiters of ldo_core copy, has two dummy units of its own size (W 2 um, L 2 um) on each side, followed by the
+bench-unit copies of the temperature-following current (XU, XKU) and its NTEMP diode XDT with a dummy, then the
+discharge switch and the enable and comparator-bias nfets in the same row, with the pfets in an n-well on VIN
+above them. The three soft-start strips (res_high_po_0p35, l 26 um) lie side by side between two dummy strips on
+VSS, with the pin resistor XRI upright beside them. Above them stand the temperature-following current's rows:
+the PTAT core's nine units (W 8 um, L 1 um) with XQ1 in the middle of XQ2's eight and a dummy at each end, its
+lvt mirror and the steering pair's tail mirror between dummies in one n-well, the steering pair in ABBAABBA
+between dummies in another, and the fourteen 20 um strips of XRQ1-4 and XRP1-10 side by side between two dummy
+strips. The rest of the cell is the 200 pF soft-start capacitor, one array of 20 stacked MIM pairs (50 by 50 um)
+in four rows, with VREF_SS on the metal-4 middle plates and VSS on the metal-3 and metal-5 plates, as in the
+core's capacitors. NBIAS, VREF_SS and NTEMP are metal-2 ports side by side on the west edge, for short wires to
+the core's amplifier, and the other ports are metal-3 on the south edge. signoff/ldo_bias.toml judges DRC, LVS
+and extraction of the cell and two rows measured on the cell alone at the five corners, each swept over -40 and
+125 C and 1.71 and 1.98 V: the soft-start time constant, which must lie between 8 and 30 us, in
+benches/bias_softstart.sp, and the start of the temperature-following current, whose PTAT voltage must be within
+5% of its settled value 5 us after EN, in benches/bias_tempstart.sp. In the CI run of commit ad702fb (extracted
+cell) the time constant was 12.31 us (ss_cold, -40 C, 1.98 V) to 23.77 us (ff_hot, 125 C, 1.71 V).
 
 The ladder, ldo_ladder, is drawn by layout/ldo_ladder.tcl into build/layout/ldo_ladder.gds (also by `make layout`).
 It is 426 by 83 um, a long block: one column of 12.42 um a code, which is two pieces of the string, so that each
