@@ -678,3 +678,36 @@ Bleed leg leaking at 2 mA
   carried 6 uA at 2 mA, and as a follower even that gives 0.13 mS at VOUT, which took 1.4 dB off the 10 kHz
   rejection at 2 mA (41.1 to 39.8 dB on the schematic). At L 0.5 um (W 240 um) the leak is gone and the figure
   is 40.9 dB, while the control still sits 0.25 V or more above VSS at ss, -40 C, no load.
+
+Temperature-following tail against the resistor corners
+  A PTAT current with a constant subtracted was the first plan for a current that is zero when cold and a few
+  uA when hot. res_high_po moves by about 17% either way between the res corners (20.9 kOhm typical, 17.2 low
+  and 24.6 high for l = 20 um at 27 C), which would move the zero point by tens of degrees. The cell now
+  compares a PTAT voltage, a resistor ratio times n VT ln 8, with NBIAS, which falls with temperature, and a
+  pair steers one bench unit into NTEMP when the PTAT voltage is the higher. The size of the current is the
+  bench unit's and the crossing follows only the ratio.
+
+Steering pair out of saturation at 1.71 V
+  pfet_01v8 needs about 1.04 V of Vsg at these lengths, so the pair's tail node sat at 1.65 V and the cell
+  gave 3.2 uA at 1.71 V against 4.6 uA at 1.98 V. The pair, its tail mirror and the PTAT mirror are lvt.
+
+Start-up pull-up too weak when hot
+  In a DC temperature sweep at ff the PTAT core dropped to zero above 100 C. The start-up pull-up XPS was a
+  regular pfet on the lvt diode's gate with only 0.44 V of drive, so it was off. It is lvt now. Without the
+  start-up path the core stays at zero at -40 C and creeps up on leakage at 125 C, and the start-up row fails
+  at all 20 combinations, so the row guards it.
+
+Temperature tail leaking when cold
+  With the pair at W/L 4 it ran in moderate inversion and 0.36 uA still reached NTEMP at ff, -40 C. The pair is
+  32/0.5 um a side, near weak inversion, and XSB takes the first 0.13 uA off NTEMP.
+
+Too much tail current when hot
+  With 5.4 uA added at 125 C the 2 mA margin at ff, 125 C, 1.98 V fell to 51.7 degrees, below the -40 C
+  value, and with the crossing near 35 C the margin dipped to 52.4 degrees at 60 C, which no row sees. The
+  crossing is now near 90 C with 2.5 units in the tail (2.9 to 4.1 uA at 125 C), and the least margin at 27,
+  60 and 90 C at the five corners, 1.98 V, 2 mA is 55.4 degrees (schematic).
+
+Start-up figure that passed a dead cell
+  The first start-up figure, the PTAT voltage 5 us after EN over its settled value, read 1.0 for a cell that
+  never started, since a settled value near zero divided by itself is still about 1. The figure is now 0 when
+  the settled value is under 0.3 V, checked by running with the start-up path removed.

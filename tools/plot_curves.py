@@ -72,6 +72,23 @@ def rejection():
     save(fig, axes, "rejection.png")
 
 
+def impedance():
+    fig, axes = figure("Closed-loop output impedance", "frequency (Hz)", "|Zout| (Ohm)")
+    for corner, style in CORNERS.items():
+        for load, colour in LOADS.items():
+            freq, value = read_wrdata(run_folder("curves", corner) / f"impedance_{load}ma.dat", 1)
+            axes.loglog(freq, value, style, color=colour, label=f"{load} mA, {corner}")
+    save(fig, axes, "impedance.png")
+
+
+def light_load():
+    fig, axes = figure("Supply current less the load, 1.8 V", "load (mA)", "current (mA)")
+    for corner, style in CORNERS.items():
+        current, spare = points(run_folder("curves", corner), "light_point")
+        axes.plot(current, spare, style, marker=".", color="k", label=corner)
+    save(fig, axes, "light_load.png")
+
+
 def noise():
     fig, axes = figure("Output noise density, 10 mA", "frequency (Hz)", "noise (nV/rtHz)")
     for corner, style in CORNERS.items():
@@ -107,9 +124,9 @@ def code():
 
 
 def load_step():
-    fig, axes = figure("Load step 2 to 10 mA and back, 100 ns edges", "time (us)", "VOUT (V)")
+    fig, axes = figure("Load step 2 to 10 mA and back, 10 us then 1 us edges", "time (us)", "VOUT (V)")
     for corner, style in CORNERS.items():
-        time, vout, _ = read_wrdata(run_folder("load_slew", corner) / "load_step.dat", 2)
+        time, vout, _ = read_wrdata(run_folder("load_step", corner) / "load_step.dat", 2)
         axes.plot(time * 1e6, vout, style, color="k", label=corner)
     save(fig, axes, "load_step.png")
 
@@ -149,7 +166,7 @@ def startup():
     save(fig, axes, "startup.png")
 
 
-PLOTS = {plot.__name__: plot for plot in (rejection, noise, line, load, code, load_step, line_step, startup)}
+PLOTS = {plot.__name__: plot for plot in (rejection, impedance, noise, line, load, light_load, code, load_step, line_step, startup)}
 
 
 def main(argv):
