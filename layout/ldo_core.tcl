@@ -719,6 +719,7 @@ proc core_amp {} {
     set unit_w 2
     set unit_l 2
     set tail_units 2
+    set temp_units 2
     set track_units 6
     set xtd_w 4
     set xtm_w 8
@@ -741,12 +742,13 @@ proc core_amp {} {
     rows::reset
 
     # Bias array
-    # XTM is at the centre and each group goes to the side with fewer units. The tail's series
-    # pair (XT3 over XT4) is one group, so the two stand side by side and th stays short.
+    # XTM is at the centre and each group goes to the side with fewer units. Each of the tails' series
+    # pairs (XT3 over XT4, XT7 over XT8) is one group, so the two stand side by side, and th and tth
+    # stay short enough to share one track level.
     set left {}
     set right {}
     set groups [concat [lrepeat [expr {$xtd_w / $unit_w}] D] [lrepeat $tail_units T] {{T3 T4}} \
-        [lrepeat $track_units S]]
+        [lrepeat $temp_units E] {{E7 E8}} [lrepeat $track_units S]]
     foreach group $groups {
         if {[llength $left] <= [llength $right]} {
             set left [concat [lreverse $group] $left]
@@ -764,13 +766,16 @@ proc core_amp {} {
             T {lappend row [list xt_$k $nfet $unit_w $unit_l 1 NBIAS {VSS tail_on}]}
             T3 {lappend row [list xt_$k $nfet $unit_w $unit_l 1 NBIAS {th tail_on}]}
             T4 {lappend row [list xt_$k $nfet $unit_w $unit_l 1 NBIAS {VSS th}]}
+            E {lappend row [list xte_$k $nfet $unit_w $unit_l 1 NTEMP {VSS tail_on}]}
+            E7 {lappend row [list xte_$k $nfet $unit_w $unit_l 1 NTEMP {tth tail_on}]}
+            E8 {lappend row [list xte_$k $nfet $unit_w $unit_l 1 NTEMP {VSS tth}]}
             S {lappend row [list xs_$k $nfet $unit_w $unit_l 1 NBIAS {VSS NTRACK}]}
         }
         incr k
     }
     lappend row [list bias_dummy_r $nfet $unit_w $unit_l 1 VSS {VSS VSS}]
-    set below {VSS NTRACK tail_on th}
-    set above {NBIAS NTRACK VSS}
+    set below {VSS NTRACK tail_on {th tth}}
+    set above {NBIAS NTRACK VSS NTEMP}
     set yrow [expr {$inset + 1.7 + 0.9 + ([llength $below] - 1) * $pitch}]
     set bias [rows::row bias $row $x0 $yrow $below $above]
     set rows [list $bias]
@@ -857,7 +862,7 @@ proc core_amp {} {
     set width [expr {[lindex $trunk_x end] + $inset + 0.6}]
     set height [expr {[lindex $load 5] + 0.9 + $inset}]
     return [rows::finish [lindex $trunk_x 0] {VSS NTRACK NBIAS EN} bias/below/VSS {OUT pair/below/OUT} \
-        {INP pair/above/INP INN pair/above/INN VFILT load/below/VFILT} $inset $width $height]
+        {NTEMP bias/above/NTEMP INP pair/above/INP INN pair/above/INN VFILT load/below/VFILT} $inset $width $height]
 }
 
 # Gate drive without the diode XD and the replica XR
@@ -1328,9 +1333,11 @@ proc ldo_core {} {
 
     # floorplan: output capacitor and C_EA over the pass array, drive, amplifier and filter in a column,
     # the bleed under the capacitors beside the pass array
+    # The amplifier stands 0.8 um lower than its rows would need, because its bias row has the NTEMP gate
+    # track as well. Every row above it, with INP, INN, OUT and VFILT, then keeps its place in the core.
     set col_x 402.0
     foreach {cell x y} [list core_pass 10.0 0 core_caps 0 69.82 core_drive $col_x 69.82 \
-                            core_amp $col_x 180.5 core_filter $col_x 293.5 core_bleed 89.0 10.0] {
+                            core_amp $col_x 179.7 core_filter $col_x 293.5 core_bleed 89.0 10.0] {
         put_part $cell $x $y
     }
 
@@ -1481,13 +1488,12 @@ proc ldo_core {} {
     rect metal4 $strap_x [expr {$cz_head_y - 0.5}] [expr {$ea_x + 0.5}] [expr {$cz_head_y + 0.5}]
 
     # amplifier's east ports
-    set inp [part_port core_amp INP]
-    set inn [part_port core_amp INN]
-    set amp_east [lindex [middle $inp] 0]
-    rect metal2 $amp_east [lindex $inp 1] $pin_x [lindex $inp 3]
-    rect metal2 $amp_east [lindex $inn 1] $pin_x [lindex $inn 3]
-    pin VREF_SS metal2 [expr {$pin_x - 1.0}] [lindex $inp 1] $pin_x [lindex $inp 3]
-    pin INN metal2 [expr {$pin_x - 1.0}] [lindex $inn 1] $pin_x [lindex $inn 3]
+    set amp_east [lindex [middle [part_port core_amp INP]] 0]
+    foreach {net pin_net} {INP VREF_SS INN INN NTEMP NTEMP} {
+        lassign [part_port core_amp $net] x1 y1 x2 y2
+        rect metal2 $amp_east $y1 $pin_x $y2
+        pin $pin_net metal2 [expr {$pin_x - 1.0}] $y1 $pin_x $y2
+    }
     set amp_vfilt_y [lindex [middle [part_port core_amp VFILT]] 1]
     h2 $amp_vfilt_y $amp_east $vfilt_x
     via23 $vfilt_x $amp_vfilt_y
