@@ -13,8 +13,8 @@ foreach cell {ldo_core ldo_bias ldo_ladder ldo_comparator} {
 #
 # VIN, VOUT and VSS leave on the west edge beside the pass array. The ladder runs along the south edge,
 # so its select lines are pins where they end, with the comparator's lines beside them. The bias cell
-# and the comparator stand east of the core, where the amplifier takes NBIAS and VREF_SS, and the
-# analog inputs enter on the east edge between them.
+# and the comparator stand east of the core, where the amplifier takes NBIAS, VREF_SS and NTEMP, and
+# the analog inputs enter on the east edge between them.
 
 namespace eval macro {
     variable core_x 8.0
@@ -37,12 +37,12 @@ namespace eval macro {
     variable track_sense_ladder 89.0
 
     # east column of m3 risers between the core and the bias cell, 1.5 um apart
-    variable riser {INN 600.0 VREF_SS 601.5 NBIAS 603.0 EN 604.5 FB 606.0 SENSE 607.5 IBIAS 609.0 VREF 610.5
-                    CMP_EN 612.0 NBIAS_CMP 613.5 VIN 615.0 VSS 616.5}
+    variable riser {NTEMP 598.5 INN 600.0 VREF_SS 601.5 NBIAS 603.0 EN 604.5 FB 606.0 SENSE 607.5 IBIAS 609.0
+                    VREF 610.5 CMP_EN 612.0 NBIAS_CMP 613.5 VIN 615.0 VSS 616.5}
 
     # band of m2 tracks over the comparator, with the east pins on it
     variable band {SENSE 174.0 VTARGET 175.5 IBIAS 177.0 VREF 178.5 EN 180.0 FB 181.5 INN 183.0
-                   NBIAS 184.5 VREF_SS 186.0}
+                   NBIAS 184.5 VREF_SS 186.0 NTEMP 187.5}
 }
 
 proc macro::riser_x {net} {
@@ -169,7 +169,7 @@ proc ldo_analog {} {
     set nbias_y [expr {[lindex [block_port ldo_core NBIAS] 3] - 0.55}]
     via23 $nbias_x $nbias_y
     macro::to_riser NBIAS $nbias_y $nbias_x
-    foreach net {VREF_SS INN} {
+    foreach net {VREF_SS INN NTEMP} {
         lassign [block_port ldo_core $net] x1 y1 x2 y2
         set y [expr {($y1 + $y2) / 2.0}]
         rect metal2 $x2 $y1 [macro::riser_x $net] $y2
@@ -186,8 +186,8 @@ proc ldo_analog {} {
         via via2 $x $y
     }
 
-    # NBIAS and VREF_SS leave the bias cell's south side on m2 and turn west in the band
-    foreach net {NBIAS VREF_SS} {
+    # NBIAS, VREF_SS and NTEMP leave the bias cell's south side on m2 and turn west in the band
+    foreach net {NBIAS VREF_SS NTEMP} {
         lassign [block_port ldo_bias $net] x1 y1 x2 y2
         set y [macro::band_y $net]
         rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y1 + 0.5}]
@@ -226,6 +226,7 @@ proc ldo_analog {} {
     set ends [dict create \
         INN [list [macro::band_y INN] [lindex [middle [block_port ldo_core INN]] 1]] \
         VREF_SS [list [macro::band_y VREF_SS] [lindex [middle [block_port ldo_core VREF_SS]] 1]] \
+        NTEMP [list [macro::band_y NTEMP] [lindex [middle [block_port ldo_core NTEMP]] 1]] \
         NBIAS [list [macro::band_y NBIAS] $nbias_y] \
         EN [list $en_y [lindex [middle [block_port ldo_bias EN]] 1]] \
         FB [list $macro::track_fb [macro::band_y FB]] \
