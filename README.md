@@ -135,7 +135,7 @@ The matched core, ldo_core, is drawn by one Magic script, layout/ldo_core.tcl, w
 the geometry helpers of layout/geometry.tcl, which every layout script shares.
 `make layout` runs it and writes build/layout/ldo_core.gds, which is never committed. The core is 590 by 488 um,
 and the picture below (doc/ldo_core_layout.png, from tools/plot_layout.py) is its GDS as `make layout` drew it at
-commit fb46751.
+commit 27455a8.
 
 ![ldo_core layout](doc/ldo_core_layout.png)
 
@@ -145,7 +145,7 @@ commit fb46751.
 | C_EA, 46 stacked MIM pairs | upper middle | met4 middle plate on cz, strapped along its east side; the zero resistor (res_high_po_5p73, l 10 um) between the strap and EA_OUT sits in the channel east of the strap, just above the amplifier's output |
 | pass array | lower left | 200 single fingers (W 22.5 um) in three columns; the diode at the centre and the two replica halves above and below it; a dummy finger at each end of every block; 10 um met3 bars and 29 um of met3 straps for VIN and for VOUT |
 | supply filter | top of the column | four res_xhigh_po bars in series, native follower in eight fingers, MIM on the gate and on VFILT, p+ ring |
-| error amplifier | middle of the column | rows from the bottom: tail and bias units with XTM at the centre and the tail's two series units side by side, the 48 degeneration units in two rows with XD7 and XD8 interleaved and the upper row the lower one turned about the centre, the NMOS mirror in ABBA, the pair in ABBAABBA, and the lvt diodes and copies as ABCDDCBA twice with each copy beside its diode. Every row ends in dummies. The amplifier has a p+ ring, and its PMOS row an n-tap ring on VFILT |
+| error amplifier | middle of the column | rows from the bottom: the fixed and temperature-following tails and the bias units with XTM at the centre and each tail's two series units side by side, the 48 degeneration units in two rows with XD7 and XD8 interleaved and the upper row the lower one turned about the centre, the NMOS mirror in ABBA, the pair in ABBAABBA, and the lvt diodes and copies as ABCDDCBA twice with each copy beside its diode. Every row ends in dummies. The amplifier has a p+ ring, and its PMOS row an n-tap ring on VFILT. INP, INN and NTEMP leave its east side on met2 and are the core's VREF_SS, INN and NTEMP pins on the east edge |
 | gate drive | bottom of the column | limiter as two rows of 25 units with end dummies, sink, limiter bias filter, enable |
 | light-load bleed | under the capacitor arrays, east of the pass array | the replica XRB as one turned finger of L 0.35 um between two dummy fingers on VIN, level with the pass array's diode and with its gate on PG; XK and XKD side by side between dummies in the same n-well on VIN; XKS and XF as bias units between dummies in an nfet row with XFE and the enable buffer; the leg XL as 24 lvt fingers in an n-well of its own on src, under XRL1 and XRL2, which stand side by side between dummies shorted on VOUT; five stacked MIM pairs in one row with ctrl on the met4 middle plates. VOUT comes from the pass array's bar on a 4 um met3 strap, src is an 11 um met3 strap and VSS a 3 um met3 strap and a met4 bus along the part's south edge, sized for the leg's 1.7 mA |
 
@@ -216,7 +216,9 @@ build/layout/ldo_analog.lef (Magic, inner metal hidden as obstruction). It is 83
 leave on the west edge beside the pass array, the ladder runs along the south edge with its select lines and
 HALF as pins where they end, the comparator stands at the south edge east of the core with CMP_OUT, CMP_EN and
 CMP_CLK beside them, and the bias cell, turned so that its ports face the core, stands above the comparator next
-to the amplifier. VTARGET, IBIAS, VREF, EN, FB and INN enter on the east edge between the two. The VIN and VOUT
+to the amplifier. NBIAS, VREF_SS and NTEMP drop from the bias cell into a band of met2 tracks over the comparator
+and reach the core's east pins on met3 risers in a column between the core and the bias cell. VTARGET, IBIAS,
+VREF, EN, FB and INN enter on the east edge between the bias cell and the comparator. The VIN and VOUT
 straps are 0.18 and 0.13 Ohm by hand; the ladder senses VOUT at the pin on a line of its own, the comparator on
 another, and the ladder's bottom rises into the VSS pin on its own strap (doc/design_notes.rst, "Macro floorplan
 and straps"; the datasheet gives the pin map). signoff/ldo_analog.toml judges DRC, LVS, extraction and the LEF,
@@ -228,7 +230,7 @@ the macro's extraction, and the model bench takes each block from its own. Magic
 LOWTAPDENSITY (81/14) to the macro's GDS; the macro passes DRC without it as well (doc/design_notes.rst).
 
 The picture below (doc/ldo_analog_layout.png, from tools/plot_layout.py) is the macro's GDS as `make layout` drew
-it at commit fb46751.
+it at commit 27455a8.
 
 ![ldo_analog layout](doc/ldo_analog_layout.png)
 
