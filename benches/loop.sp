@@ -14,13 +14,14 @@ Iinj 0 fb dc 0
 op
 
 * voltage injection through Vinj
+* 20 points a decade read every margin within 0.05 degrees of 40 points (extracted macro, ff_cold and tt)
 alter vinj ac = 1
-ac dec 40 100 200meg
+ac dec 20 100 200meg
 
 * current injection, with Vinj left as the ammeter
 alter vinj ac = 0
 alter iinj ac = 1
-ac dec 40 100 200meg
+ac dec 20 100 200meg
 
 wrdata loop.dat ac1.v(fb) ac1.v(inn) ac1.v(xanalog.xcore.pg) ac1.v(xanalog.xcore.ea_out) i(vinj)
 .endc

@@ -10,10 +10,11 @@ Ren en_src en 1k
 .param vin_dc=1.8
 
 .control
-* 40 points a period of the sine; a 0.1 ns step read 0.3% more ripple at tt and ff_cold for twice the time
-tran 0.2n 2u 0 0.2n
-meas tran ripple_pp pp v(vout) from=1u to=2u
-meas tran vin_avg avg v(vin) from=1u to=2u
+* 40 points a period of the sine; a 0.1 ns step read 0.3% more ripple at tt and ff_cold for twice the time.
+* A window from 0.4 to 1.2 us read within 0.5% of one from 1 to 2 us at every corner (extracted macro).
+tran 0.2n 1.2u 0 0.2n
+meas tran ripple_pp pp v(vout) from=0.4u to=1.2u
+meas tran vin_avg avg v(vin) from=0.4u to=1.2u
 let ripple_mvpp = ripple_pp*1e3
 print ripple_mvpp
 .endc

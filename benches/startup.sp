@@ -17,12 +17,12 @@ Rstart start_src start 1k
 Cpins2 clk 0 5f
 
 .control
-* the slowest corner settles by 106 us, so 300 us leaves a long settled tail
-tran 0.2u 300u
+* the slowest corner settles 110 us after EN, so 200 us still leaves 80 us of settled tail
+tran 0.2u 200u
 wrdata startup.dat v(vout) v(en)
-meas tran vout_final avg v(vout) from=250u to=300u
-meas tran sel22_v avg v(sel22) from=250u to=300u
-meas tran half_v avg v(half) from=250u to=300u
-meas tran cmp_en_v avg v(cmp_en) from=250u to=300u
+meas tran vout_final avg v(vout) from=170u to=200u
+meas tran sel22_v avg v(sel22) from=170u to=200u
+meas tran half_v avg v(half) from=170u to=200u
+meas tran cmp_en_v avg v(cmp_en) from=170u to=200u
 .endc
 .end
