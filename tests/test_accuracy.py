@@ -119,3 +119,32 @@ def test_deck_without_the_macro_fails(tmp_path):
         accuracy.deck("title", "/h.spice", netlist, ".include design/ldo_analog.spice\n")
     with pytest.raises(OSError):
         accuracy.deck("title", "/h.spice", tmp_path / "missing.spice", "")
+
+
+def test_both_codes_runs_the_block_again_at_code_16():
+    body = "Xdut a b dut\n.control\nop\necho \"point 1\"\n.endc\n.end\n"
+    out = accuracy.both_codes(body)
+    assert out.count('echo "point 1"') == 2
+    first, second = out.split(f'echo "{accuracy.SECOND_SWEEP}"')
+    assert first.rstrip().endswith("alterparam code = 16\nreset")
+    assert second.rstrip().endswith(".endc\n.end")
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.both_codes("Xdut a b dut\nop\n.end\n")
+
+
+def test_split_sweeps_keeps_each_code_apart():
+    trimmed = sweep_text([1.401] * 18, check=1.402)
+    untrimmed = sweep_text([1.410] * 17 + [1.379], check=1.409)
+    first, second = accuracy.split_sweeps(f"{trimmed}\n{accuracy.SECOND_SWEEP}\n{untrimmed}\n")
+    assert accuracy.check_output(first) == pytest.approx(1.402)
+    assert accuracy.check_output(second) == pytest.approx(1.409)
+    assert accuracy.worst_error_pct(first) == pytest.approx(0.0714, abs=1e-3)
+    assert accuracy.worst_error_pct(second) == pytest.approx(1.5)
+
+
+def test_split_sweeps_needs_one_marker():
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.split_sweeps(sweep_text([1.4] * 18))
+    twice = f"{accuracy.SECOND_SWEEP}\n{sweep_text([1.4] * 18)}\n{accuracy.SECOND_SWEEP}\n"
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.split_sweeps(twice)

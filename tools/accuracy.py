@@ -3,7 +3,8 @@
 
 The trim logic runs in Icarus, which can't be started twice in one ngspice process, so the trim and the sweep
 are separate runs of the same netlist and seed. Both runs check the output at code 16 under trim conditions,
-which shows that they drew the same mismatch.
+which shows that they drew the same mismatch. The sweep run covers the trimmed code, then code 16 after an
+alterparam, which keeps its mismatch draw and saves a second netlist expansion.
 """
 import re
 import shutil
@@ -77,6 +78,28 @@ def trimmed_code(trim):
     return int(code)
 
 
+SECOND_SWEEP = "sweep at code 16"
+
+
+def both_codes(body):
+    """The sweep deck's body with its control block run at the given code, then again at code 16."""
+    start = body.find(".control\n")
+    end = body.find(".endc", start)
+    if start < 0 or end < 0:
+        raise AccuracyError("sweep deck: no .control block")
+    block = body[start + len(".control\n"):end]
+    again = f"alterparam code = 16\nreset\necho \"{SECOND_SWEEP}\"\n"
+    return body[:end] + again + block + body[end:]
+
+
+def split_sweeps(text):
+    """Points of the first sweep and of the code-16 sweep, which follows the marker line."""
+    parts = re.split(rf"(?m)^{SECOND_SWEEP}$", text)
+    if len(parts) != 2:
+        raise AccuracyError(f"sweep: {len(parts) - 1} code-16 markers, expected one")
+    return sweep_points(parts[0]), sweep_points(parts[1])
+
+
 def deck(title, header, netlist, body):
     """The netlist brings the extracted macro, so the body's include of its schematic is left out."""
     if not has_macro(netlist):
@@ -109,12 +132,13 @@ def main():
         trim = figures(run(folder, "trim", deck("production trim", trim_copy, netlist, trim_body)))
         code = trimmed_code(trim)
 
-        # sweeps at the trimmed code and at code 16
+        # sweeps at the trimmed code and at code 16, in one run
         sweep_body = (ROOT / "benches/accuracy_sweep.sp").read_text().split("\n", 1)[1]
+        body = both_codes(sweep_body.replace(".include benches/forced.spice",
+                                             f".include benches/forced.spice\n.param code={code}"))
         results = {}
-        for label, value in (("trimmed", code), ("untrimmed", 16)):
-            body = sweep_body.replace(".include benches/forced.spice", f".include benches/forced.spice\n.param code={value}")
-            results[label] = sweep_points(run(folder, f"sweep_{label}", deck(f"sweep at code {value}", header, netlist, body)))
+        results["trimmed"], results["untrimmed"] = split_sweeps(
+            run(folder, "sweep", deck(f"sweep at code {code} and 16", header, netlist, body)))
 
         drift = abs(check_output(results["untrimmed"]) - trim["vout_mid"])
         if drift > CHECK_LIMIT:
