@@ -97,6 +97,11 @@ Operating conditions
      -
      - 10
      - mA
+   * - Load current with the bleed acting (stable, not trimmed to the table's accuracy)
+     - 0
+     -
+     - 2
+     - mA
    * - Load capacitance besides the on-chip 300 pF
      -
      - 50
@@ -149,6 +154,101 @@ The table below is written by ``make regulation`` (records/records.toml) and nam
 run simulated the whole macro extracted from its layout.
 
 .. include:: datasheet_regulation.rst
+
+Light load
+----------
+
+Below about 1.7 mA of load a bleed in the core draws the difference from VOUT, so the pass device never runs
+below that and the loop keeps its poles where the 2 mA design put them. The bleed is a resistor of about 200 Ohm
+into a PMOS follower. To the loop it looks like a conductance of about 200 Ohm plus 1/gm, while its current is set
+by a slow control loop from a cascoded replica of the pass device, compared with one bias unit. The bleed is off
+from 2 mA up (the supply current less the load is 56.5 uA at 2 mA and tt, the same row as without a bleed), and
+it is off while EN is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+   * - Main loop's phase margin at 0, 100 uA and 1 mA of load, 20 combinations each
+     - 71.66 deg
+     - ff_cold, no load, 125 C, 1.98 V
+   * - Crossover at no load
+     - 232 to 318 kHz
+     - ss_hot, 125 C, 1.71 V to ff_cold, 125 C, 1.98 V
+   * - Bleed control's peak over its final move, 0.2 to 1 mA step and back with 2 us edges
+     - 1.003
+     - ff_hot
+   * - Pass current held at no load (schematic operating points at 1.71 V)
+     - 1.59 to 1.72 mA
+     - five corners at -40 and 125 C
+
+The figures are from ``make test`` on commit e7e16b9 (extracted macro) unless noted. With no load the macro
+therefore draws about 1.7 mA from VIN. The control is an integrator on 18 pF fed by one 2 uA unit, and above
+2 mA it rests near VIN, so when a load falls from above 2 mA to nearly nothing it takes 10 to 20 us to bring the
+bleed in. Until then the pass is nearly off. On the schematic, a fall from 10 mA to 0.1 mA with a 1 us edge
+takes VOUT up to 1.71 to 1.98 V (near VIN) for about 8 us and then down to 1.08 to 1.28 V before it settles,
+without ringing, about 25 us after the edge (tt, ss_hot and ff_cold). Over a 50 us ramp the same fall gives
+1.57 to 1.63 V and 1.21 to 1.30 V. Such a fall is outside the 2 to 10 mA of the specification and has no
+limit; a load that leaves the range should do it slowly. The light-load curve below shows the supply current
+less the load against the load.
+
+Load and line steps
+-------------------
+
+The load_step bench steps a 2 mA load to 10 mA and back, first with 10 us edges, then with 1 us edges, and the
+line_step bench steps VIN from 1.71 to 1.98 V and back with 1 us edges at 2 mA (see the README's Benches). The
+table gives the figures of ``make test`` on commit e7e16b9 (extracted macro, each corner at its own supply and
+temperature). The targets of 100 mV for 10 us edges and 14 mV for the line step are not met yet and stand in
+signoff/pending; the 1 us edges are printed for the fast-edge path that is to come.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dip, 10 us (mV)
+     - Rise, 10 us (mV)
+     - Dip, 1 us (mV)
+     - Rise, 1 us (mV)
+     - Line step (mV)
+   * - tt
+     - 154.3
+     - 136.6
+     - 925.2
+     - 352.5
+     - 27.7
+   * - ss_cold
+     - 112.6
+     - 98.4
+     - 876.1
+     - 264.7
+     - 22.6
+   * - ss_hot
+     - 153.6
+     - 150.7
+     - 914.5
+     - 270.9
+     - 24.6
+   * - ff_cold
+     - 97.9
+     - 87.5
+     - 823.8
+     - 480.0
+     - 22.3
+   * - ff_hot
+     - 121.9
+     - 130.0
+     - 862.1
+     - 518.7
+     - 22.8
+
+Below its crossover the loop's output impedance rises with frequency like an inductor, and it peaks near the
+crossover. At 2 mA the closed-loop output impedance peaks at 378 to 519 Ohm between 0.56 and 0.79 MHz, and at
+10 mA at 68 to 84 Ohm between 2.5 and 7.1 MHz (psrr bench, 20 combinations, same run). The same peak sets the
+least supply rejection, 6.62 dB at 2 mA and 7.79 dB at 10 mA (ff_cold, -40 C, 1.71 V), and the rejection at
+100 kHz, at least 24.97 dB at 2 mA (ss_hot, 125 C, 1.71 V) and 32.22 dB at 10 mA. The output impedance curve
+is among the typical curves below.
 
 Rules for use
 -------------

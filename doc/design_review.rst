@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 (headroom, stability, supply rejection, noise, trim sequence and CPU time). A second reading of the plan and the
 specification followed, with three more cases (T1 to T3). A review of the first complete circuit added R1 to R4,
 a review of the landed work with the model, the trim logic and the drawn core added R5 to R13, a review of
-the five-corner sign-off added R14 to R18, and the plan review of the drawn macro added DR13 and DR14.
+the five-corner sign-off added R14 to R18, the plan review of the drawn macro added DR13 and DR14, and the
+review of the plan for load and line transients added DR15 to DR27, of which DR15, DR18, DR21, DR23 and DR25
+are covered here (the others belong to the fast-edge path and the retention mode, which are not built yet).
 Each finding below was checked against the plan's own numbers, and no limit was eased. The "Covered by" column
 names the bench, make target or run that shows the case; the figures are in the README's results table.
 
@@ -262,6 +264,54 @@ names the bench, make target or run that shows the case; the figures are in the 
      - The estimates are gone; the macro's extraction gives those wires.
      - LVS of ldo_analog in ``signoff run signoff/ldo_analog.toml`` and ``signoff run signoff/ldo.toml``, both
        passed in the CI run of commit 9c16f66.
+   * - DR15
+     - At 100 uA of load (a PLL held in reset, every clock gated) the output pole falls to about 45 kHz and the
+       PG pole to about 0.1 MHz, both under the crossover. The project's loop bench read -11.1 to -2.1 degrees at
+       tt, 100 uA and 36.9 to 49.2 degrees at 1 mA on the drawn macro of 9ed7213.
+     - serious
+     - A bleed (cells/ldo_bleed.spice) holds the pass near 1.7 mA whenever the load is less, and is off from
+       2 mA up, so the quiescent row does not see it. The main loop's margin is at least 71.66 degrees at 0,
+       100 uA and 1 mA (ff_cold, no load, 125 C, 1.98 V).
+     - ``phase_margin_light`` row (``loop`` bench at 0, 100 uA and 1 mA, the 20 combinations) in ``make test`` on
+       commit e7e16b9 (extracted macro), and the planted fault bleed_reference_switch_inverted.patch, which it
+       caught.
+   * - DR18
+     - A 2 to 10 mA step with 10 us edges dipped 96.5 mV at ff_cold and more at the hot corners, because below
+       its crossover the loop's output impedance is inductive and the hot corners have the least bandwidth.
+     - serious
+     - Targets set from that budget and made project rows: 10 us edges within 100 mV at every corner, 1 us edges
+       within 300 mV (printed for the fast-edge path). The temperature-following tail of DR21 takes the hot
+       corners from 239 and 215 mV to 154 and 122 mV. The rows are still missed after three attempts and stand
+       in signoff/pending (design_notes.rst, "Load and line rows, three attempts").
+     - ``load_step`` bench at the five corners in ``make test`` on commit e7e16b9; ``make load-slew`` for the
+       other edges.
+   * - DR21
+     - At 10 mA and 125 C most of the tail is the replica's, so a hotter NBIAS would barely move the 10 mA
+       crossover, and the six units XS1 to XS6 that copy NBIAS would take about 16 uA from the 10 mA tail.
+     - moderate
+     - The temperature-following current leaves the bias cell on its own port, NTEMP, and only the 2.5 units
+       XT5 to XT8 of the fixed tail copy it. NBIAS and XS1 to XS6 are unchanged. On the extracted macro the 2 mA
+       crossover spread fell from 2.42 to 1.64 times (least 378 kHz at ss_hot, 125 C, 1.71 V, against 256.8 kHz
+       before), the 10 mA spread from 4.86 to 4.62 times, and the noise row reads 55.73 uV against 56.6.
+     - Crossover table and noise row in ``make test`` on commit e7e16b9; ``temp_tail_start`` row in
+       signoff/ldo_bias.toml on the extracted bias cell.
+   * - DR23
+     - Step and line transients of the extracted macro at every combination would add about 300 CPU-minutes.
+     - moderate
+     - The step and line benches run once a corner in CI, and the other edges are make targets. The loop bench
+       runs at 20 points a decade, the ripple window is 1.2 us and the start-up record 200 us, each checked to
+       change no figure beyond 0.5%, and the accuracy command runs both of its sweeps in one ngspice run.
+     - Bench times in the CI log (tools/bench_times.py); the sum is given in the README.
+   * - DR25
+     - At 100 uA of load a bleed built as a current sink lifts the PG pole but leaves the output node at the
+       load's resistance, so the output pole stays under the raised crossover (26 and 21 degrees at tt and
+       ff_cold against 58 and 53 with a resistor).
+     - serious
+     - The bleed's leg is a resistor into a PMOS follower, so VOUT sees about 200 Ohm plus 1/gm while the control
+       sets the current through the follower's source. Its own loop, from a cascoded pass replica into an 18 pF
+       integrator, is first order: after a 0.2 to 1 mA step and back its control peaks at most 1.003 times its
+       final move.
+     - ``phase_margin_light`` and ``bleed_settling`` rows in ``make test`` on commit e7e16b9 (extracted macro).
 
 Trim steps at tt
 ----------------
