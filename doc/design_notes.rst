@@ -716,6 +716,6 @@ Load falling below the bleed's floor
   Above 2 mA the bleed's control rests near VIN, and its integrator (18 pF on one 2 uA unit) needs 10 to 20 us to
   come down to the leg's threshold. A fall from 10 mA to 0.1 mA with a 1 us edge therefore leaves the pass nearly
   off for that long: VOUT rose to 1.71 to 1.98 V and then dipped to 1.08 to 1.28 V before settling about 25 us
-  after the edge (schematic, tt, ss_hot and ff_cold at their own supply and temperature). No ringing followed, as the bleed is in by
-  the time the loop would need it. A faster control would need a slew path that knows the load has gone, which
-  the fast-edge path is to give; for now the datasheet asks for slow falls out of the range.
+  after the edge (schematic, tt, ss_hot and ff_cold at their own supply and temperature). No ringing followed, as
+  the bleed is in by the time the loop would need it. A faster control would need a slew path that knows the load
+  has gone, which the fast-edge path is to give; for now the datasheet asks for slow falls out of the range.

@@ -42,58 +42,74 @@ trim logic (SystemVerilog, beside the macro): clk rst_n start force code_in[4:0]
 
 ## Results
 
-The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in the CI run of 2026-12-25,
-`.ci/run` on a clean clone under a mktemp folder with an empty HOME, of commit 9c16f66; the Netlist column is added
-here. Every transistor row simulates ldo_analog extracted from its layout (capacitance only), so every block is on
-its drawn wiring. The verdict of that run was SIGNOFF PASS, with the two stretch rows (rejection at 1 MHz and noise
-below 40 uV) printed as missed. The same run gave SIGNOFF PASS for signoff/ldo_core.toml, ldo_bias.toml,
-ldo_ladder.toml, ldo_comparator.toml and ldo_analog.toml (see Layout), with the core's and the ladder's planted
-layout faults caught. All three planted faults of signoff/ldo.toml were caught, the ladder's and the comparator's
-drawn in their layouts as well (see Planted faults below). The rows run at five corners, and the rejection,
-phase-margin, noise and start-up rows sweep -40 and 125 C and 1.71 and 1.98 V at each, so their worst case names
-the combination. The accuracy rows are 12 mismatch samples at tt, ss_cold and ff_hot; each sample is trimmed at
-27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply, temperature and load. The crossings
-that the corners and sweeps leave out (sf, fs, and typical passives at 27 C) met every row in their last run, on
-the extracted core with schematic blocks (doc/crossings.rst). signoff/pending holds the two stretch rows above
-with their figures, which do not change the verdict.
+The table below is the one printed by `signoff run signoff/ldo.toml` (signoff 1.6c) in `make test` on commit
+e7e16b9 (2026-12-26, in the working folder; the Netlist column is added here). Every transistor row simulates
+ldo_analog extracted from its layout (capacitance only), with the bleed and the temperature-following tail drawn.
+The verdict of that run was SIGNOFF OPEN: every locked row was met, and the rows that missed are the project's own
+step, line and rejection rows below the locked ones, which stand in signoff/pending with their three attempts
+(doc/design_notes.rst, "Load and line rows, three attempts"), and the stretch rows. The same run gave SIGNOFF PASS
+for signoff/ldo_core.toml, ldo_bias.toml, ldo_ladder.toml, ldo_comparator.toml and ldo_analog.toml (see Layout),
+with the core's and the ladder's planted layout faults caught, and all four planted faults of signoff/ldo.toml
+were caught, each drawn in its layout as well where it is a circuit fault (see Planted faults below). The rows run
+at five corners, and the rejection, phase-margin, noise and start-up rows sweep -40 and 125 C and 1.71 and 1.98 V
+at each, so their worst case names the combination. The light-load margin row adds no load, 100 uA and 1 mA at
+the same 20 combinations. The accuracy rows are 12 mismatch samples at tt, ss_cold and ff_hot; each sample is
+trimmed at 27 C, 1.8 V and 5 mA with its own comparator offset, then swept over supply, temperature and load. The
+crossings that the corners and sweeps leave out (sf, fs, and typical passives at 27 C) met every row in their last
+run, on the extracted core with schematic blocks (doc/crossings.rst); they were not run again on this circuit.
+That run was made before the loop, ripple, start-up and bleed-step benches were shortened and the accuracy
+command's sweeps merged for the CPU budget (see Benches); each change was checked to move no figure by more than
+0.5%.
 
-Against the previous CI run (commit d7b60c0, extracted core with the bias cell, ladder and comparator as
-schematics), the drawn blocks' wiring moved the phase margin from 53.89 to 53.19 degrees, the noise from 55.4 to
-56.6 uV, the start-up from 105.8 to 109.6 us and the trimmed accuracy from 0.364 to 0.287%.
+Against the CI run of commit 9c16f66 (the same macro without the bleed and the temperature-following tail), the
+worst 2 mA rejection at 10 kHz rose from 41.1 to 47.6 dB and the noise fell from 56.6 to 55.7 uV, while the least
+2 mA margin moved from 53.19 degrees (-40 C) to 53.21 degrees (now at 125 C) and the supply current less the load
+rose from 43.7 to 56.5 uA (the bleed's replica and references and the temperature cell).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | \|VOUT - VTARGET\| after the successive-approximation trim, whole circuit on transistors with the trim logic acting | at most 3 | 1.093 | mV | tt | 1.093 | 1.093 | met | ldo_analog extracted |
 | \|VOUT - VTARGET\| after the trim, run at the corner's own supply and temperature | at most 3 | 1.093 | mV | tt | 0.526 | 1.093 | met | ldo_analog extracted |
-| worst \|VOUT/1.400 V - 1\| after trim over 1.71 to 1.98 V, -40 to 125 C and 2 to 10 mA, comparator offset included | at most 1.5 | 0.2871 | % | ss_cold sample 6 | 0.1071 | 0.2871 | met | ldo_analog extracted |
-| reported before trim: worst \|VOUT/1.400 V - 1\| at the mid code over the same range | no limit | 0.5557 | % | tt sample 1 | 0.1443 | 0.9664 | measured (stretch) | ldo_analog extracted |
-| output ripple p-p, 10 mA load with 50 pF of clock-tree decoupling | at most 10 | 4.0908 | mV | ff_cold | 2.7256 | 4.0908 | met | ldo_analog extracted |
-| supply rejection at 10 kHz, 2 mA load | at least 36 | 41.105 | dB | ss_hot temp=125 vdd=1.71 | 41.105 | 56.823 | met | ldo_analog extracted |
-| supply rejection at 10 kHz, 10 mA load | at least 40 | 50.763 | dB | ff_hot temp=-40 vdd=1.98 | 50.763 | 59.827 | met | ldo_analog extracted |
-| supply rejection at 1 MHz, 10 mA load | at least 20 | 12.43 | dB | ss_cold temp=125 vdd=1.71 | 12.43 | 25.041 | missed (stretch) | ldo_analog extracted |
-| loop phase margin at the load current iload (A), resistive load with 50 pF | at least 50 | 53.19 | deg | ff_cold iload=0.002 temp=-40 vdd=1.98 | 53.19 | 101.5 | met | ldo_analog extracted |
-| output noise from 100 Hz to 1 MHz at 10 mA, from .noise with a noiseless reference | at most 60 | 56.601 | uV | ss_cold temp=125 vdd=1.71 | 32.255 | 56.601 | met | ldo_analog extracted |
-| output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 56.601 | uV | ss_cold temp=125 vdd=1.71 | 32.255 | 56.601 | missed (stretch) | ldo_analog extracted |
-| enable to within 1% of the final output at the load current iload (A) | at most 200 | 109.6 | us | ff_hot iload=0.002 temp=125 vdd=1.98 | 56.55 | 109.6 | met | ldo_analog extracted |
-| supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 43.735 | uA | tt | 43.735 | 43.735 | met | ldo_analog extracted |
-| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 | 0.7917 | dB | tt | 0.2217 | 0.7917 | met | model from each block's extraction, against the extracted macro |
+| worst \|VOUT/1.400 V - 1\| after trim over 1.71 to 1.98 V, -40 to 125 C and 2 to 10 mA, comparator offset included | at most 1.5 | 0.2921 | % | tt sample 9 | 0.105 | 0.2921 | met | ldo_analog extracted |
+| reported before trim: worst \|VOUT/1.400 V - 1\| at the mid code over the same range | no limit | 0.2636 | % | tt sample 1 | 0.1871 | 0.8414 | measured (stretch) | ldo_analog extracted |
+| output ripple p-p, 10 mA load with 50 pF of clock-tree decoupling | at most 10 | 4.0887 | mV | ff_cold | 2.7408 | 4.0887 | met | ldo_analog extracted |
+| supply rejection at 10 kHz, 2 mA load | at least 36 | 47.616 | dB | ss_hot temp=125 vdd=1.71 | 47.616 | 61.531 | met | ldo_analog extracted |
+| supply rejection at 10 kHz, 10 mA load | at least 40 | 50.791 | dB | ff_hot temp=-40 vdd=1.98 | 50.791 | 61.882 | met | ldo_analog extracted |
+| supply rejection at 1 MHz, 10 mA load | at least 20 | 12.541 | dB | ss_cold temp=125 vdd=1.71 | 12.541 | 24.997 | missed (stretch) | ldo_analog extracted |
+| loop phase margin at the load current iload (A), resistive load with 50 pF | at least 50 | 53.21 | deg | ff_cold iload=0.002 temp=125 vdd=1.98 | 53.21 | 101.4 | met | ldo_analog extracted |
+| output noise from 100 Hz to 1 MHz at 10 mA, from .noise with a noiseless reference | at most 60 | 55.73 | uV | ss_cold temp=125 vdd=1.71 | 32.256 | 55.73 | met | ldo_analog extracted |
+| output noise from 100 Hz to 1 MHz at 10 mA | at most 40 | 55.73 | uV | ss_cold temp=125 vdd=1.71 | 32.256 | 55.73 | missed (stretch) | ldo_analog extracted |
+| enable to within 1% of the final output at the load current iload (A) | at most 200 | 109.4 | us | ff_hot iload=0.002 temp=125 vdd=1.98 | 56.58 | 109.4 | met | ldo_analog extracted |
+| supply current less the load at 2 mA, comparator disabled, taken from a transient | at most 100 | 56.495 | uA | tt | 56.495 | 56.495 | met | ldo_analog extracted |
+| worst \|model - transistors\| of the supply rejection at 10 kHz, at 2 and 10 mA | at most 3 | 1.028 | dB | ff_hot | 0.2091 | 1.028 | met | model from each block's extraction, against the extracted macro |
 | failed checks of the self-checking trim-logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model in Icarus |
 | outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | worst setup slack of the routed trim logic over the slow and fast corners | at least 0 | 956.47 |  | tt | 956.47 | 956.47 | met | routed trim logic (OpenROAD, sky130hd) |
 | worst hold slack of the routed trim logic over the slow and fast corners | at least 0 | 0.1984 |  | tt | 0.1984 | 0.1984 | met | routed trim logic (OpenROAD, sky130hd) |
 | detailed-routing violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met | routed trim logic (OpenROAD, sky130hd) |
+| main loop's phase margin at light load iload (A), with the bleed acting, resistive load with 50 pF | at least 50 | 71.66 | deg | ff_cold iload=0 temp=125 vdd=1.98 | 71.66 | 81.26 | met | ldo_analog extracted |
+| peak over final move of the bleed's control after a 0.2 to 1 mA load step and back, 2 us edges | at most 1.15 | 1.003 |  | ff_hot | 1.0001 | 1.003 | met | ldo_analog extracted |
+| VOUT dip below its settled level on a 2 to 10 mA load step with 10 us edges | at most 100 | 154.3 | mV | tt | 97.94 | 154.3 | missed | ldo_analog extracted |
+| VOUT rise above its settled level on a 10 to 2 mA load release with 10 us edges | at most 100 | 150.7 | mV | ss_hot | 87.53 | 150.7 | missed | ldo_analog extracted |
+| VOUT dip on a 2 to 10 mA load step with 1 us edges | at most 300 | 925.2 | mV | tt | 823.8 | 925.2 | missed (stretch) | ldo_analog extracted |
+| VOUT rise on a 10 to 2 mA load release with 1 us edges | at most 300 | 518.7 | mV | ff_hot | 264.7 | 518.7 | missed (stretch) | ldo_analog extracted |
+| largest departure of VOUT on a 1.71 to 1.98 V supply step and back with 1 us edges, 2 mA load | at most 14 | 27.69 | mV | tt | 22.27 | 27.69 | missed | ldo_analog extracted |
+| supply rejection at 100 kHz, 2 mA load | at least 30 | 24.968 | dB | ss_hot temp=125 vdd=1.71 | 24.968 | 33.324 | missed | ldo_analog extracted |
+| supply rejection at 100 kHz, 10 mA load | at least 30 | 32.217 | dB | ff_hot temp=-40 vdd=1.98 | 32.217 | 42.127 | met | ldo_analog extracted |
+| least supply rejection from 100 Hz to 10 MHz, 2 mA load | at least 12 | 6.623 | dB | ff_cold temp=-40 vdd=1.71 | 6.623 | 9.4861 | missed | ldo_analog extracted |
+| least supply rejection from 100 Hz to 10 MHz, 10 mA load | at least 12 | 7.7928 | dB | ff_cold temp=-40 vdd=1.71 | 7.7928 | 11.032 | missed | ldo_analog extracted |
 
-After the sign-off run the CI log prints two tables over the 20 combinations of each load. tools/psrr_table.py
-gives the error amplifier's own supply path (VOUT/VFILT at 10 kHz, a current into VFILT with VIN held) and the
-rejection at 100 Hz. In that run the own path was at most -68.11 dB at 2 mA and -62.17 dB at 10 mA (ss_hot,
--40 C, 1.71 V), and the rejection at 100 Hz at least 64.03 dB at 2 mA and 54.43 dB at 10 mA (ss_cold, 125 C,
-1.71 V). The supply filter's pole, from the model bench of the same run, is 8.55 kHz at tt (6.67 kHz with high
-and 11.28 kHz with low passives). tools/crossover_table.py gives the loop's crossover and margin. The crossover
-spread 2.42 times at 2 mA (256.8 kHz at ss_hot, 125 C, 1.71 V to 620.7 kHz at ff_cold, -40 C, 1.98 V) and
-4.86 times at 10 mA (0.95 to 4.61 MHz). The zero resistor in series with C_EA holds the margin where the
-crossover is widest, so the spread is wider than the 1.5 times that the loop work aimed at, and the rows do not
-depend on it (doc/design_notes.rst). The least margin is 53.19 degrees at 2 mA and 58.95 degrees at 10 mA, below
-the 55 degrees that the design aims at for 2 mA (doc/design_notes.rst, "Margin and noise aims").
+After the sign-off run the CI log prints two tables over the 20 combinations. tools/psrr_table.py gives the error
+amplifier's own supply path (VOUT/VFILT at 10 kHz, a current into VFILT with VIN held) and the rejection at
+100 Hz. In that run the own path was at most -68.11 dB at 2 mA (ss_hot, -40 C, 1.71 V) and -55.64 dB at 10 mA
+(ff_cold, 125 C, 1.71 V, against -62.17 dB without the temperature-following tail, whose extra tail current at
+125 C moves the NMOS mirror's diode off EA_OUT's level), and the rejection at 100 Hz at least 63.65 dB at 2 mA and
+54.71 dB at 10 mA. The supply filter's pole, from the model bench, is 8.55 kHz at tt. tools/crossover_table.py
+gives the loop's crossover and margin at every load of the margin rows. The crossover spread 1.64 times at 2 mA
+(378 kHz at ss_hot, 125 C, 1.71 V to 619.5 kHz at ff_cold, -40 C, 1.98 V; 2.42 times without the
+temperature-following tail) and 4.62 times at 10 mA (1.00 to 4.61 MHz). The least margin is 53.21 degrees at
+2 mA and 58.91 degrees at 10 mA, below the 55 degrees that the design aims at for 2 mA (doc/design_notes.rst,
+"Margin and noise aims"), and 71.66 degrees at no load.
 
 ## Use
 
@@ -333,6 +349,7 @@ a deliberate test bug.
 | comparator_load_digits_swapped.patch | one preamplifier load of the comparator is 105 um long, not 150 um, in the schematic and in the layout (three 35 um bars); the fault rebuilds the layout. On the drawn comparator alone the decision bench gives 3 wrong decisions at tt instead of 0 | trim row at tt |
 | core_nbias_via_missing.patch (signoff/ldo_core.toml) | a via on the core's NBIAS line is missing | LVS |
 | ladder_select_via_missing.patch (signoff/ldo_ladder.toml) | the loop that joins each select pin to its trunk starts at code 1, so SEL0 does not reach its buffer | LVS |
+| bleed_reference_switch_inverted.patch | the bleed's floor-reference switch XFE takes its gate from enb instead of en_on, in the schematic and in the core's layout, so the reference is off while the regulator is enabled and the bleed never comes in; the fault rebuilds the layout | light-load phase-margin row |
 | trim_start_restarts_search.patch | the search takes a start pulse while busy and restarts from code 16 | logic bench |
 
 ## Documents
