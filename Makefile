@@ -118,7 +118,7 @@ load-slew: rtl layout
 
 plots: rtl layout $(PLOT_PYTHON)
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) curves load_step line_curves --corner $(PLOT_CORNERS) --out build/records/curves 2>&1 | tee build/records/curves.log
+	$(SIGNOFF) sim $(RECORDS) curves step_curves line_curves --corner $(PLOT_CORNERS) --out build/records/curves 2>&1 | tee build/records/curves.log
 	# start-up at each corner's own temperature and supply, which the row's sweep leaves out at tt
 	$(SIGNOFF) sim $(RECORDS) startup --corner tt --at temp=27 --at vdd=1.8 --out build/records/startup_tt 2>&1 | tee build/records/startup.log
 	$(SIGNOFF) sim $(RECORDS) startup --corner ss_cold --at temp=-40 --at vdd=1.71 --out build/records/startup_ss_cold 2>&1 | tee -a build/records/startup.log

@@ -485,18 +485,20 @@ Typical curves
 --------------
 
 The curves come from ``make plots``, which runs the record benches of records/records.toml at tt, ss_cold and
-ff_hot (extracted core, code 16 forced unless noted) and draws them with tools/plot_curves.py. Solid lines are tt,
-dashed ss_cold, dotted ff_hot. The plots are from one run of ``make plots`` on the circuit and layout of commit
-9d33d38, with the matched core extracted and the bias cell, ladder and comparator as schematics. The start-up
-curves come from the sign-off start-up bench at each corner's own temperature and supply, with the trim logic
-forcing code 22 and the clock stopped. EA_OUT is parked at VSS while disabled, so the output stays near zero
-for the first 29 to 33 us after EN (to 10% of its final value), while VREF_SS rises past the input pair's
-threshold and the tail charges C_EA up to the sink's threshold. It then rises within a few microseconds to the
-soft start's level and follows it. Its largest fall below its own running maximum is 12.3 mV (ss_cold, 2 mA),
-and at neither load does it pass its final value. The load step with 100 ns edges shows the collapse described under the rules
-for use.
+ff_hot (code 16 forced unless noted) and draws them with tools/plot_curves.py. Solid lines are tt, dashed ss_cold,
+dotted ff_hot. The plots are from one run of ``make plots`` on 2026-12-26 with the circuit and layout of commit
+e7e16b9, the whole macro extracted, which are unchanged since. The start-up curves come from the sign-off
+start-up bench at each corner's own temperature and supply, with the trim logic forcing code 22 and the clock
+stopped. EA_OUT is parked at VSS while disabled, so the output stays near zero for the first 24 to 33 us after
+EN (to 10% of its final value), while VREF_SS rises past the input pair's threshold and the tail charges C_EA up
+to the sink's threshold. It then rises within a few microseconds to the soft start's level and follows it, and
+is within 1% after 56.6 us (ss_cold) to 108.6 us (ff_hot). Its largest fall below its own running maximum is
+0.18 mV (ss_cold, 2 mA). The load step shows the 10 us edges and then the 1 us edges of the load_step bench,
+and the light-load curve the bleed taking the pass current up to about 1.6 mA below that load.
 
 .. image:: datasheet/rejection.png
+
+.. image:: datasheet/impedance.png
 
 .. image:: datasheet/noise.png
 
@@ -508,13 +510,14 @@ for use.
 
 .. image:: datasheet/load.png
 
+.. image:: datasheet/light_load.png
+
 .. image:: datasheet/load_step.png
 
 The line step drives the supply source from 1.71 to 1.98 V and back with 1 us edges, through the fixture's
-0.5 Ohm, at 2 and 10 mA with code 16 forced (benches/line_curves.sp, part of ``make plots``). Each level is held for
-100 us, and VOUT is back within 0.5 mV of its final level 2.2 to 4.0 us after each edge starts. The table gives the
-peak departure of VOUT from its level before each edge, with its sign, as the bench prints it, from the same run
-of ``make plots`` (extracted core).
+0.5 Ohm, at 2 and 10 mA with code 16 forced (benches/line_curves.sp, part of ``make plots``). Each level is held
+for 100 us. The table gives the peak departure of VOUT from its level before each edge, with its sign, as the
+bench prints it, from the same run of ``make plots`` (extracted macro).
 
 .. list-table::
    :header-rows: 1
@@ -525,28 +528,28 @@ of ``make plots`` (extracted core).
      - VIN falling (mV)
    * - tt
      - 2 mA
-     - 27.9
-     - -25.0
+     - 27.6
+     - -24.9
    * - tt
      - 10 mA
-     - -5.4
-     - 4.7
+     - -7.1
+     - 6.3
    * - ss_cold
      - 2 mA
-     - 22.5
+     - 22.4
      - -19.5
    * - ss_cold
      - 10 mA
-     - -5.9
-     - 4.8
+     - -7.8
+     - 6.4
    * - ff_hot
      - 2 mA
-     - 37.4
-     - -35.7
+     - 22.8
+     - -22.0
    * - ff_hot
      - 10 mA
-     - 7.8
-     - -5.3
+     - 7.1
+     - 5.6
 
 .. image:: datasheet/line_step.png
 

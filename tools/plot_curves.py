@@ -126,7 +126,7 @@ def code():
 def load_step():
     fig, axes = figure("Load step 2 to 10 mA and back, 10 us then 1 us edges", "time (us)", "VOUT (V)")
     for corner, style in CORNERS.items():
-        time, vout, _ = read_wrdata(run_folder("load_step", corner) / "load_step.dat", 2)
+        time, vout, _ = read_wrdata(run_folder("step_curves", corner) / "load_step.dat", 2)
         axes.plot(time * 1e6, vout, style, color="k", label=corner)
     save(fig, axes, "load_step.png")
 
