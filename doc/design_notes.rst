@@ -729,3 +729,31 @@ Margin and noise aims with the temperature-following tail
   enable switch 7.2), the amplifier 24.9 (the pair 18.8, the PMOS diodes and copies 11.3, the NMOS mirror 11.0),
   the ladder 21.6 with its select switch 5.5, the bias cell 12.5 (the NBIAS diode 10.0), the pass 2.4 and the
   bleed 0.05 uV, since it is off at 10 mA. The diode's thermal term is the 200:1 mirror's own cost.
+
+Load and line rows, three attempts
+  The project's rows for load steps with 10 us edges (100 mV each way), the line step (14 mV), the rejection at
+  100 kHz at 2 mA (30 dB) and the least rejection from 100 Hz to 10 MHz (12 dB) are missed after three attempts.
+  All of them are set by the loop's bandwidth at 2 mA: below the crossover the output impedance is inductive and
+  near it peaks at 378 to 519 Ohm, and the line step and the rejection follow the pass's gds into that peak. The
+  first attempt is the macro as it was (extracted, commit 9ed7213), the second adds the temperature-following tail
+  and the bleed (extracted, ``make test`` of commit e7e16b9), and the third adds one more bias unit (2 uA) to the
+  fixed tail at every temperature (schematic, on top of the second):
+
+  ========= ================= ================= ================= ===========================
+  Corner    dip / rise 10 us, dip / rise 10 us, dip / rise 10 us, line step, mV
+            mV, first         mV, second        mV, third         first / second / third
+  ========= ================= ================= ================= ===========================
+  tt        154.6 / 136.9     154.3 / 136.6     99.0 / 106.3      27.8 / 27.7 / 18.2
+  ss_cold   112.8 / 98.6      112.6 / 98.4      70.3 / 73.1       22.5 / 22.6 / 14.3
+  ss_hot    238.9 / 182.7     153.6 / 150.7     113.3 / 125.9     37.0 / 24.6 / 17.7
+  ff_cold   98.1 / 87.7       97.9 / 87.5       62.8 / 64.8       22.2 / 22.3 / 14.1
+  ff_hot    214.8 / 191.6     121.9 / 130.0     92.5 / 107.0      37.2 / 22.8 / 17.0
+  ========= ================= ================= ================= ===========================
+
+  The least rejection was 6.65, 6.62 and 7.81 dB at 2 mA and 7.82, 7.79 and 9.51 dB at 10 mA, each at ff_cold,
+  -40 C, 1.71 V, and the rejection at 100 kHz and 2 mA 20.33, 24.97 and 28.21 dB, each at ss_hot, 125 C, 1.71 V.
+  The second attempt keeps every locked row; it is the design. The third brings the rows closest but takes the
+  locked 2 mA margin to 49.83 degrees at ff_cold, -40 C, 1.98 V, so it is not kept: more bandwidth at 2 mA costs
+  margin at the cold fast corner, where the output pole (about 0.65 MHz) already sits under the crossover. The rows
+  stand in signoff/pending with the second attempt's figures. The fast-edge path, a second loop into PG that is
+  planned for 1 us edges, is the next lever on the same output impedance.
