@@ -27,7 +27,7 @@ XFE fe en_on VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XPU ctrl en_on VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * control integrator, five stacked MIM pairs (about 18 pF)
-* The bleed's own loop then crosses near 30 kHz, several times below the main loop's light-load
+* By hand the bleed's own loop crosses near 30 kHz, several times below the main loop's light-load
 * crossover, so the main loop sees the bleed's gate as fixed.
 XCC1 ctrl VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=5 m=5
 XCC2 VSS ctrl sky130_fd_pr__cap_mim_m3_2 W=30 L=30 mult=5 m=5

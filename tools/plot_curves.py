@@ -63,22 +63,23 @@ def save(fig, axes, name):
     print(f"wrote doc/datasheet/{name}")
 
 
-def rejection():
-    fig, axes = figure("Supply rejection", "frequency (Hz)", "rejection (dB)")
+def against_frequency(title, ylabel, data, name, logarithmic):
+    """One curve a corner and load from the curves run's DATA files (with {load} in the name)."""
+    fig, axes = figure(title, "frequency (Hz)", ylabel)
+    draw = axes.loglog if logarithmic else axes.semilogx
     for corner, style in CORNERS.items():
         for load, colour in LOADS.items():
-            freq, value = read_wrdata(run_folder("curves", corner) / f"rejection_{load}ma.dat", 1)
-            axes.semilogx(freq, value, style, color=colour, label=f"{load} mA, {corner}")
-    save(fig, axes, "rejection.png")
+            freq, value = read_wrdata(run_folder("curves", corner) / data.format(load=load), 1)
+            draw(freq, value, style, color=colour, label=f"{load} mA, {corner}")
+    save(fig, axes, name)
+
+
+def rejection():
+    against_frequency("Supply rejection", "rejection (dB)", "rejection_{load}ma.dat", "rejection.png", False)
 
 
 def impedance():
-    fig, axes = figure("Closed-loop output impedance", "frequency (Hz)", "|Zout| (Ohm)")
-    for corner, style in CORNERS.items():
-        for load, colour in LOADS.items():
-            freq, value = read_wrdata(run_folder("curves", corner) / f"impedance_{load}ma.dat", 1)
-            axes.loglog(freq, value, style, color=colour, label=f"{load} mA, {corner}")
-    save(fig, axes, "impedance.png")
+    against_frequency("Closed-loop output impedance", "|Zout| (Ohm)", "impedance_{load}ma.dat", "impedance.png", True)
 
 
 def light_load():
