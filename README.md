@@ -274,6 +274,11 @@ from 1.71 to 1.98 V and back with 1 us edges through the 0.5 Ohm at 2 mA, where 
 the largest departure of VOUT from the level before each edge. Both run with a 0.1 us time step, and the error
 control refines it on the edges. A 20 ns step moved no figure by more than 0.3 mV at ss_hot.
 
+The bleed_step bench shows the bleed's own loop: at 0.2 mA it adds 0.8 mA of load with 2 us edges, holds it for
+30 us and takes it off again, and prints the peak of the bleed's control over its final move each way (1 for a
+response without overshoot; the row allows 1.15, the overshoot of a second-order loop with about 52 degrees).
+The loop bench runs at no load as well, where the fixture's load resistor is 1.4 GOhm.
+
 The psrr bench also prints, at both loads, the rejection at 100 kHz, its least value from 100 Hz to 10 MHz with
 the frequency where it falls, and the peak of the closed-loop output impedance with its frequency, from an AC
 current into VOUT with the supply's AC set to zero. The project's own rows on these figures stand in
