@@ -193,8 +193,10 @@ the core's amplifier, and the other ports are metal-3 on the south edge. signoff
 and extraction of the cell and two rows measured on the cell alone at the five corners, each swept over -40 and
 125 C and 1.71 and 1.98 V: the soft-start time constant, which must lie between 8 and 30 us, in
 benches/bias_softstart.sp, and the start of the temperature-following current, whose PTAT voltage must be within
-5% of its settled value 5 us after EN, in benches/bias_tempstart.sp. In the CI run of commit ad702fb (extracted
-cell) the time constant was 12.31 us (ss_cold, -40 C, 1.98 V) to 23.77 us (ff_hot, 125 C, 1.71 V).
+5% of its settled value 5 us after EN, in benches/bias_tempstart.sp. In `make test` on commit e7e16b9 (extracted
+cell) the time constant was 12.31 us (ss_cold, -40 C, 1.98 V) to 23.78 us (ff_hot, 125 C, 1.71 V), and the PTAT
+voltage was at 0.99998 to 0.99999 of its settled value. The temperature-following current is zero to within
+10 pA at -40 C and about 2.9 to 4.1 uA in the tail at 125 C over the five corners and both supplies.
 
 The ladder, ldo_ladder, is drawn by layout/ldo_ladder.tcl into build/layout/ldo_ladder.gds (also by `make layout`).
 It is 426 by 83 um, a long block: one column of 12.42 um a code, which is two pieces of the string, so that each
