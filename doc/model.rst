@@ -219,9 +219,9 @@ benches/model/psrr_reference.sp once for the transistors. It then sweeps the mod
 at 1.80 V and 5 mA, 20 us a code, and simulates the transistors at codes 0, 8, 16, 24 and 31 with half low
 (benches/model/codes_reference.sp). These records are outside CI because they take about 6 min.
 
-The run below is ``make model-records`` at tt, run on 2026-12-25 on the circuit and layout of commit 9d33d38
-with the model of commit 42bedcc (the extracted ldo_core with schematic bias, ladder and comparator, before the
-macro was drawn). Differences are model minus transistors, and none is beyond 1.6 dB.
+The run below is ``make model-records`` at tt, run on 2026-12-26 on the circuit and layout of commit e7e16b9
+(the whole macro drawn, with the bleed and the temperature-following tail, the core, bias cell, ladder and
+comparator each extracted). Differences are model minus transistors, and none is beyond 1.4 dB.
 
 Supply rejection (dB)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -229,18 +229,18 @@ Supply rejection (dB)
 ========= ========== ================ ========== =========== ================= ==========
 Frequency model 2 mA transistors 2 mA difference model 10 mA transistors 10 mA difference
 ========= ========== ================ ========== =========== ================= ==========
-100 Hz    66.28      66.26            +0.02      63.73       64.83             -1.10
-1 kHz     63.40      63.43            -0.03      63.64       64.69             -1.05
-10 kHz    46.82      46.98            -0.16      60.59       59.86             +0.73
-100 kHz   25.39      25.88            -0.49      40.05       40.36             -0.31
-1 MHz     9.60       8.72             +0.88      17.18       18.76             -1.58
-10 MHz    18.91      19.19            -0.28      12.12       10.67             +1.45
-100 MHz   36.99      37.05            -0.06      27.78       27.78             +0.00
-125 MHz   38.37      38.41            -0.04      29.63       29.61             +0.02
+100 Hz    66.30      66.26            +0.04      63.78       64.82             -1.05
+1 kHz     64.03      64.04            -0.01      63.62       64.58             -0.97
+10 kHz    48.29      48.48            -0.18      56.80       56.07             +0.72
+100 kHz   26.04      26.46            -0.42      36.70       36.47             +0.22
+1 MHz     9.56       8.68             +0.89      17.25       18.60             -1.34
+10 MHz    18.84      19.12            -0.29      12.08       10.77             +1.31
+100 MHz   36.92      36.96            -0.04      27.71       27.72             -0.01
+125 MHz   38.30      38.32            -0.02      29.56       29.54             +0.02
 ========= ========== ================ ========== =========== ================= ==========
 
-Up to 100 kHz the model holds within 1.1 dB, and from 10 MHz up within 1.5 dB. The largest difference, 1.6 dB at
-1 MHz and 10 mA, and 0.9 dB at 1 MHz and 2 mA, lie near the crossover (0.29 to 0.57 MHz at 2 mA and 1.2 to 4.8 MHz at
+Up to 100 kHz the model holds within 1.1 dB, and from 10 MHz up within 1.4 dB. The largest difference, 1.3 dB at
+1 MHz and 10 mA, and 0.9 dB at 1 MHz and 2 mA, lie near the crossover (0.43 to 0.57 MHz at 2 mA and 1.1 to 4.0 MHz at
 10 mA at tt over -40 to 125 C), where the model has neither the ladder's feed-forward lead on FB nor the amplifier's mirror poles.
 Below 10 kHz at 10 mA the model reads about 1.1 dB less rejection, because the amplifier's own VFILT and VIN
 terms are small residues of a cancellation and are fitted at 10 kHz only.
