@@ -1,4 +1,4 @@
-* matched core: amplifier, supply filter, gate drive, pass device and output capacitor
+* matched core: amplifier, supply filter, gate drive, pass device, light-load bleed and output capacitor
 * One cell, because the 200:1 mirror (diode, replica, pass units) and the amplifier's pair are matched
 * across these blocks in one layout. VOUT is the output pin, where the ladder senses.
 .subckt ldo_core VIN VSS VOUT EN NBIAS VREF_SS INN NTEMP
