@@ -264,13 +264,14 @@ Rules for use
 - The load must change slowly. Between 2 and 10 mA, a ramp over 300 us (0.027 mA/us) keeps VOUT within 0.4% at
   every corner (dip at most 3.9 mV, rise at most 5.5 mV), a ramp over 100 us within 1.2% (dip at most 14.0 mV,
   rise at most 16.7 mV) and a ramp over 30 us within 4% (dip at most 48.7 mV, rise at most 55.8 mV), the worst
-  each time at ss_hot. Over 10 us the dip reaches 96 to 153 mV and the rise 87 to 149 mV, and with a 3 us edge
-  the output dips by 382 to 533 mV (the load-step curve shows 1 us edges). The dip is set by the loop's
-  bandwidth at 2 mA and not by slewing, so the corners with the least bandwidth there (tt and ss_hot) are the
-  worst; the temperature-following tail took the hot corners' 10 us dips from 215 to 239 mV down to 120 to
-  153 mV. A 0.5 mA step at tt dips 8.8 mV with 10 us edges and 87.6 mV with 1 us edges. These figures come from ``make load-slew`` (benches/load_slew.sp in records/records.toml,
-  edges of 3 to 300 us at the five corners) run on 2026-12-26 with the circuit and layout of commit e7e16b9,
-  the whole macro extracted. Loads below 2 mA are covered under Light load above.
+  each time at ss_hot. Over 10 us the dip reaches 96 to 153 mV and the rise 87 to 149 mV, and with a 3 us edge the
+  output dips by 382 to 533 mV (the load-step curve shows 1 us edges). The dip is set by the loop's bandwidth at 2
+  mA and not by slewing, so the corners with the least bandwidth there (tt and ss_hot) are the worst; the
+  temperature-following tail took the hot corners' 10 us dips from 215 to 239 mV down to 120 to 153 mV. A 0.5 mA
+  step at tt dips 8.8 mV with 10 us edges and 87.6 mV with 1 us edges. These figures come from ``make load-slew``
+  (benches/load_slew.sp in records/records.toml, edges of 3 to 300 us at the five corners) run on 2026-12-26 with
+  the circuit and layout of commit e7e16b9, the whole macro extracted. Loads below 2 mA are covered under Light
+  load above.
 - The gate drive limits the sink current, which limits the output into a 1 Ohm short to 16.2 to 17.3 mA at
   tt, ss_cold and ff_hot (16.7 mA at tt, from the curves run below). The limit protects the pass device against a
   fault and is not a second operating point.
