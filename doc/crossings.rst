@@ -7,7 +7,8 @@ noise, iq, startup and trim benches once at what that leaves out: the mixed proc
 a PMOS diode and the NMOS pair a PMOS mirror, so the two kinds move apart) at both temperatures and supplies,
 and ss and ff with typical passives at 27 C and both supplies. The corners are defined in
 crossings/crossings.toml, which includes signoff/ldo.toml, so signoff judges every figure against its own row.
-Passives are typical at every crossing.
+Passives are typical at every crossing. The crossings were not run again with the bleed and the
+temperature-following tail, so the run below is of the circuit before them.
 
 The run below is ``make crossings`` of 2026-12-25 on the circuit and layout of commit 9d33d38 (the current-mirror
 amplifier, the four-bar filter and the 75 kOhm, 200 pF soft start), with the drawn core extracted (capacitance
