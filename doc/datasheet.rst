@@ -289,8 +289,8 @@ that the output had settled while VIN was still rising. VIN at settling is the i
 ramps the output regulates once VIN passes about 1.40 to 1.55 V, and the largest overshoot is 35.0 mV (2.5%), at
 ff_hot and 2 mA with the 300 us ramp. The wind-up of 160 to 280 mV that the design review feared for this case
 did not appear. The rule that EN follows a valid VIN still stands, because these runs cover three ramps and not
-every supply sequence. The ramps were not run again with the bleed and the temperature-following tail; both are
-held off until EN is high and the bench current flows, and their effect on these ramps is not yet shown.
+every supply sequence. The ramps were not run again with the bleed and the temperature-following tail, which
+start with VIN here, so their effect on these ramps is not yet shown.
 
 .. list-table::
    :header-rows: 1
