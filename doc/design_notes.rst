@@ -757,3 +757,12 @@ Load and line rows, three attempts
   margin at the cold fast corner, where the output pole (about 0.65 MHz) already sits under the crossover. The rows
   stand in signoff/pending with the second attempt's figures. The fast-edge path, a second loop into PG that is
   planned for 1 us edges, is the next lever on the same output impedance.
+
+Bench times over the budget
+  The first ``make test`` with the bleed, the temperature-following tail and the new step, line and light-load
+  rows summed 10941 s of bench time, 182 CPU-minutes against 150. About a third of the rise was the machine (the
+  unchanged trim bench ran 61 s alone against 44 s in an earlier CI run under full load), a little the larger
+  circuit (13% on the trim bench on one machine), and the rest the new runs. The loop bench now takes 20 points a
+  decade, the ripple window 1.2 us, the start-up record 200 us and the bleed step 65 us, each checked to move no
+  figure by more than 0.5%, and the accuracy command runs both sweeps in one ngspice run. The CI run of commit
+  8f0677a summed 8260 s, 138 CPU-minutes.

@@ -292,28 +292,37 @@ ldo_analog (the files listed for it in signoff/ldo.toml) by its model, its lengt
 extraction names after the schematic. A resistor string's inner nets are unnamed, so they are tied to the
 schematic's nets as the devices at either end are matched. Dummies fit no schematic device and count as other.
 
-Bench times from the same run, printed by tools/bench_times.py: each run is one ngspice thread (or the bench's
-own command), timed from its deck being written to its last log line, and the seconds are summed over the
-bench's runs. They sum to 5627 s, 94 CPU-minutes against the budget of 150. Earlier CI runs of the
-5T amplifier summed 4085 to 5785 s, so the times vary by about 40% from run to run; the accuracy samples take
-longer with the current-mirror amplifier (93 s a run against 65 s). The spec check of signoff/ldo.toml took 770 s
-of wall time on 8 cores, the faults 149 s, and the whole of `.ci/run` about 19 min. The run of commit ad702fb,
-with the three more drawn cells, summed 5883 s (98 CPU-minutes) and took about 25 min. In signoff/ldo_core.toml the
-DRC took 80 s, LVS 17 s, extraction 15 s and the core's bench 24 s.
+Bench times come from `.ci/run` on a clean clone (under a mktemp folder, with an empty HOME) of commit 8f0677a,
+printed by tools/bench_times.py: each run is one ngspice thread (or the bench's own command), timed from its deck
+being written to its last log line, and the seconds are summed over the bench's runs. They sum to 8260 s, 138
+CPU-minutes against the budget of 150. That run gave the same verdicts as the `make test` above (SIGNOFF PASS for
+the five drawn blocks, SIGNOFF OPEN for signoff/ldo.toml with only the pending rows missed, 4 of 4 faults caught)
+and the same figures, except those of the shortened benches: ripple 4.096 mV (ff_cold), start-up 108.6 us
+(ff_hot, 2 mA, 125 C, 1.71 V) and the bleed's peak 1.011 (ff_hot). The spec check of signoff/ldo.toml took
+1078 s of wall time on 8 cores, the faults 335 s, and the whole of `.ci/run` about 29 min.
+
+The machine of this session ran the unchanged circuit slower than the one of earlier CI runs: the trim bench of
+commit 9ed7213 took 61 s a run alone here, against 44 s a run in its CI run with eight at once. Before the loop,
+ripple, start-up and bleed-step benches were shortened and the accuracy sweeps merged, the `make test` of commit
+e7e16b9 summed 10941 s (182 CPU-minutes) on this machine, so the shortening is what holds the budget. The
+earlier runs summed 5627 s (commit d7b60c0) and 5883 s (commit ad702fb).
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| accuracy | 36 | 3335 | 93 |
-| startup | 40 | 696 | 17 |
-| ripple | 5 | 426 | 85 |
-| model | 5 | 299 | 60 |
-| psrr | 20 | 230 | 12 |
-| loop | 40 | 222 | 6 |
-| trim | 5 | 221 | 44 |
-| flow | 1 | 97 | 97 |
-| noise | 20 | 76 | 4 |
-| logic | 1 | 18 | 18 |
-| iq | 1 | 7 | 7 |
+| accuracy | 36 | 4009 | 111 |
+| startup | 40 | 998 | 25 |
+| loop | 100 | 958 | 10 |
+| model | 5 | 473 | 95 |
+| psrr | 20 | 442 | 22 |
+| ripple | 5 | 416 | 83 |
+| trim | 5 | 394 | 79 |
+| load_step | 5 | 145 | 29 |
+| noise | 20 | 130 | 6 |
+| flow | 1 | 94 | 94 |
+| bleed_step | 5 | 93 | 19 |
+| line_step | 5 | 86 | 17 |
+| logic | 1 | 14 | 14 |
+| iq | 1 | 8 | 8 |
 
 Design failures and their fixes are in doc/design_notes.rst, and the review findings with the runs that cover them
 are in doc/design_review.rst.
