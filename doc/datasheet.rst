@@ -282,15 +282,15 @@ Power-up with EN high
 ---------------------
 
 ``make vin-ramp`` ramps VIN from 0 V to the corner's supply in 30 us, 300 us and 1 ms with EN held high through
-1 kOhm to VIN and code 16 forced (benches/vin_ramp.sp, records/records.toml). The table is from its run on the
-circuit and layout of commit 9d33d38 with the extracted core, at tt, ss_cold and ff_hot. Settled is the last
-time VOUT leaves a 1% band about its final value, counted from the end of the ramp, so a negative time means
-that the output had settled while VIN was still rising. VIN at settling is the input at that moment. With slow
-ramps the output regulates once VIN passes about 1.40 to 1.55 V, and the largest overshoot is 35.0 mV (2.5%), at
-ff_hot and 2 mA with the 300 us ramp. The wind-up of 160 to 280 mV that the design review feared for this case
-did not appear. The rule that EN follows a valid VIN still stands, because these runs cover three ramps and not
-every supply sequence. The ramps were not run again with the bleed and the temperature-following tail, which
-start with VIN here, so their effect on these ramps is not yet shown.
+1 kOhm to VIN and code 16 forced (benches/vin_ramp.sp, records/records.toml). The table is from its run on
+2026-12-26 with the circuit and layout of commit e7e16b9 (the whole macro extracted, with the bleed and the
+temperature-following tail), at tt, ss_cold and ff_hot. Settled is the last time VOUT leaves a 1% band about its
+final value, counted from the end of the ramp, so a negative time means that the output had settled while VIN
+was still rising. VIN at settling is the input at that moment. With slow ramps the output regulates once VIN
+passes about 1.41 to 1.55 V, and the largest overshoot is 25.5 mV (1.8%), at ff_hot and 2 mA with the 300 us
+ramp (35.0 mV before the bleed and the temperature-following tail). The wind-up of 160 to 280 mV that the design
+review feared for this case did not appear. The rule that EN follows a valid VIN still stands, because these
+runs cover three ramps and not every supply sequence.
 
 .. list-table::
    :header-rows: 1
@@ -306,65 +306,65 @@ start with VIN here, so their effect on these ramps is not yet shown.
      - 2 mA
      - tt
      - 1.3964
-     - 1.2
-     - 18
+     - 18.1
+     - 28
      - 1.799
    * - 30 us
      - 2 mA
      - ss_cold
      - 1.3983
-     - 11.5
-     - 21
+     - 16.7
+     - 28
      - 1.709
    * - 30 us
      - 2 mA
      - ff_hot
-     - 1.3947
-     - 1.6
-     - 13
+     - 1.3950
+     - 16.8
+     - 14
      - 1.979
    * - 30 us
      - 10 mA
      - tt
      - 1.3953
-     - 0.5
-     - 22
+     - 0.6
+     - 21
      - 1.795
    * - 30 us
      - 10 mA
      - ss_cold
      - 1.3973
      - 0.1
-     - 24
+     - 23
      - 1.705
    * - 30 us
      - 10 mA
      - ff_hot
-     - 1.3934
-     - 1.1
-     - 17
+     - 1.3933
+     - 5.3
+     - 7
      - 1.975
    * - 300 us
      - 2 mA
      - tt
      - 1.3964
-     - 24.2
-     - -49
-     - 1.504
+     - 19.0
+     - -47
+     - 1.515
    * - 300 us
      - 2 mA
      - ss_cold
      - 1.3983
-     - 22.1
-     - -40
-     - 1.483
+     - 19.5
+     - -39
+     - 1.486
    * - 300 us
      - 2 mA
      - ff_hot
-     - 1.3947
-     - 35.0
-     - -67
-     - 1.536
+     - 1.3950
+     - 25.5
+     - -68
+     - 1.529
    * - 300 us
      - 10 mA
      - tt
@@ -382,31 +382,31 @@ start with VIN here, so their effect on these ramps is not yet shown.
    * - 300 us
      - 10 mA
      - ff_hot
-     - 1.3934
-     - 1.4
+     - 1.3933
+     - 2.5
      - -68
      - 1.525
    * - 1 ms
      - 2 mA
      - tt
      - 1.3964
-     - 9.3
-     - -221
-     - 1.401
+     - 8.3
+     - -218
+     - 1.407
    * - 1 ms
      - 2 mA
      - ss_cold
      - 1.3983
-     - 7.5
-     - -178
-     - 1.405
+     - 7.1
+     - -174
+     - 1.411
    * - 1 ms
      - 2 mA
      - ff_hot
-     - 1.3947
-     - 13.9
-     - -292
-     - 1.401
+     - 1.3950
+     - 11.5
+     - -289
+     - 1.407
    * - 1 ms
      - 10 mA
      - tt
@@ -424,8 +424,8 @@ start with VIN here, so their effect on these ramps is not yet shown.
    * - 1 ms
      - 10 mA
      - ff_hot
-     - 1.3934
-     - 0.4
+     - 1.3933
+     - 1.1
      - -234
      - 1.511
 
