@@ -28,6 +28,13 @@ let peak_ratio = peak_ratio_on*(peak_ratio_on ge peak_ratio_off) + peak_ratio_of
 let control_step_v = ctrl_held - ctrl_start
 meas tran vout_min min v(vout) from=5u to=35u
 meas tran vout_max max v(vout) from=35u to=65u
-print control_step_v peak_ratio_on peak_ratio_off peak_ratio
+print control_step_v
+* A control that never moves (a bleed stuck off or at a rail) gives ratios near 0/0, so the figure stands only
+* when the control has moved by 50 mV or more.
+if control_step_v > 0.05
+  print peak_ratio_on peak_ratio_off peak_ratio
+else
+  echo "bleed_step: the control did not move"
+end
 .endc
 .end
