@@ -752,6 +752,19 @@ Load and line rows, three attempts
 
   The least rejection was 6.65, 6.62 and 7.81 dB at 2 mA and 7.82, 7.79 and 9.51 dB at 10 mA, each at ff_cold,
   -40 C, 1.71 V, and the rejection at 100 kHz and 2 mA 20.33, 24.97 and 28.21 dB, each at ss_hot, 125 C, 1.71 V.
+  For the second attempt the worst of each corner's four combinations is below; the first and third attempts
+  were recorded at their worst combination only, as above (their run folders are not kept).
+
+  ========= ======================= ===================== ======================
+  Corner    rejection 100 kHz, 2 mA least rejection, 2 mA least rejection, 10 mA
+  ========= ======================= ===================== ======================
+  tt        26.92                   7.67                  8.57
+  ss_cold   27.37                   6.76                  8.11
+  ss_hot    24.97                   8.59                  9.14
+  ff_cold   28.75                   6.62                  7.79
+  ff_hot    26.13                   8.50                  8.60
+  ========= ======================= ===================== ======================
+
   The second attempt keeps every locked row; it is the design. The third brings the rows closest but takes the
   locked 2 mA margin to 49.83 degrees at ff_cold, -40 C, 1.98 V, so it is not kept: more bandwidth at 2 mA costs
   margin at the cold fast corner, where the output pole (about 0.65 MHz) already sits under the crossover. The rows
