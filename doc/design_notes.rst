@@ -752,18 +752,18 @@ Load and line rows, three attempts
 
   The least rejection was 6.65, 6.62 and 7.81 dB at 2 mA and 7.82, 7.79 and 9.51 dB at 10 mA, each at ff_cold,
   -40 C, 1.71 V, and the rejection at 100 kHz and 2 mA 20.33, 24.97 and 28.21 dB, each at ss_hot, 125 C, 1.71 V.
-  For the second attempt the worst of each corner's four combinations is below; the first and third attempts
-  were recorded at their worst combination only, as above (their run folders are not kept).
+  The worst of each corner's four combinations is below, first / second / third attempt. The first was rerun
+  on the extracted macro of 9ed7213 with today's psrr bench, the third on the schematic.
 
-  ========= ======================= ===================== ======================
-  Corner    rejection 100 kHz, 2 mA least rejection, 2 mA least rejection, 10 mA
-  ========= ======================= ===================== ======================
-  tt        26.92                   7.67                  8.57
-  ss_cold   27.37                   6.76                  8.11
-  ss_hot    24.97                   8.59                  9.14
-  ff_cold   28.75                   6.62                  7.79
-  ff_hot    26.13                   8.50                  8.60
-  ========= ======================= ===================== ======================
+  ========= ========================== ========================== ==========================
+  Corner    rejection 100 kHz, 2 mA    least rejection, 2 mA      least rejection, 10 mA
+  ========= ========================== ========================== ==========================
+  tt        21.32 / 26.92 / 30.14      7.70 / 7.67 / 9.06         8.60 / 8.57 / 10.29
+  ss_cold   22.14 / 27.37 / 30.82      6.79 / 6.76 / 7.93         8.13 / 8.11 / 9.65
+  ss_hot    20.33 / 24.97 / 28.21      8.61 / 8.59 / 10.16        9.17 / 9.14 / 10.91
+  ff_cold   22.32 / 28.75 / 31.90      6.65 / 6.62 / 7.81         7.82 / 7.79 / 9.51
+  ff_hot    20.46 / 26.13 / 29.10      8.52 / 8.50 / 10.03        8.63 / 8.60 / 10.72
+  ========= ========================== ========================== ==========================
 
   The second attempt keeps every locked row; it is the design. The third brings the rows closest but takes the
   locked 2 mA margin to 49.83 degrees at ff_cold, -40 C, 1.98 V, so it is not kept: more bandwidth at 2 mA costs
