@@ -38,7 +38,8 @@ Pins
      - high (above 0.65 VIN) enables the regulator; low pulls the pass gate to VIN and discharges the soft start
    * - IBIAS
      - input
-     - 2 uA bias current into the macro, from the SoC's reference
+     - 2 uA bias current into the macro, from the SoC's reference. Noise on this current reaches VOUT, so it
+       must come from a source as quiet as the reference; the noise rows take it noiseless
    * - VREF
      - input
      - 1.00 V reference, high impedance (gate of the amplifier behind a 75 kOhm soft-start filter)
@@ -126,16 +127,17 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table holds the figures that ``signoff run signoff/ldo.toml`` printed in the CI run of commit 9c16f66
-(``.ci/run`` on a clean clone, 2026-12-25, verdict SIGNOFF PASS), regrouped by ``make datasheet-table``
-(tools/datasheet_table.py). Min and max are taken over the five sign-off corners: tt (1.80 V, 27 C, typical
-passives), ss_cold and ss_hot (ss, 1.71 V, -40 C with low resistor and capacitor values and 125 C with high ones),
-and ff_cold and ff_hot (ff, 1.98 V, the same pairing of temperature and passives); the accuracy rows take 12
-mismatch samples at tt, ss_cold and ff_hot. The rejection, phase margin, noise and start-up rows also sweep -40 and
-125 C and 1.71 and 1.98 V at every corner, and their Typ is the mean of the tt figures over that sweep, not a
-figure at 27 C. For the other rows Typ is the tt figure (the mean of its samples for the mismatch rows). Every
-transistor figure simulates the whole macro extracted from its layout (capacitance only). The trim rows run the
-trim logic in Icarus inside ngspice.
+The table holds the figures that ``signoff run signoff/ldo.toml`` printed in ``make test`` on commit e7e16b9
+(2026-12-26, in the working folder), regrouped by ``make datasheet-table`` (tools/datasheet_table.py). Its verdict
+was SIGNOFF OPEN: every limit of this table was met except the two stretch rows, and the project's own step, line
+and rejection rows listed in signoff/pending missed. Min and max are taken over the five sign-off corners: tt
+(1.80 V, 27 C, typical passives), ss_cold and ss_hot (ss, 1.71 V, -40 C with low resistor and capacitor values and
+125 C with high ones), and ff_cold and ff_hot (ff, 1.98 V, the same pairing of temperature and passives); the
+accuracy rows take 12 mismatch samples at tt, ss_cold and ff_hot. The rejection, phase margin, noise and start-up
+rows also sweep -40 and 125 C and 1.71 and 1.98 V at every corner, and their Typ is the mean of the tt figures
+over that sweep, not a figure at 27 C. For the other rows Typ is the tt figure (the mean of its samples for the
+mismatch rows). Every transistor figure simulates the whole macro extracted from its layout (capacitance only).
+The trim rows run the trim logic in Icarus inside ngspice.
 
 .. include:: datasheet_table.rst
 
@@ -143,12 +145,13 @@ Line and load regulation
 ------------------------
 
 Line and load regulation are taken from DC operating points of the whole regulator on transistors with code 16
-forced (benches/regulation.sp), at each of the five sign-off corners and its own temperature. The supply source
-is set to 1.71 and 1.98 V behind the fixture's 0.5 Ohm, and the load is the 2 mA or the 10 mA resistor. Line
-regulation is the change of VOUT from 1.71 to 1.98 V divided by 0.27 V. Load regulation is the change of VOUT
-from the 2 mA to the 10 mA resistor divided by the change of load current, which is VOUT over the resistor and
-within 1% of 8 mA. A negative load regulation means that VOUT falls as the load rises. Largest is the figure of
-greatest magnitude over the corners.
+forced (benches/regulation.sp), at each of the five sign-off corners and its own temperature. The supply source is
+set to 1.71 and 1.98 V behind the fixture's 0.5 Ohm, and the load is the 2 mA or the 10 mA resistor. The fixture's
+2 uA into IBIAS has 20 MOhm from VIN beside it, which adds about 13.5 nA to the bias current over the 0.27 V step;
+that change is part of the line figures. Line regulation is the change of VOUT from 1.71 to 1.98 V divided by
+0.27 V. Load regulation is the change of VOUT from the 2 mA to the 10 mA resistor divided by the change of load
+current, which is VOUT over the resistor and within 1% of 8 mA. A negative load regulation means that VOUT falls
+as the load rises. Largest is the figure of greatest magnitude over the corners.
 
 The table below is written by ``make regulation`` (records/records.toml) and names the commit of its run. That
 run simulated the whole macro extracted from its layout.

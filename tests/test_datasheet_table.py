@@ -40,7 +40,7 @@ def test_conditions_split_by_load():
 def test_sweeps_fold_into_one_row_a_load():
     specs = [{"name": "noise", "max": 60, "unit": "uV"}, {"name": "phase_margin", "min": 50, "unit": "deg"}]
     text = sheet.table(sheet.read_values(CASES / "datasheet_swept_values.csv"), specs, "run")
-    assert cells(text, "Output noise, 100 Hz to 1 MHz", "noiseless reference") == ["31", "45", "57"]
+    assert cells(text, "Output noise, 100 Hz to 1 MHz", "noiseless VREF and IBIAS") == ["31", "45", "57"]
     assert cells(text, "Loop phase margin", "2 mA") == ["53", "65", "70"]
     assert cells(text, "Loop phase margin", "10 mA") == ["90", "90", "90"]
     assert text.count("   * - Loop phase margin") == 2

@@ -10,10 +10,12 @@ import tomllib
 from pathlib import Path
 
 # row name: (parameter, conditions, source)
-EXTRACTED = "extracted core, bias, ladder and comparator schematic"
+EXTRACTED = "ldo_analog extracted"
+WITH_LOGIC = "ldo_analog extracted, trim logic RTL in Icarus"
+MODEL = "model from block extractions against ldo_analog extracted"
 ROWS = {
-    "function_typical": ("Trim error, whole circuit with the logic", "tt", EXTRACTED),
-    "function": ("Trim error at the corner", "corner's own VIN and temperature", EXTRACTED),
+    "function_typical": ("Trim error, whole circuit with the logic", "tt", WITH_LOGIC),
+    "function": ("Trim error at the corner", "corner's own VIN and temperature", WITH_LOGIC),
     "vout_trimmed": ("Output error after trim", "1.71 to 1.98 V, -40 to 125 C, 2 to 10 mA, 12 mismatch samples a corner", EXTRACTED),
     "vout_untrimmed": ("Output error before trim (code 16)", "as above", EXTRACTED),
     "ripple": ("Output ripple", "100 mV p-p 125 MHz on 1.8 V, 10 mA, 50 pF", EXTRACTED),
@@ -21,11 +23,11 @@ ROWS = {
     "psrr_10k_10ma": ("Supply rejection, 10 kHz", "10 mA", EXTRACTED),
     "psrr_1m_10ma": ("Supply rejection, 1 MHz (stretch)", "10 mA", EXTRACTED),
     "phase_margin": ("Loop phase margin", "50 pF load", EXTRACTED),
-    "noise": ("Output noise, 100 Hz to 1 MHz", "10 mA, noiseless reference", EXTRACTED),
-    "noise_stretch": ("Output noise, 100 Hz to 1 MHz (stretch)", "10 mA, noiseless reference", EXTRACTED),
+    "noise": ("Output noise, 100 Hz to 1 MHz", "10 mA, noiseless VREF and IBIAS", EXTRACTED),
+    "noise_stretch": ("Output noise, 100 Hz to 1 MHz (stretch)", "10 mA, noiseless VREF and IBIAS", EXTRACTED),
     "startup": ("Start-up to within 1%", "from EN", EXTRACTED),
     "quiescent": ("Quiescent current", "2 mA load, comparator off, tt", EXTRACTED),
-    "model_psrr_agreement": ("Model against transistors, rejection at 10 kHz", "2 and 10 mA", "model against extracted core"),
+    "model_psrr_agreement": ("Model against transistors, rejection at 10 kHz", "2 and 10 mA", MODEL),
     "logic_bench": ("Trim-logic bench failures", "around the model", "RTL in Icarus"),
     "logic_reset": ("Unknown outputs after reset", "no clock", "RTL in Icarus"),
     "flow_setup": ("Setup slack of the trim logic", "slow and fast, 5% derate, 1 MHz", "routed netlist"),
