@@ -136,8 +136,9 @@ and rejection rows listed in signoff/pending missed. Min and max are taken over 
 accuracy rows take 12 mismatch samples at tt, ss_cold and ff_hot. The rejection, phase margin, noise and start-up
 rows also sweep -40 and 125 C and 1.71 and 1.98 V at every corner, and their Typ is the mean of the tt figures
 over that sweep, not a figure at 27 C. For the other rows Typ is the tt figure (the mean of its samples for the
-mismatch rows). Every transistor figure simulates the whole macro extracted from its layout (capacitance only).
-The trim rows run the trim logic in Icarus inside ngspice.
+mismatch rows). Every transistor figure simulates the whole macro extracted from its layout (capacitance only);
+the source column is read from the netlist of each row's runs. The trim rows run the trim logic in Icarus inside
+ngspice.
 
 .. include:: datasheet_table.rst
 
@@ -147,11 +148,11 @@ Line and load regulation
 Line and load regulation are taken from DC operating points of the whole regulator on transistors with code 16
 forced (benches/regulation.sp), at each of the five sign-off corners and its own temperature. The supply source is
 set to 1.71 and 1.98 V behind the fixture's 0.5 Ohm, and the load is the 2 mA or the 10 mA resistor. The fixture's
-2 uA into IBIAS has 20 MOhm from VIN beside it, which adds about 13.5 nA to the bias current over the 0.27 V step;
-that change is part of the line figures. Line regulation is the change of VOUT from 1.71 to 1.98 V divided by
-0.27 V. Load regulation is the change of VOUT from the 2 mA to the 10 mA resistor divided by the change of load
-current, which is VOUT over the resistor and within 1% of 8 mA. A negative load regulation means that VOUT falls
-as the load rises. Largest is the figure of greatest magnitude over the corners.
+2 uA into IBIAS has 20 MOhm from VIN beside it, which adds about 13.5 nA (0.27 V over 20 MOhm, not simulated) to
+the bias current over the step; that change is part of the line figures. Line regulation is the change of VOUT
+from 1.71 to 1.98 V divided by 0.27 V. Load regulation is the change of VOUT from the 2 mA to the 10 mA resistor
+divided by the change of load current, which is VOUT over the resistor and within 1% of 8 mA. A negative load
+regulation means that VOUT falls as the load rises. Largest is the figure of greatest magnitude over the corners.
 
 The table below is written by ``make regulation`` (records/records.toml) and names the commit of its run. That
 run simulated the whole macro extracted from its layout.

@@ -133,7 +133,7 @@ Other targets, none of them in CI:
 | `make model-records` | model against transistors at tt from 100 Hz to 125 MHz and over the codes, recorded in doc/model.rst |
 | `make vin-ramp` | VIN ramps of 30 us, 300 us and 1 ms under EN high at three corners, recorded in the datasheet |
 | `make plots` | the datasheet's typical curves, drawn into doc/datasheet/ by tools/plot_curves.py |
-| `make datasheet-table RUN=...` | the datasheet's electrical table from the last whole sign-off run |
+| `make datasheet-table RUN=...` | the datasheet's electrical table from the last whole sign-off run, its source column read from the netlist of each row's runs |
 | `make crossings` | the loop, psrr, noise, iq, startup and trim benches at what the five sign-off corners and their sweeps leave out: sf and fs at both temperatures and supplies, and ss and ff with typical passives at 27 C (crossings/crossings.toml), recorded in doc/crossings.rst |
 | `make load-slew` | 2 to 10 mA load steps with 3 to 300 us edges at the five corners, and 0.5 mA steps at tt, for the datasheet's load-slew rule |
 | `make regulation` | line and load regulation from operating points at the five corners, tabled by tools/regulation_table.py in doc/datasheet_regulation.rst (generated) |
